@@ -1,0 +1,402 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+use toml::Spanned;
+
+use crate::geom::Orientation;
+use crate::tech::{self, Kit};
+
+/// An error in a placement or sizes file, with where it stands.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PlaceError {
+    pub file: PathBuf,
+    pub line: usize,
+    pub entry: String,
+    pub message: String,
+}
+
+impl fmt::Display for PlaceError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}:{}: {}: {}", self.file.display(), self.line, self.entry, self.message)
+    }
+}
+
+impl std::error::Error for PlaceError {}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPlacement {
+    cell: Spanned<String>,
+    #[serde(default = "default_kit")]
+    kit: Spanned<String>,
+    ports: Spanned<Vec<String>>,
+    #[serde(default)]
+    nets: Option<Spanned<Vec<String>>>,
+    #[serde(default)]
+    sizes: Option<Spanned<String>>,
+    #[serde(default)]
+    primitive: Vec<Spanned<RawPrimitive>>,
+    #[serde(default)]
+    wire: Vec<Spanned<RawWire>>,
+}
+
+fn default_kit() -> Spanned<String> {
+    Spanned::new(0..0, "ihp-sg13g2".to_string())
+}
+
+#[derive(Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+struct RawPrimitive {
+    name: Spanned<String>,
+    kind: Spanned<String>,
+    #[serde(default)]
+    device: Option<Spanned<String>>,
+    #[serde(default)]
+    finger_width: Option<Spanned<f64>>,
+    #[serde(default)]
+    length: Option<Spanned<f64>>,
+    #[serde(default)]
+    fingers: Option<Spanned<i64>>,
+    #[serde(default)]
+    dummies: Option<Spanned<i64>>,
+    #[serde(default)]
+    origin: Option<Spanned<[f64; 2]>>,
+    #[serde(default)]
+    orientation: Option<Spanned<String>>,
+    nets: Spanned<BTreeMap<String, Spanned<String>>>,
+}
+
+#[derive(Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+struct RawWire {
+    net: Spanned<String>,
+    layer: Spanned<String>,
+    width: Spanned<f64>,
+    path: Spanned<Vec<[f64; 2]>>,
+}
+
+#[derive(Deserialize, Clone, Default)]
+#[serde(deny_unknown_fields)]
+struct RawSizes {
+    #[serde(default)]
+    finger_width: Option<Spanned<f64>>,
+    #[serde(default)]
+    length: Option<Spanned<f64>>,
+    #[serde(default)]
+    fingers: Option<Spanned<i64>>,
+    #[serde(default)]
+    dummies: Option<Spanned<i64>>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    MosArray,
+    IsolatedNmos,
+}
+
+impl Kind {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Kind::MosArray => "mos_array",
+            Kind::IsolatedNmos => "isolated_nmos",
+        }
+    }
+
+    pub fn pins(&self) -> &'static [&'static str] {
+        match self {
+            Kind::MosArray => &crate::prim::MOS_ARRAY_PINS,
+            Kind::IsolatedNmos => &crate::prim::ISOLATED_NMOS_PINS,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Primitive {
+    pub name: String,
+    pub line: usize,
+    pub kind: Kind,
+    pub sizes: crate::prim::MosSizes,
+    pub origin: (i64, i64),
+    pub orientation: Orientation,
+    /// pin name to net name
+    pub nets: BTreeMap<String, String>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Wire {
+    pub line: usize,
+    pub index: usize,
+    pub net: String,
+    pub metal: &'static tech::Metal,
+    pub width: i64,
+    pub path: Vec<(i64, i64)>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub file: PathBuf,
+    pub cell: String,
+    pub ports: Vec<String>,
+    pub nets: Vec<String>,
+    pub primitives: Vec<Primitive>,
+    pub wires: Vec<Wire>,
+}
+
+struct Source {
+    path: PathBuf,
+    text: String,
+}
+
+impl Source {
+    fn line(&self, offset: usize) -> usize {
+        self.text[..offset.min(self.text.len())].matches('\n').count() + 1
+    }
+
+    fn error(&self, offset: usize, entry: &str, message: impl Into<String>) -> PlaceError {
+        PlaceError { file: self.path.clone(), line: self.line(offset), entry: entry.to_string(), message: message.into() }
+    }
+
+    /// The entry that holds a byte offset: the last table header above it, with the name it gives.
+    fn entry_at(&self, offset: usize) -> String {
+        let head = &self.text[..offset.min(self.text.len())];
+        let mut entry = "top level".to_string();
+        let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+        let mut open: Option<(String, usize, usize)> = None;
+        for (start, line) in line_starts(&self.text) {
+            let trimmed = line.trim();
+            if trimmed.starts_with('[') {
+                if start > head.len() {
+                    break;
+                }
+                let table = trimmed.trim_matches(|c| c == '[' || c == ']').trim().to_string();
+                let count = counts.entry(table.clone()).or_insert(0);
+                *count += 1;
+                open = Some((table, *count, start));
+            }
+        }
+        if let Some((table, count, start)) = open {
+            entry = format!("{} {}", table, count);
+            let section = &self.text[start..];
+            let end = section[1..].find("\n[").map_or(section.len(), |at| at + 1);
+            if let Some(name) = section[..end].lines().find_map(|line| {
+                let (key, value) = line.split_once('=')?;
+                (key.trim() == "name").then(|| value.trim().trim_matches('"').to_string())
+            }) {
+                entry = format!("{} {}", table, name);
+            }
+        }
+        entry
+    }
+}
+
+fn line_starts(text: &str) -> impl Iterator<Item = (usize, &str)> {
+    let mut start = 0;
+    text.split_inclusive('\n').map(move |line| {
+        let at = start;
+        start += line.len();
+        (at, line)
+    })
+}
+
+fn read(path: &Path, from: Option<(&Source, usize, &str)>) -> Result<Source, PlaceError> {
+    std::fs::read_to_string(path).map(|text| Source { path: path.to_path_buf(), text }).map_err(|error| match from {
+        Some((source, offset, entry)) => source.error(offset, entry, format!("cannot read {}: {}", path.display(), error)),
+        None => PlaceError { file: path.to_path_buf(), line: 0, entry: "file".into(), message: format!("cannot read it: {}", error) },
+    })
+}
+
+fn parse<T: serde::de::DeserializeOwned>(source: &Source) -> Result<T, PlaceError> {
+    toml::from_str(&source.text).map_err(|error| {
+        let offset = error.span().map_or(0, |span| span.start);
+        source.error(offset, &source.entry_at(offset), error.message().trim().to_string())
+    })
+}
+
+fn to_nm(source: &Source, value: &Spanned<f64>, entry: &str, what: &str) -> Result<i64, PlaceError> {
+    let nm = value.get_ref() * 1000.0;
+    let rounded = nm.round();
+    if (nm - rounded).abs() > 1e-6 || rounded as i64 % tech::GRID != 0 {
+        return Err(source.error(value.span().start, entry, format!("{} {} um is off the {} nm grid", what, value.get_ref(), tech::GRID)));
+    }
+    Ok(rounded as i64)
+}
+
+fn in_range(source: &Source, span: usize, entry: &str, what: &str, value: i64, range: (i64, i64), unit: &str) -> Result<(), PlaceError> {
+    if value < range.0 || value > range.1 {
+        let show = |nm: i64| if unit == "um" { tech::um(nm) } else { nm.to_string() };
+        return Err(source.error(span, entry, format!("{} {} {} is outside the kit's range {} to {} {}", what, show(value), unit, show(range.0), show(range.1), unit)));
+    }
+    Ok(())
+}
+
+pub fn load(path: &Path) -> Result<Placement, PlaceError> {
+    let source = read(path, None)?;
+    let raw: RawPlacement = parse(&source)?;
+    let kit: &Kit = tech::kit(raw.kit.get_ref()).map_err(|message| source.error(raw.kit.span().start, "top level", message))?;
+
+    // sizes file
+    let mut sized: BTreeMap<String, Spanned<RawSizes>> = BTreeMap::new();
+    let mut sizes_source = None;
+    if let Some(name) = &raw.sizes {
+        let file = path.parent().unwrap_or(Path::new(".")).join(name.get_ref());
+        let sizes = read(&file, Some((&source, name.span().start, "top level")))?;
+        sized = parse(&sizes)?;
+        sizes_source = Some(sizes);
+    }
+
+    let ports = raw.ports.get_ref().clone();
+    let declared = raw.nets.as_ref().map(|nets| nets.get_ref().clone()).unwrap_or_default();
+    let mut known: Vec<String> = Vec::new();
+    for (name, span) in ports.iter().map(|port| (port, raw.ports.span().start)).chain(declared.iter().map(|net| (net, raw.nets.as_ref().unwrap().span().start))) {
+        if known.contains(name) {
+            return Err(source.error(span, "top level", format!("net '{}' is named twice", name)));
+        }
+        known.push(name.clone());
+    }
+
+    let mut primitives: Vec<Primitive> = Vec::new();
+    for entry in &raw.primitive {
+        let at = entry.span().start;
+        let item = entry.get_ref();
+        let label = format!("primitive {}", item.name.get_ref());
+        if primitives.iter().any(|other| &other.name == item.name.get_ref()) {
+            return Err(source.error(item.name.span().start, &label, "a primitive of this name is placed already"));
+        }
+        let kind = match item.kind.get_ref().as_str() {
+            "mos_array" => Kind::MosArray,
+            "isolated_nmos" => Kind::IsolatedNmos,
+            other => return Err(source.error(item.kind.span().start, &label, format!("unknown kind '{}'", other))),
+        };
+
+        // sizes from the placement or the sizes file, never both
+        let extra = sized.get(item.name.get_ref());
+        let pick_f = |own: &Option<Spanned<f64>>, other: Option<&Option<Spanned<f64>>>, key: &str| -> Result<Option<(Spanned<f64>, bool)>, PlaceError> {
+            match (own, other.and_then(|value| value.clone())) {
+                (Some(_), Some(_)) => Err(source.error(own.as_ref().unwrap().span().start, &label, format!("{} is given here and in the sizes file", key))),
+                (Some(value), None) => Ok(Some((value.clone(), false))),
+                (None, Some(value)) => Ok(Some((value, true))),
+                (None, None) => Ok(None),
+            }
+        };
+        let pick_i = |own: &Option<Spanned<i64>>, other: Option<&Option<Spanned<i64>>>, key: &str| -> Result<Option<(Spanned<i64>, bool)>, PlaceError> {
+            match (own, other.and_then(|value| value.clone())) {
+                (Some(_), Some(_)) => Err(source.error(own.as_ref().unwrap().span().start, &label, format!("{} is given here and in the sizes file", key))),
+                (Some(value), None) => Ok(Some((value.clone(), false))),
+                (None, Some(value)) => Ok(Some((value, true))),
+                (None, None) => Ok(None),
+            }
+        };
+        let extra_sizes = extra.map(|value| value.get_ref());
+        let width = pick_f(&item.finger_width, extra_sizes.map(|s| &s.finger_width), "finger_width")?;
+        let length = pick_f(&item.length, extra_sizes.map(|s| &s.length), "length")?;
+        let fingers = pick_i(&item.fingers, extra_sizes.map(|s| &s.fingers), "fingers")?;
+        let dummies = pick_i(&item.dummies, extra_sizes.map(|s| &s.dummies), "dummies")?;
+        let sizes_file = sizes_source.as_ref();
+        let origin_of = |from_sizes: bool| if from_sizes { sizes_file.unwrap() } else { &source };
+
+        let model = item.device.as_ref().map(|device| device.get_ref().clone()).unwrap_or_else(|| "sg13_lv_nmos".into());
+        let device_at = item.device.as_ref().map_or(at, |device| device.span().start);
+        let device = kit.device(&model).ok_or_else(|| source.error(device_at, &label, format!("unknown device '{}' in {}", model, kit.name)))?;
+        if kind == Kind::IsolatedNmos && device.polarity != tech::Polarity::N {
+            return Err(source.error(device_at, &label, "isolated_nmos takes an NMOS device"));
+        }
+        let needed = |value: Option<(Spanned<f64>, bool)>, key: &str| value.ok_or_else(|| source.error(at, &label, format!("{} is missing", key)));
+        let (width, width_sized) = needed(width, "finger_width")?;
+        let (length, length_sized) = needed(length, "length")?;
+        let (fingers, fingers_sized) = fingers.ok_or_else(|| source.error(at, &label, "fingers is missing"))?;
+        let width_nm = to_nm(origin_of(width_sized), &width, &label, "finger_width")?;
+        let length_nm = to_nm(origin_of(length_sized), &length, &label, "length")?;
+        in_range(origin_of(width_sized), width.span().start, &label, "finger_width", width_nm, device.finger_width, "um")?;
+        in_range(origin_of(length_sized), length.span().start, &label, "length", length_nm, device.length, "um")?;
+        let range = (device.fingers.0 as i64, device.fingers.1 as i64);
+        in_range(origin_of(fingers_sized), fingers.span().start, &label, "fingers", *fingers.get_ref(), range, "fingers")?;
+        if width_nm < crate::prim::MIN_CONTACTED_WIDTH {
+            return Err(origin_of(width_sized).error(width.span().start, &label, format!(
+                "finger_width {} um is below the {} um that a contacted finger with a Via1 needs", width.get_ref(), tech::um(crate::prim::MIN_CONTACTED_WIDTH))));
+        }
+        let (dummy_count, dummies_at, dummies_sized) = match &dummies {
+            Some((value, from_sizes)) => (*value.get_ref(), value.span().start, *from_sizes),
+            None => (1, at, false),
+        };
+        if !(0..=4).contains(&dummy_count) {
+            return Err(origin_of(dummies_sized).error(dummies_at, &label, format!("dummies {} is outside 0 to 4 a side", dummy_count)));
+        }
+        if dummy_count > 0 && fingers.get_ref() % 2 == 1 {
+            return Err(origin_of(fingers_sized).error(fingers.span().start, &label, "an odd finger count leaves a drain beside a dummy: use an even count or no dummies"));
+        }
+
+        let origin = match &item.origin {
+            Some(origin) => {
+                let [x, y] = *origin.get_ref();
+                let x = to_nm(&source, &Spanned::new(origin.span(), x), &label, "origin x")?;
+                let y = to_nm(&source, &Spanned::new(origin.span(), y), &label, "origin y")?;
+                (x, y)
+            }
+            None => (0, 0),
+        };
+        let orientation = match &item.orientation {
+            Some(text) => Orientation::parse(text.get_ref()).ok_or_else(|| source.error(text.span().start, &label, format!("unknown orientation '{}'", text.get_ref())))?,
+            None => Orientation::R0,
+        };
+
+        let mut nets = BTreeMap::new();
+        for (pin, net) in item.nets.get_ref() {
+            if !kind.pins().contains(&pin.as_str()) {
+                return Err(source.error(net.span().start, &label, format!("unknown key '{}': {} has the pins {}", pin, kind.name(), kind.pins().join(", "))));
+            }
+            if !known.contains(net.get_ref()) {
+                return Err(source.error(net.span().start, &label, format!("unknown net '{}' on pin {}: it is neither a port nor in nets", net.get_ref(), pin)));
+            }
+            nets.insert(pin.clone(), net.get_ref().clone());
+        }
+        if let Some(pin) = kind.pins().iter().find(|pin| !nets.contains_key(**pin)) {
+            return Err(source.error(item.nets.span().start, &label, format!("missing net for pin {}", pin)));
+        }
+
+        primitives.push(Primitive {
+            name: item.name.get_ref().clone(),
+            line: source.line(at),
+            kind,
+            sizes: crate::prim::MosSizes { device, finger_width: width_nm, length: length_nm, fingers: *fingers.get_ref() as u32, dummies: dummy_count as u32 },
+            origin,
+            orientation,
+            nets,
+        });
+    }
+
+    // sizes for primitives that are not placed
+    if let (Some(sizes), Some((name, entry))) = (&sizes_source, sized.iter().find(|(name, _)| !primitives.iter().any(|one| &&one.name == name))) {
+        return Err(sizes.error(entry.span().start, &format!("sizes {}", name), "no primitive of this name is placed"));
+    }
+
+    let mut wires = Vec::new();
+    for (index, entry) in raw.wire.iter().enumerate() {
+        let item = entry.get_ref();
+        let label = format!("wire {}", index + 1);
+        if !known.contains(item.net.get_ref()) {
+            return Err(source.error(item.net.span().start, &label, format!("unknown net '{}'", item.net.get_ref())));
+        }
+        let metal = tech::metal(item.layer.get_ref()).ok_or_else(|| source.error(item.layer.span().start, &label, format!("unknown routing layer '{}'", item.layer.get_ref())))?;
+        let width = to_nm(&source, &item.width, &label, "width")?;
+        if width < metal.width.nm {
+            return Err(source.error(item.width.span().start, &label, format!("width {} um is below {}", item.width.get_ref(), metal.width)));
+        }
+        let mut path = Vec::new();
+        for point in item.path.get_ref() {
+            let x = to_nm(&source, &Spanned::new(item.path.span(), point[0]), &label, "path x")?;
+            let y = to_nm(&source, &Spanned::new(item.path.span(), point[1]), &label, "path y")?;
+            path.push((x, y));
+        }
+        if path.len() < 2 {
+            return Err(source.error(item.path.span().start, &label, "a path needs two points at least"));
+        }
+        if path.windows(2).any(|pair| pair[0].0 != pair[1].0 && pair[0].1 != pair[1].1) {
+            return Err(source.error(item.path.span().start, &label, "a path runs only along x or y"));
+        }
+        wires.push(Wire { line: source.line(entry.span().start), index: index + 1, net: item.net.get_ref().clone(), metal, width, path });
+    }
+
+    Ok(Placement { file: path.to_path_buf(), cell: raw.cell.get_ref().clone(), ports, nets: declared, primitives, wires })
+}
