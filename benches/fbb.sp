@@ -11,7 +11,7 @@ xwell body ring 0 isolbox w={well_w} l={well_l}
 * source at 0 V, with drain and gate at vdd as in use
 vdrain drain 0 {vdd}
 vgate gate 0 {vdd}
-vbody body 0 0.45
+vbody body 0 dc 0.45 ac 1
 vring ring 0 {vdd}
 
 .control
@@ -19,6 +19,11 @@ vring ring 0 {vdd}
 op
 let ibody_ua = abs(i(vbody)) * 1e6
 print ibody_ua
+
+* well capacitance from body to ring at the same bias
+ac lin 1 1g 1g
+let cwell_ff = abs(imag(i(vring))) / (2 * pi * 1e9) * 1e15
+print cwell_ff
 
 * threshold shift
 * the threshold is taken at 0.1 uA x W/L (30.769 uA) with the drain at 0.1 V

@@ -227,8 +227,12 @@ widened to name the case.
        and need an extracted netlist of its own. The benches therefore add
        the junctions as the kit's isolbox model on the b, ring and sub
        ports, sized from the drawn well.
-     - The fbb bench places the kit's isolbox junction model on the cell's
-       b, ring and sub ports. The block's benches are not built yet
+     - Shown on prim_isonmos at tt: the extracted netlist holds 1.7 fF of
+       wiring from b to ring, while the kit's junction model of the drawn
+       well gives 79 fF. Fixed for the primitives: the fbb bench places the
+       kit's isolbox junction model on the cell's b, ring and sub ports, and
+       the own row ``iso_well_cap`` (at least 40 fF from b to ring at 1 GHz)
+       fails a bench without it. The block's benches are not built yet
        (``unbuilt:bench:sp``).
    * - R2
      - Gate-loop inductance and layout parasitics are never simulated

@@ -164,3 +164,39 @@ impl Placement {
         (x + self.dx, y + self.dy)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn placement_puts_the_outline_at_its_origin() {
+        let outline = Rect::new(0, 0, 400, 100);
+        for orientation in [Orientation::R0, Orientation::R90, Orientation::R180, Orientation::R270, Orientation::MX, Orientation::MY, Orientation::MXR90, Orientation::MYR90] {
+            let placed = Placement::new(&outline, orientation, (1000, 2000)).rect(&outline);
+            assert_eq!((placed.x0, placed.y0), (1000, 2000), "{:?}", orientation);
+        }
+        let turned = Placement::new(&outline, Orientation::R90, (0, 0)).rect(&outline);
+        assert_eq!((turned.width(), turned.height()), (100, 400));
+    }
+
+    #[test]
+    fn mirror_moves_a_shape_to_the_other_side() {
+        let outline = Rect::new(0, 0, 400, 100);
+        let shape = Rect::new(0, 0, 10, 10);
+        let mirrored = Placement::new(&outline, Orientation::MY, (0, 0)).rect(&shape);
+        assert_eq!(mirrored, Rect::new(390, 0, 400, 10));
+    }
+
+    #[test]
+    fn ring_sides_touch_and_do_not_overlap() {
+        let sides = Rect::new(0, 0, 1000, 600).ring(100);
+        for (index, one) in sides.iter().enumerate() {
+            for other in &sides[index + 1..] {
+                assert!(!one.overlaps(other));
+            }
+        }
+        let area: i64 = sides.iter().map(|side| side.width() * side.height()).sum();
+        assert_eq!(area, 1000 * 600 - 800 * 400);
+    }
+}

@@ -210,3 +210,22 @@ pub fn on_grid(nm: i64) -> bool {
 pub fn snap_up(nm: i64) -> i64 {
     (nm + GRID - 1).div_euclid(GRID) * GRID
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn made_up_kit_is_refused() {
+        let error = kit("nokit").err().expect("nokit must fail");
+        assert!(error.contains("unknown kit 'nokit'"), "{}", error);
+        assert!(kit("ihp-sg13g2").is_ok());
+    }
+
+    #[test]
+    fn micrometres_print_short() {
+        assert_eq!(um(130), "0.13");
+        assert_eq!(um(2000), "2");
+        assert_eq!(um(-5), "-0.005");
+    }
+}

@@ -1,0 +1,44 @@
+CELLS := prim_nmos prim_pmos prim_isonmos prim_nmos_rf140
+
+export RUSTUP_HOME ?= /root/.rustup
+CARGO ?= cargo
+WEAVE := target/release/weave
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+
+.PHONY: all cells venv test test-rust signoff clean
+
+all: cells
+
+$(WEAVE): $(SOURCES)
+	$(CARGO) build --release --locked
+	touch $@
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+define cell_rule
+build/$(1)/$(1).spice: cells/$(1)/place.toml $(wildcard cells/$(1)/sizes.toml) $(WEAVE)
+	$(WEAVE) build $$< --out build/$(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+cells: $(foreach cell,$(CELLS),build/$(cell)/$(cell).spice)
+
+test-rust:
+	$(CARGO) test --release --locked
+
+# only a last line of SIGNOFF PASS is signed off
+signoff: cells venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
+	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
+
+test: test-rust cells signoff
+
+clean:
+	rm -rf build target

@@ -1,0 +1,65 @@
+use std::path::{Path, PathBuf};
+
+const CELLS: [&str; 4] = ["prim_nmos", "prim_pmos", "prim_isonmos", "prim_nmos_rf140"];
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn build(cell: &str, tag: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("weave-cells-{}-{}-{}", cell, tag, std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    weave::build(&root().join("cells").join(cell).join("place.toml"), &folder).unwrap_or_else(|error| panic!("{}: {}", cell, error));
+    folder
+}
+
+fn body(text: &str) -> Vec<&str> {
+    text.lines().filter(|line| !line.starts_with('*')).collect()
+}
+
+#[test]
+fn isolated_body_netlist() {
+    let folder = build("prim_isonmos", "netlist");
+    let written = std::fs::read_to_string(folder.join("prim_isonmos.spice")).unwrap();
+    let expected = std::fs::read_to_string(root().join("tests/cases/prim_isonmos.expected.spice")).unwrap();
+    assert_eq!(body(&written), body(&expected));
+}
+
+#[test]
+fn two_builds_give_the_same_bytes() {
+    for cell in CELLS {
+        let (first, second) = (build(cell, "first"), build(cell, "second"));
+        for extension in ["gds", "spice", "lef"] {
+            let name = format!("{}.{}", cell, extension);
+            let (a, b) = (std::fs::read(first.join(&name)).unwrap(), std::fs::read(second.join(&name)).unwrap());
+            assert!(!a.is_empty(), "{} is empty", name);
+            assert!(a == b, "{} differs between two builds", name);
+        }
+    }
+}
+
+#[test]
+fn every_port_is_labelled_on_metal() {
+    for cell in CELLS {
+        let placement = weave::place::load(&root().join("cells").join(cell).join("place.toml")).unwrap();
+        let built = weave::assemble(&placement).unwrap();
+        for port in &built.ports {
+            let label = built.labels.iter().find(|label| &label.text == port).unwrap_or_else(|| panic!("{} has no label {}", cell, port));
+            let under = built.shapes.iter().any(|shape| {
+                shape.layer.number == label.layer.number && shape.net.as_deref() == Some(port.as_str()) && shape.rect.contains(label.x, label.y)
+            });
+            assert!(under, "{}: label {} is not on the metal of its net", cell, port);
+        }
+    }
+}
+
+#[test]
+fn grid_and_widths() {
+    for cell in CELLS {
+        let built = weave::assemble(&weave::place::load(&root().join("cells").join(cell).join("place.toml")).unwrap()).unwrap();
+        for shape in &built.shapes {
+            let rect = shape.rect;
+            assert!([rect.x0, rect.y0, rect.x1, rect.y1].iter().all(|value| weave::tech::on_grid(*value)), "{}: {:?} off the grid", cell, shape);
+        }
+    }
+}

@@ -1,0 +1,135 @@
+use std::path::{Path, PathBuf};
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/place")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("weave-reader-{}-{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+/// The build must fail at `file`:`line` in `entry` with `words`, and leave nothing behind.
+fn refused(case: &str, file: &str, line: usize, entry: &str, words: &str) {
+    let folder = scratch(case);
+    let placement = cases().join(format!("{}.toml", case));
+    let error = weave::build(&placement, &folder).expect_err(case).to_string();
+    let expected = format!("{}:{}: {}: ", cases().join(file).display(), line, entry);
+    assert!(error.starts_with(&expected), "{}: got '{}', expected it to start with '{}'", case, error, expected);
+    assert!(error.contains(words), "{}: '{}' lacks '{}'", case, error, words);
+    assert!(!folder.exists() || std::fs::read_dir(&folder).unwrap().next().is_none(), "{}: files were written", case);
+}
+
+fn built(case: &str) -> PathBuf {
+    let folder = scratch(case);
+    weave::build(&cases().join(format!("{}.toml", case)), &folder).unwrap_or_else(|error| panic!("{}: {}", case, error));
+    folder
+}
+
+#[test]
+fn unknown_key() {
+    refused("unknown_key", "unknown_key.toml", 13, "primitive m1", "unknown field `colour`");
+}
+
+#[test]
+fn missing_net() {
+    refused("missing_net", "missing_net.toml", 14, "primitive m1", "missing net for pin g");
+}
+
+#[test]
+fn unknown_net() {
+    refused("unknown_net", "unknown_net.toml", 14, "primitive m1", "unknown net 'gate'");
+}
+
+#[test]
+fn pin_used_by_two_nets() {
+    refused("pin_two_nets", "pin_two_nets.toml", 16, "wire 1", "pin m1.g is on net g, so it can't also take net d");
+}
+
+#[test]
+fn wire_end_off_every_pin() {
+    refused("wire_off_pin", "wire_off_pin.toml", 16, "wire 1", "its end at (8, 0.9) lies on no pin");
+}
+
+#[test]
+fn size_off_grid() {
+    refused("off_grid", "off_grid.toml", 9, "primitive m1", "finger_width 2.0025 um is off the 5 nm grid");
+}
+
+#[test]
+fn sizes_just_outside_the_kit() {
+    refused("width_above", "width_above.toml", 9, "primitive m1", "finger_width 10.005 um is outside the kit's range 0.15 to 10 um");
+    refused("length_below", "length_below.toml", 10, "primitive m1", "length 0.125 um is outside the kit's range 0.13 to 10 um");
+    refused("fingers_above", "fingers_above.toml", 11, "primitive m1", "fingers 101 fingers is outside the kit's range 1 to 100 fingers");
+}
+
+#[test]
+fn sizes_at_the_kit_limits_build() {
+    built("fingers_inside");
+    built("length_inside");
+}
+
+#[test]
+fn odd_fingers_beside_dummies() {
+    refused("odd_fingers", "odd_fingers.toml", 11, "primitive m1", "odd finger count");
+}
+
+#[test]
+fn overlapping_outlines() {
+    refused("overlap", "overlap.toml", 16, "primitive m2", "its outline overlaps the outline of m1");
+}
+
+#[test]
+fn missing_sizes_file() {
+    refused("missing_file", "missing_file.toml", 3, "top level", "cannot read");
+}
+
+#[test]
+fn missing_placement_file() {
+    let folder = scratch("absent");
+    let error = weave::build(&cases().join("absent.toml"), &folder).expect_err("absent").to_string();
+    assert!(error.contains("absent.toml:0: file: cannot read it"), "{}", error);
+    assert!(!folder.exists());
+}
+
+#[test]
+fn made_up_kit() {
+    refused("nokit", "nokit.toml", 3, "top level", "unknown kit 'nokit'");
+}
+
+#[test]
+fn garbled_toml() {
+    refused("garbled", "garbled.toml", 12, "primitive m1", "missing comma between array elements");
+}
+
+#[test]
+fn size_in_both_files() {
+    refused("sizes_twice", "sizes_twice.toml", 12, "primitive m1", "fingers is given here and in the sizes file");
+}
+
+#[test]
+fn sizes_for_an_unplaced_primitive() {
+    refused("sizes_stranger", "sizes_stranger.sizes.toml", 2, "sizes m2", "no primitive of this name is placed");
+}
+
+#[test]
+fn sizes_file_off_grid() {
+    refused("sizes_off_grid", "sizes_off_grid.sizes.toml", 3, "primitive m1", "length 0.1333 um is off the 5 nm grid");
+}
+
+#[test]
+fn sizes_file_is_read() {
+    let folder = built("sizes_ok");
+    let netlist = std::fs::read_to_string(folder.join("case_sizes_ok.spice")).unwrap();
+    assert!(netlist.contains("Xm1 d g s b sg13_lv_nmos w=4u l=0.13u ng=4\n"), "{}", netlist);
+}
+
+#[test]
+fn wire_between_pins_gets_vias() {
+    let folder = built("wire_ok");
+    let cell = weave::assemble(&weave::place::load(&cases().join("wire_ok.toml")).unwrap()).unwrap();
+    let vias = cell.shapes.iter().filter(|shape| shape.layer == weave::tech::VIA1 && shape.rect.y0 < 1100).count();
+    assert_eq!(vias, 2, "one Via1 at each end of the wire");
+    assert!(folder.join("case_wire_ok.gds").exists());
+}

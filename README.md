@@ -1,0 +1,27 @@
+# basalt-weave
+
+basalt-weave designs a forward-body-biased, current-reuse common-gate/common-source UWB LNA (`lna_cgcs`, 3.1 to 10.6 GHz at 0.65 V) on IHP SG13G2, and the Rust layout generator `weave` that draws its cells. One placement file per cell (`cells/<cell>/place.toml`) names the primitives, their sizes, nets and positions, and `weave` writes from it the cell's SPICE subcircuit, its GDS (gds21) and its LEF (lef21), so the netlist that is simulated and the layout that is verified come from one description. The block's topology follows LNA1 of *On the Use of Forward Body Biasing Technique for Low Power Ultra-Wideband Low Noise Amplifiers Design and Implementation* (section 3.1). So far the generator and its first primitives are built: `mos_array` (sg13_lv_nmos and sg13_lv_pmos finger arrays with dummies and a closed body tie ring) and `isolated_nmos` (the NMOS array in an isolated p-well over nBuLay, with its own body and ring pins). They are described in doc/primitives.md.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds `weave` and every cell into build/<cell>/ (spice, gds, lef) |
+| `make test` | runs the Rust tests, builds every cell and runs `signoff run signoff/primitives.toml` |
+
+On a fresh machine these two do all the set-up themselves: the Rust build (`cargo build --release --locked`) and the Python virtual environment in .venv (klayout and pytest from requirements.txt). `bash .ci/run` is what CI runs: it installs the Debian packages it needs, runs `make test`, prints the time of each step and prints signoff/pending.
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff`, with the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools it calls (KLayout, Magic, netgen, ngspice). `signoff run signoff/primitives.toml` runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at the tt, ss and ff corners, and the planted faults. Only a last line of `SIGNOFF PASS` is signed off, and `make test` fails on any other verdict. What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| crates/weave | technology table, geometry, primitives, placement reader, netlister, GDS and LEF writers, the `weave` command |
+| cells/ | one folder per cell with its placement file |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/cases/, tests/faults/ | own test inputs and fault scripts |
+| doc/ | primitive documentation and the design review table |
