@@ -196,12 +196,13 @@ The failing cases were found with short ngspice probes at schematic level
 Cases from a second reading
 ---------------------------
 
-A second reading of the plan filed four more cases. Nothing was simulated for
-them, and their figures are estimates from the plan's values. Each of them
-holds for the plan as it was written. The project adds ``miss:case:`` rows
-only for own test cases that fail, so these cases stay open under the
-unbuilt rows named below, whose descriptions in ``signoff/pending`` will be
-widened to name the case.
+A second reading of the plan filed four more cases, with figures estimated
+from the plan's values. Each of them holds for the plan as it was written.
+R1 was shown by a simulation of prim_isonmos. R2 to R4 concern parts that
+are not built yet and were not simulated. The project adds ``miss:case:``
+rows only for own test cases that fail, so these cases stay open under the
+unbuilt rows named below, whose descriptions in ``signoff/pending`` name the
+case.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +220,8 @@ widened to name the case.
        pass, and b1 floats at RF behind 10 kOhm. A well of about 300 um2 at
        0.5 fF/um2 puts 150 fF (100 ohm at 10.6 GHz) from b1 to the ring,
        and M1's drain junction loads d1 to ground, so S21 is signed off too
-       high at the top of the band. Holds for the plan.
+       high at the top of the band. Holds for the plan, and the kit's model
+       gives about 1.1 fF/um2 rather than 0.5.
      - high
      - The generator draws no isolbox marker, so neither Magic nor the
        schematic carries an isolbox device. Sign-off's Magic cannot extract

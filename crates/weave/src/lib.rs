@@ -100,9 +100,10 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
     for wire in &placement.wires {
         let entry = format!("wire {}", wire.index);
         let half = wire.width / 2;
+        let mut segments = Vec::new();
         for pair in wire.path.windows(2) {
             let rect = Rect::new(pair[0].0.min(pair[1].0) - half, pair[0].1.min(pair[1].1) - half, pair[0].0.max(pair[1].0) - half + wire.width, pair[0].1.max(pair[1].1) - half + wire.width);
-            shapes.push(Shape { layer: wire.metal.layer, rect, net: Some(wire.net.clone()) });
+            segments.push(rect);
         }
         for &(x, y) in [wire.path[0], *wire.path.last().unwrap()].iter() {
             let landing = placed.iter().flat_map(|(primitive, placed)| placed.pins.iter().map(move |pin| (primitive, pin))).find(|(_, (_, _, pin))| pin.rect.contains(x, y));
@@ -117,6 +118,14 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
             let landing = Rect::new(end.x0.max(pin.rect.x0), end.y0.max(pin.rect.y0), end.x1.min(pin.rect.x1), end.y1.min(pin.rect.y1));
             stack(&mut shapes, pin.layer, wire.metal.layer, landing, &wire.net).map_err(|message| error(placement, wire.line, &entry, message))?;
         }
+        for rect in segments {
+            let crossed = shapes.iter().find(|shape| shape.layer == wire.metal.layer && shape.rect.overlaps(&rect) && shape.net.as_ref().is_some_and(|net| net != &wire.net));
+            if let Some(shape) = crossed {
+                return Err(error(placement, wire.line, &entry, format!(
+                    "it crosses metal of net {} on {}, a short", shape.net.as_deref().unwrap_or(""), wire.metal.layer.name)));
+            }
+            shapes.push(Shape { layer: wire.metal.layer, rect, net: Some(wire.net.clone()) });
+        }
     }
 
     // port labels on the first pin of each port
@@ -124,20 +133,20 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
     for port in &placement.ports {
         let pin = placed.iter().flat_map(|(_, placed)| placed.pins.iter()).find(|(_, net, _)| net == port);
         let Some((_, _, pin)) = pin else {
-            return Err(error(placement, 1, "top level", format!("port {} is on no pin", port)));
+            return Err(error(placement, placement.ports_line, "top level", format!("port {} is on no pin", port)));
         };
         let (x, y) = pin.rect.centre();
         labels.push(Label { text: port.clone(), layer: Layer { name: "text", number: pin.layer.number, datatype: tech::TEXT_DATATYPE }, x, y });
     }
     for net in &placement.nets {
         if !placed.iter().any(|(_, placed)| placed.pins.iter().any(|(_, on, _)| on == net)) {
-            return Err(error(placement, 1, "top level", format!("net {} is on no pin", net)));
+            return Err(error(placement, placement.nets_line, "top level", format!("net {} is on no pin", net)));
         }
     }
 
     let outline = bounds(placed.iter().map(|(_, placed)| &placed.outline)).unwrap_or_else(|| Rect::new(0, 0, 0, 0));
     if placed.is_empty() {
-        return Err(error(placement, 1, "top level", "the cell places no primitive"));
+        return Err(error(placement, placement.ports_line, "top level", "the cell places no primitive"));
     }
     Ok(Cell { name: placement.cell.clone(), source: placement.file.clone(), ports: placement.ports.clone(), outline, shapes, labels, instances })
 }

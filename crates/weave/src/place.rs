@@ -142,6 +142,8 @@ pub struct Placement {
     pub nets: Vec<String>,
     pub primitives: Vec<Primitive>,
     pub wires: Vec<Wire>,
+    pub ports_line: usize,
+    pub nets_line: usize,
 }
 
 struct Source {
@@ -223,6 +225,16 @@ fn to_nm(source: &Source, value: &Spanned<f64>, entry: &str, what: &str) -> Resu
     Ok(rounded as i64)
 }
 
+/// A size from the placement or from the sizes file, never both; true where the sizes file gave it.
+fn pick<T: Clone>(source: &Source, label: &str, own: &Option<Spanned<T>>, other: Option<&Option<Spanned<T>>>, key: &str) -> Result<Option<(Spanned<T>, bool)>, PlaceError> {
+    match (own, other.and_then(|value| value.clone())) {
+        (Some(value), Some(_)) => Err(source.error(value.span().start, label, format!("{} is given here and in the sizes file", key))),
+        (Some(value), None) => Ok(Some((value.clone(), false))),
+        (None, Some(value)) => Ok(Some((value, true))),
+        (None, None) => Ok(None),
+    }
+}
+
 fn in_range(source: &Source, span: usize, entry: &str, what: &str, value: i64, range: (i64, i64), unit: &str) -> Result<(), PlaceError> {
     if value < range.0 || value > range.1 {
         let show = |nm: i64| if unit == "um" { tech::um(nm) } else { nm.to_string() };
@@ -272,27 +284,11 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
 
         // sizes from the placement or the sizes file, never both
         let extra = sized.get(item.name.get_ref());
-        let pick_f = |own: &Option<Spanned<f64>>, other: Option<&Option<Spanned<f64>>>, key: &str| -> Result<Option<(Spanned<f64>, bool)>, PlaceError> {
-            match (own, other.and_then(|value| value.clone())) {
-                (Some(_), Some(_)) => Err(source.error(own.as_ref().unwrap().span().start, &label, format!("{} is given here and in the sizes file", key))),
-                (Some(value), None) => Ok(Some((value.clone(), false))),
-                (None, Some(value)) => Ok(Some((value, true))),
-                (None, None) => Ok(None),
-            }
-        };
-        let pick_i = |own: &Option<Spanned<i64>>, other: Option<&Option<Spanned<i64>>>, key: &str| -> Result<Option<(Spanned<i64>, bool)>, PlaceError> {
-            match (own, other.and_then(|value| value.clone())) {
-                (Some(_), Some(_)) => Err(source.error(own.as_ref().unwrap().span().start, &label, format!("{} is given here and in the sizes file", key))),
-                (Some(value), None) => Ok(Some((value.clone(), false))),
-                (None, Some(value)) => Ok(Some((value, true))),
-                (None, None) => Ok(None),
-            }
-        };
         let extra_sizes = extra.map(|value| value.get_ref());
-        let width = pick_f(&item.finger_width, extra_sizes.map(|s| &s.finger_width), "finger_width")?;
-        let length = pick_f(&item.length, extra_sizes.map(|s| &s.length), "length")?;
-        let fingers = pick_i(&item.fingers, extra_sizes.map(|s| &s.fingers), "fingers")?;
-        let dummies = pick_i(&item.dummies, extra_sizes.map(|s| &s.dummies), "dummies")?;
+        let width = pick(&source, &label, &item.finger_width, extra_sizes.map(|s| &s.finger_width), "finger_width")?;
+        let length = pick(&source, &label, &item.length, extra_sizes.map(|s| &s.length), "length")?;
+        let fingers = pick(&source, &label, &item.fingers, extra_sizes.map(|s| &s.fingers), "fingers")?;
+        let dummies = pick(&source, &label, &item.dummies, extra_sizes.map(|s| &s.dummies), "dummies")?;
         let sizes_file = sizes_source.as_ref();
         let origin_of = |from_sizes: bool| if from_sizes { sizes_file.unwrap() } else { &source };
 
@@ -398,5 +394,7 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
         wires.push(Wire { line: source.line(entry.span().start), index: index + 1, net: item.net.get_ref().clone(), metal, width, path });
     }
 
-    Ok(Placement { file: path.to_path_buf(), cell: raw.cell.get_ref().clone(), ports, nets: declared, primitives, wires })
+    let ports_line = source.line(raw.ports.span().start);
+    let nets_line = raw.nets.as_ref().map_or(ports_line, |nets| source.line(nets.span().start));
+    Ok(Placement { file: path.to_path_buf(), cell: raw.cell.get_ref().clone(), ports, nets: declared, primitives, wires, ports_line, nets_line })
 }

@@ -133,3 +133,13 @@ fn wire_between_pins_gets_vias() {
     assert_eq!(vias, 2, "one Via1 at each end of the wire");
     assert!(folder.join("case_wire_ok.gds").exists());
 }
+
+#[test]
+fn wire_across_another_net() {
+    refused("wire_short", "wire_short.toml", 16, "wire 1", "it crosses metal of net s on Metal1, a short");
+}
+
+#[test]
+fn port_on_no_pin() {
+    refused("port_unused", "port_unused.toml", 3, "top level", "port x is on no pin");
+}

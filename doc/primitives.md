@@ -38,7 +38,7 @@ The generator draws no isolbox recognition marker, so neither the netlist nor an
 
 The p-well to nBuLay and nBuLay to substrate junctions are still simulated, because Magic extracts no well junction. In the extracted netlist of prim_isonmos the only capacitance from `b` to `ring` is 1.7 fF of wiring. Every bench of an isolated body places the kit's isolbox model on the cell's `b`, `ring` and `sub` ports, with the outer size of the NWell ring as its w and l (15.84 by 7.4 um for prim_isonmos). The model takes the p-well as that box less a 1.05 um ring, which is 72.8 um2 against the 65.4 um2 drawn inside the 1.25 um ring, so the junction capacitance it adds is about 11% high.
 
-The fbb bench measures the capacitance from `b` to `ring` at 1 GHz with the body at 0.45 V and the ring at vdd, and the own row iso_well_cap of signoff/primitives.toml requires at least 40 fF, so a bench without the junction fails. By hand, the model's area and sidewall terms at 0.2 V reverse bias give
+The fbb bench measures the capacitance from `b` to `ring` at 1 GHz with the body at 0.45 V and the ring at vdd, and the own row iso_well_cap of signoff/primitives.toml requires at least 40 fF, so a bench without the junction fails (the planted fault well_junction_dropped shows it). Calculated from the model parameters at 0.2 V reverse bias, its area and sidewall terms give
 
 C = 0.967 fF/um2 x 72.82 um2 / (1 + 0.2 / 0.731)^0.344 + 0.436 fF/um x 35.08 um / (1 + 0.2 / 0.731)^0.323 = 64.8 + 14.1 = 79.0 fF.
 
