@@ -27,9 +27,10 @@ below = [shape.box for shape in top.shapes(metal1).each()
          if shape.is_box() and shape.box.top <= box.bottom and shape.box.right > box.left and shape.box.left < box.right]
 if not below:
     sys.exit("the labelled Metal1 shape has no neighbour below")
-step = box.bottom - max(other.top for other in below) - GAP
+gap = box.bottom - max(other.top for other in below)
+step = gap - GAP
 if step <= 0:
-    sys.exit(f"the gap below the labelled shape is already {box.bottom - max(other.top for other in below)} nm")
+    sys.exit(f"the gap below the labelled shape is already {gap} nm")
 moved.box = box.moved(0, -step)
 layout.write(GDS)
 print(f"moved the Metal1 shape of {LABEL} down by {step} nm, leaving {GAP} nm to its neighbour")
