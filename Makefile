@@ -7,7 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells venv test test-rust signoff clean
+.PHONY: all cells venv test test-rust test-sizing sizing sizing-check signoff clean
 
 all: cells
 
@@ -33,12 +33,23 @@ cells: $(foreach cell,$(CELLS),build/$(cell)/$(cell).spice)
 test-rust:
 	$(CARGO) test --release --locked
 
+# the study writes doc/sizing.md, doc/sizing/*.png and cells/lna_cgcs/sizes.toml
+sizing: venv
+	$(PYTHON) -m sizing.study
+
+test-sizing: venv
+	$(PYTHON) -m pytest -q sizing/tests
+
+# the committed report and sizes must be what the study writes
+sizing-check: sizing
+	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml
+
 # only a last line of SIGNOFF PASS is signed off
 signoff: cells venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
 	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
 
-test: test-rust cells signoff
+test: test-rust test-sizing cells signoff
 
 clean:
 	rm -rf build target

@@ -16,12 +16,16 @@ covers it.
 The generator is built (placement reader, ``mos_array`` and
 ``isolated_nmos`` primitives, netlister, GDS and LEF writers), together with
 the cells prim_nmos, prim_pmos, prim_isonmos and prim_nmos_rf140,
-``signoff/primitives.toml`` with its two rows on prim_isonmos (iso_ibody and
-iso_vth_shift, bench ``benches/fbb.sp``), the planted fault
-metal_spacing_cut, ``.ci/run`` and ``signoff/pending``. The sizing study, the
-block's benches, the bias and the block itself are not built yet. A case that
-is still open is held by the named row of ``signoff/pending`` until the test
-that covers it exists.
+``signoff/primitives.toml`` with its rows on prim_isonmos (iso_ibody,
+iso_vth_shift and the own row iso_well_cap, bench ``benches/fbb.sp``), the
+planted faults metal_spacing_cut and well_junction_dropped, ``.ci/run`` and
+``signoff/pending``. The first part of the sizing study is built
+(``sizing/``, report ``doc/sizing.md``): the body-effect fit, the input
+device and the budgets at five crossings (tt, 27 C, 0.65 V, ss and fs at
+0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). The second
+part of the study, the block's benches, the bias circuits and the block
+itself are not built yet. A case that is still open is held by the named row
+of ``signoff/pending`` until the test that covers it exists.
 
 Severity is high where the design cannot meet its specification or where
 sign-off can pass a broken design. It is medium where a correct design is
@@ -52,10 +56,14 @@ The failing cases were found with short ngspice probes at schematic level
        0.05 V). Width, body bias and stack current are traded in the sizing
        study. A row that no design meets stays pending, and is marked out of
        reach after three recorded attempts.
-     - The sizing study prints each gate voltage against the rails at every
-       corner, temperature and supply, and the op bench prints g1, g2 and
-       the midpoint. Not built yet (``unbuilt:study:input_match``,
-       ``unbuilt:bench:op``).
+     - The sizing study prints each gate and body voltage against the rails
+       at the five crossings of its first part, for six candidate stacks.
+       With a 1.5 mA stack and a fixed 0.3 V body bias, M1's gate leaves the
+       rail at ss, 0 C for every width from 80 to 400 um. The chosen stack
+       (0.8 mA, 200 um M1, body bias raised where the gate would pass VDD
+       less 60 mV) holds every gate on the rails at all five crossings. The
+       other corners and the op bench, which prints g1, g2 and the midpoint,
+       are not built yet (``unbuilt:bench:op``).
    * - 2
      - At ss, 0 C and 0.585 V a 240 um PMOS M2 carries only 0.66 mA. The
        servo runs into its rail, M1 is left at 38 mV drain-source and S11
@@ -63,8 +71,12 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - The kind of M2 is the first decision of the sizing study, and both
        candidates are recorded with their budgets.
-     - The sizing study at ss and fs, 0 C, 0.585 V, kept as a test case.
-       Not built yet (``unbuilt:study:cs_gain``).
+     - The sizing study compares an NMOS and a PMOS M2 at ss and fs, 0 C,
+       0.585 V and the other crossings, and chooses a PMOS. An NMOS on top
+       needs its gate above the rail at every crossing of every candidate.
+       The PMOS gate at ss, 0 C needs its well forward-biased by about
+       0.49 V to stay above 0.05 V. The CS stage itself is set in part 2
+       (``unbuilt:study:cs_gain``).
    * - 3
      - The planned stack does not reach 7 dB of S21 even at tt, 27 C,
        0.65 V. Ported values gave an in-band minimum of -3.9 dB, and
@@ -97,9 +109,13 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - Rin = (ro + ZL) / (1 + gmT ro) must stay at or below 116 ohm, and the
        CG gain is kept inside the window that this leaves.
-     - The sizing study prints Rin at each corner, and the sp bench gives
-       s11_max_db. Not built yet (``unbuilt:study:input_match``,
-       ``unbuilt:bench:sp``).
+     - The sizing study prints Rin and the CG gain window at each of its
+       five crossings. It holds S11 over the whole band with M1's source
+       node capacitance and Ls1 in shunt, which lowers the largest Rin from
+       116 to about 86 to 90 ohm for the chosen 200 um M1. A test holds
+       the study's gm + gmb and ro to a second simulation of the input
+       impedance within 5%. The sp bench, which gives s11_max_db, is not
+       built yet (``unbuilt:bench:sp``).
    * - 6
      - ngspice gives the source resistor the circuit temperature. At 85 C a
        true NF of 6.0 dB reads 5.33 dB, and the planned cross-check at 27 C

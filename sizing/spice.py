@@ -1,0 +1,120 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# a run that has not finished by then is hung, and fails
+TIMEOUT_S = 300
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / os.environ.get("SIZING_KIT", KIT)
+    init = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"no ngspice set-up of the kit at {init}")
+    return kit
+
+
+def header(process, temp):
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process!r}")
+    return f".lib cornerMOSlv.lib mos_{process}\n.temp {temp:g}\n.options tnom=27\n"
+
+
+def run(folder, deck, outputs=()):
+    """Runs one deck in its own folder and returns ngspice's standard output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit = kit_root()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+
+    env = dict(os.environ, PDK=kit.name, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_S,
+        )
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{folder}: ngspice did not finish") from error
+    (folder / "stdout.txt").write_text(done.stdout)
+    (folder / "stderr.txt").write_text(done.stderr)
+
+    if done.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {done.returncode}")
+    for line in (done.stdout + done.stderr).splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{folder}: {line.strip()}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise SpiceError(f"{folder}: ngspice wrote no {name}")
+    return done.stdout
+
+
+def run_all(jobs, workers=None):
+    """Runs (folder, deck, outputs) jobs, one ngspice process per job."""
+    workers = workers or min(8, os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def printed(text, names):
+    """Reads 'name = value' lines; every name must appear exactly once."""
+    values = {}
+    for line in text.splitlines():
+        found = PRINTED.match(line)
+        if found and found.group(1) in names:
+            if found.group(1) in values:
+                raise SpiceError(f"{found.group(1)} is printed twice")
+            values[found.group(1)] = float(found.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"not printed: {', '.join(missing)}")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise SpiceError(f"{name} is not a number")
+    return values
+
+
+def table(path, columns):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no table {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SpiceError(f"{path}: no data")
+    names = lines[0]
+    if len(names) != columns:
+        raise SpiceError(f"{path}: {len(names)} columns, expected {columns}")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise SpiceError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise SpiceError(f"{path}: ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: a value is not a number")
+    return names, data
