@@ -9,7 +9,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 
 .PHONY: all cells venv test test-rust test-sizing sizing sizing-check signoff clean
 
-all: cells
+all: cells venv
 
 $(WEAVE): $(SOURCES)
 	$(CARGO) build --release --locked

@@ -6,7 +6,7 @@ basalt-weave designs a forward-body-biased, current-reuse common-gate/common-sou
 
 | command | what it does |
 |---|---|
-| `make` | builds `weave` and every cell into build/<cell>/ (spice, gds, lef) |
+| `make` | builds `weave` and every cell into build/<cell>/ (spice, gds, lef), and the Python environment that the study and the fault scripts use |
 | `make test` | runs the Rust tests and the study's tests, builds every cell and runs `signoff run signoff/primitives.toml` |
 | `make sizing` | runs the sizing study (about 4 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/ and cells/lna_cgcs/sizes.toml |
 
