@@ -338,11 +338,16 @@ def write_report(curves, scans, results, chosen):
         f"({fingers * stack.FINGER_WIDTH:g} um) in an isolated p-well. The stack carries {candidate.current * 1e3:g} mA. "
     )
     if candidate.tracking:
+        held = {
+            label: [entry.bias.crossing.label for entry in best["budgets"] if getattr(entry.bias, name).tracking]
+            for name, label in (("m1", "M1"), ("m2", "M2"))
+        }
+        where = "; ".join(f"{label} at {', '.join(places)}" for label, places in held.items() if places) or "at no crossing"
         out[-1] += (
-            f"M1's body is forward-biased by {candidate.m1_forward:g} V where its gate then stays at or below VDD less "
-            f"{stack.GATE_HOLD * 1e3:.0f} mV, and where it would not (slow and cold), the gate is held there and the body is "
-            "raised until M1 carries the current. This is the corner-tracking body bias of the plan, and it is what lets one "
-            "M1 width meet the gate budget and the input match at every crossing. "
+            f"Both bodies are forward-biased by {candidate.m1_forward:g} V where the gates then stay "
+            f"{stack.GATE_HOLD * 1e3:.0f} mV inside VDD and ground, and where they would not, the gate is held there and "
+            f"the body is driven until the device carries the current ({where}). This is the corner-tracking body bias of "
+            "the plan, and it is what lets one M1 width meet the gate budget and the input match at every crossing. "
         )
     else:
         out[-1] += f"M1's body is forward-biased by {candidate.m1_forward:g} V at every crossing. "
@@ -381,12 +386,16 @@ def write_report(curves, scans, results, chosen):
     out.append("")
     out.append(fit_table(curves))
     out.append("")
+    offsets = [(curve["vth_fit"] - curve["vth_kit"]) * 1e3 for curve in curves.values()]
+    excess = [curve["shift_fit"] / curve["shift_kit"] - 1 for curve in curves.values()]
     out.append(
         "The second method is the kit's own threshold, the vth output of the PSP model, read on the same device at "
-        f"VGS {vth.KIT_POINT_VGS:g} V and VDS {vth.VDS * 1e3:.0f} mV, at 0 V and at 0.3 V forward bias. PSP's vth lies "
-        "about 60 to 85 mV below the extrapolated threshold at every corner, because it is defined in weak inversion "
-        "without the mobility reduction that bends the strong-inversion curve. Its drop from 0 to 0.3 V forward bias, "
-        "the figure that the design uses, agrees with the fitted curve's within the columns above."
+        f"VGS {vth.KIT_POINT_VGS:g} V and VDS {vth.VDS * 1e3:.0f} mV, at 0 V and at 0.3 V forward bias. PSP's vth is "
+        "defined otherwise than the extrapolated threshold and lies "
+        f"{min(offsets):.0f} to {max(offsets):.0f} mV below the fitted curve at 0.3 V, so the two are compared by their drop "
+        "from 0 to 0.3 V forward bias, which is the figure that the design uses. The fitted drop is "
+        f"{min(excess) * 100:.0f} to {max(excess) * 100:.0f}% larger than PSP's at the five corners, and a test holds it "
+        "within 25% at tt, 27 C."
     )
     out.append("")
     out.append("![threshold against bulk voltage](sizing/vth_vbs.png)")
@@ -397,8 +406,10 @@ def write_report(curves, scans, results, chosen):
     out.append("## Input device")
     out.append("")
     out.append(
-        "The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground, because "
-        "the isolated well's junction holds it there above a few hundred MHz behind the 10 kOhm feed. M1's source node also "
+        "The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. "
+        "In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, "
+        "estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to "
+        "40 ohm across the band, so the gmb that reaches the input is less than this part counts. M1's source node also "
         "carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 "
         f"resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the "
         f"CG voltage gain ZL / Rin. Without the node's reactance that Rin would be {budget.rin_window_real():.1f} ohm."
@@ -407,8 +418,8 @@ def write_report(curves, scans, results, chosen):
     out.append(
         f"The width is chosen by a scan over M1's finger count at the candidate's current and body bias, with the midpoint "
         f"at {search.SCAN_SPLIT:g} of the headroom and Ls1 resonating each width at tt. The widest window over all five "
-        "crossings is taken among the widths that keep M1's gate and body on the rails at the most crossings. A wider M1 "
-        "needs less gate voltage but loads the input, and past about 360 um no Rin meets S11 over the band."
+        "crossings is taken among the widths that keep M1's gate and body on the rails, with an Rin that meets S11, at "
+        "the most crossings. A wider M1 needs less gate voltage but loads the input, which narrows the window."
     )
     out.append("")
     out.append(width_rows(scan))

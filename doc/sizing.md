@@ -4,7 +4,7 @@ This report is written by `make sizing` (sizing/study.py), which also writes cel
 
 ## Design
 
-The input device M1 is an sg13_lv_nmos of 100 fingers of 2 um at l 0.13 um (200 um) in an isolated p-well. The stack carries 0.8 mA. M1's body is forward-biased by 0.3 V where its gate then stays at or below VDD less 60 mV, and where it would not (slow and cold), the gate is held there and the body is raised until M1 carries the current. This is the corner-tracking body bias of the plan, and it is what lets one M1 width meet the gate budget and the input match at every crossing. The CS device M2 is a PMOS of 100 fingers of 2 um. The source choke Ls1 is 3.62 nH, which resonates M1's source node (211 fF at tt) at 5.73 GHz, the geometric centre of the band, and the midpoint is held so that M1 takes 0.65 of the headroom.
+The input device M1 is an sg13_lv_nmos of 100 fingers of 2 um at l 0.13 um (200 um) in an isolated p-well. The stack carries 0.8 mA. Both bodies are forward-biased by 0.3 V where the gates then stay 60 mV inside VDD and ground, and where they would not, the gate is held there and the body is driven until the device carries the current (M1 at ss, 0 C, 0.585 V; M2 at ss, 0 C, 0.585 V, fs, 0 C, 0.585 V). This is the corner-tracking body bias of the plan, and it is what lets one M1 width meet the gate budget and the input match at every crossing. The CS device M2 is a PMOS of 100 fingers of 2 um. The source choke Ls1 is 3.62 nH, which resonates M1's source node (211 fF at tt) at 5.73 GHz, the geometric centre of the band, and the midpoint is held so that M1 takes 0.65 of the headroom.
 
 The CS device is a PMOS (`track_pmos`). Its stack holds every gate and body on the rails at 5 of 5 crossings, with a least S21 bound of 2.28 dB at ss, 85 C, 0.585 V. The best NMOS candidate (`track_nmos`) holds the rails at 1 of 5 crossings, with no S21 bound at tt, 27 C, 0.65 V, where a device cannot carry the current within its bias range. At tt, 27 C, 0.65 V its gates come to g1 0.472 V and g2 not reached against a top rail of 0.600 V.
 
@@ -28,7 +28,7 @@ The threshold is extracted by linear extrapolation at the point of largest gm, w
 | tt | 0 | 0.5530 | 0.2275 | 0.8546 | 0.07 | 0.5121 | 0.4257 | 40.9 | 35.7 |
 | tt | 85 | 0.4936 | 0.2321 | 0.7500 | 0.13 | 0.4483 | 0.3892 | 45.3 | 37.6 |
 
-The second method is the kit's own threshold, the vth output of the PSP model, read on the same device at VGS 0.45 V and VDS 50 mV, at 0 V and at 0.3 V forward bias. PSP's vth lies about 60 to 85 mV below the extrapolated threshold at every corner, because it is defined in weak inversion without the mobility reduction that bends the strong-inversion curve. Its drop from 0 to 0.3 V forward bias, the figure that the design uses, agrees with the fitted curve's within the columns above.
+The second method is the kit's own threshold, the vth output of the PSP model, read on the same device at VGS 0.45 V and VDS 50 mV, at 0 V and at 0.3 V forward bias. PSP's vth is defined otherwise than the extrapolated threshold and lies 59 to 86 mV below the fitted curve at 0.3 V, so the two are compared by their drop from 0 to 0.3 V forward bias, which is the figure that the design uses. The fitted drop is 15 to 21% larger than PSP's at the five corners, and a test holds it within 25% at tt, 27 C.
 
 ![threshold against bulk voltage](sizing/vth_vbs.png)
 
@@ -36,9 +36,9 @@ Figure 1. Made by `make sizing`, runs build/sizing/runs/threshold/*.
 
 ## Input device
 
-The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground, because the isolated well's junction holds it there above a few hundred MHz behind the 10 kOhm feed. M1's source node also carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the CG voltage gain ZL / Rin. Without the node's reactance that Rin would be 116.1 ohm.
+The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to 40 ohm across the band, so the gmb that reaches the input is less than this part counts. M1's source node also carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the CG voltage gain ZL / Rin. Without the node's reactance that Rin would be 116.1 ohm.
 
-The width is chosen by a scan over M1's finger count at the candidate's current and body bias, with the midpoint at 0.5 of the headroom and Ls1 resonating each width at tt. The widest window over all five crossings is taken among the widths that keep M1's gate and body on the rails at the most crossings. A wider M1 needs less gate voltage but loads the input, and past about 360 um no Rin meets S11 over the band.
+The width is chosen by a scan over M1's finger count at the candidate's current and body bias, with the midpoint at 0.5 of the headroom and Ls1 resonating each width at tt. The widest window over all five crossings is taken among the widths that keep M1's gate and body on the rails, with an Rin that meets S11, at the most crossings. A wider M1 needs less gate voltage but loads the input, which narrows the window.
 
 | fingers | width (um) | source node C at tt (fF) | Ls1 (nH) | crossings on the rails | least CG gain window |
 |---|---|---|---|---|---|
