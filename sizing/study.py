@@ -23,9 +23,9 @@ MADE_BY = "`make sizing`"
 
 
 def thresholds():
-    jobs = {(process, temp): RUNS / "threshold" / f"{process}_{temp}" for process, temp in THRESHOLD_CORNERS}
-    spice.run_all([(folder, threshold.deck(*key), ()) for key, folder in jobs.items()])
-    return {key: threshold.curve(folder, *key) for key, folder in jobs.items()}
+    folders = {(process, temp): RUNS / "threshold" / f"{process}_{temp}" for process, temp in THRESHOLD_CORNERS}
+    texts = spice.run_all([threshold.job(folder, *key) for key, folder in folders.items()])
+    return {key: threshold.read(folder, text) for (key, folder), text in zip(folders.items(), texts)}
 
 
 def plot_thresholds(curves, path):

@@ -36,13 +36,23 @@ def deck(process, temp):
     return "\n".join(lines) + "\n"
 
 
+OUTPUTS = tuple(f"sweep_{index:02d}.txt" for index in range(len(vth.VBS)))
+
+
+def job(folder, process, temp):
+    return (folder, deck(process, temp), OUTPUTS)
+
+
 def curve(folder, process, temp):
+    """Runs the deck and reads its curve."""
+    return read(folder, spice.run(*job(folder, process, temp)))
+
+
+def read(folder, text):
     """Extracted thresholds, the fit of equation (1) and the kit's own threshold at one point."""
     folder = Path(folder)
-    outputs = [f"sweep_{index:02d}.txt" for index in range(len(vth.VBS))]
-    text = spice.run(folder, deck(process, temp), outputs)
     thresholds = []
-    for name in outputs:
+    for name in OUTPUTS:
         _, data = spice.table(folder / name, 2)
         thresholds.append(vth.threshold_elr(data[:, 0], data[:, 1], vth.VDS, vth.SWEEP_STEP, vth.SWEEP_COUNT))
     vbs = np.array(vth.VBS)
