@@ -40,9 +40,10 @@ sizing: venv
 test-sizing: venv
 	$(PYTHON) -m pytest -q sizing/tests
 
-# the committed report and sizes must be what the study writes
+# the committed report and sizes must be what the study writes, with no file left uncommitted
 sizing-check: sizing
 	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml
+	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs)"
 
 # only a last line of SIGNOFF PASS is signed off
 signoff: cells venv
