@@ -42,8 +42,8 @@ test-sizing: venv
 
 # the committed report and sizes must be what the study writes, with no file left uncommitted
 sizing-check: sizing
-	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml
-	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs)"
+	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml sizing/lna_cgcs_study.spice
+	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs sizing/lna_cgcs_study.spice)"
 
 # only a last line of SIGNOFF PASS is signed off
 signoff: cells venv

@@ -22,10 +22,14 @@ planted faults metal_spacing_cut and well_junction_dropped, ``.ci/run`` and
 ``signoff/pending``. The first part of the sizing study is built
 (``sizing/``, report ``doc/sizing.md``): the body-effect fit, the input
 device and the budgets at five crossings (tt, 27 C, 0.65 V, ss and fs at
-0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). The second
-part of the study, the block's benches, the bias circuits and the block
-itself are not built yet. A case that is still open is held by the named row
-of ``signoff/pending`` until the test that covers it exists.
+0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). Its second
+part is built too: the stages, the output networks, the transistor bias
+(replica, midpoint servo, body-bias generators with their clamp), the noise
+budget and the stability sweep at schematic level, with the lumped inductor
+model ``models/inductor.spice`` and the study's schematic
+``sizing/lna_cgcs_study.spice``. The block's benches and the block itself are
+not built yet. A case that is still open is held by the named row of
+``signoff/pending`` until the test that covers it exists.
 
 Severity is high where the design cannot meet its specification or where
 sign-off can pass a broken design. It is medium where a correct design is
@@ -88,9 +92,13 @@ The failing cases were found with short ngspice probes at schematic level
        isolated body, series interstage peaking as in equation (5) of the
        paper, an output L-match, Rd2 out of the DC path and a lower current
        with a wider M1. The study is second in the order of work.
-     - The sizing report with the budgets and at least three recorded
-       attempts per unmet row, then the sp bench. Not built yet
-       (``unbuilt:study:cs_gain``, ``unbuilt:bench:sp``).
+     - The second part of the sizing study gives the gain budget per stage
+       at 3.1, 6.85 and 10.6 GHz beside equation (5), searches the four
+       output networks with the stack current and the CS width, and
+       records three attempts on every row it does not meet
+       (``doc/sizing.md``, result table and attempts). S21 stays below
+       7 dB at every crossing and stays pending (``unbuilt:row:s21``); the
+       sp bench is not built yet (``unbuilt:bench:sp``).
    * - 4
      - A replica at 1/50 that keeps the 38.3 ohm source resistor sets M1 to
        0.70 to 0.94 mA at every corner. S21 falls by 2.6 dB and NF rises by
@@ -99,9 +107,11 @@ The failing cases were found with short ngspice probes at schematic level
      - The replica's source resistor is an rppd strip of N times the DC
        resistance of Ls1, and the replica drain is held at M1's drain
        voltage.
-     - The op bench holds M1's current within 5% of its target at every
-       corner, temperature and supply. Not built yet
-       (``unbuilt:study:bias_servo``, ``unbuilt:bench:op``).
+     - The study's bias has an rppd replica resistor of 100 times the DC
+       resistance of Ls1 and an amplifier that holds the replica's drain at
+       d1. The study's result runs hold M1's current within 5% of its
+       target at its seven crossings (``doc/sizing.md``, bias table). The
+       op bench at every corner is not built yet (``unbuilt:bench:op``).
    * - 5
      - The input match was budgeted from 1/gmT alone. At tt gm + gmb is
        19.4 mS, yet ro is 494 ohm at 0.19 V drain-source and Zin is
@@ -123,9 +133,11 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - The source resistor is held at 290 K by its instance temperature, and
        the noiseless-source cross-check also runs at 85 C.
-     - Test that noise and noise_check agree within 0.2 dB at tt and at
-       85 C, on the schematic and the extracted netlist. Not built yet
-       (``unbuilt:bench:noise``, ``unbuilt:bench:noise_check``).
+     - The study takes NF with the source at 290 K and checks it at
+       ss, 85 C against a deck with a noiseless source (within 0.1 dB, see
+       finding 16). The benches on the schematic and the extracted netlist
+       are not built yet (``unbuilt:bench:noise``,
+       ``unbuilt:bench:noise_check``).
    * - 7
      - The plan had no noise budget. Ported values give an NF maximum of
        5.94 dB at tt and 7.72 dB at ss, 85 C, and a search for NF alone
@@ -133,7 +145,11 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - The study keeps an NF budget per contributor (Ls1 and Ld1 losses,
        M1, M2, Rd2) at ss, 85 C.
-     - The sizing report, then the noise bench. Not built yet
+     - The second part of the sizing study lists each contributor's share
+       of the output noise (M1, M2, the losses of every inductor, Rd2, the
+       gate and body feeds, the MIM losses and the bias block) at 3.1, 6.85
+       and 10.6 GHz, at tt and at ss, 85 C. NF stays pending
+       (``unbuilt:row:nf``), and the noise bench is not built yet
        (``unbuilt:bench:noise``).
    * - 8
      - A fault planted in the placement file changes netlist and GDS alike,
@@ -159,8 +175,10 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - Every bench feeds ibias from a PMOS mirror on vdd, and the servo's
        input and output ranges are held to the rails.
-     - The op bench figures for g1, g2 and the midpoint. Not built yet
-       (``unbuilt:study:bias_servo``, ``unbuilt:bench:op``).
+     - Every run of the study's result feeds ibias from a PMOS mirror on
+       vdd into the transistor bias, and each run's gates and bodies are
+       checked against the rails, with a test that flags a gate above the
+       rail. The op bench is not built yet (``unbuilt:bench:op``).
    * - 10
      - Inductance in the loop from M1's gate through C1 makes the LNA
        unstable, and Magic extracts only R and C. With 0.32 nH mu is 0.0 at
@@ -169,7 +187,9 @@ The failing cases were found with short ngspice probes at schematic level
      - C1 is split and drawn tight against M1 with a short return. The
        schematic benches sweep 0 to 0.5 nH of gate-loop inductance and need
        mu above 1 over the sweep at every corner.
-     - The stability sweep of the sp bench at every corner. Not built yet
+     - The study sweeps 0, 0.25 and 0.5 nH in series with C1's return at
+       its seven crossings, and its search costs mu in band at 0.5 nH. The
+       stability sweep of the sp bench at every corner is not built yet
        (``unbuilt:bench:sp``). Case R2 widens this finding.
    * - 11
      - A pending copy that holds the locked wildcard ``lna_cgcs:*`` gives
@@ -274,9 +294,12 @@ case.
      - ``models/inductor.spice`` gets a realistic winding and substrate
        capacitance for each inductance value before the sizing study, and
        the datasheet states it as the largest allowed.
-     - Every bench through the inductor model. Not built yet. The rule goes
-       into the model's description, and the case stays open under
-       ``unbuilt:model:inductor``.
+     - ``models/inductor.spice`` carries a winding and a substrate
+       capacitance as parameters, and the study runs every coil with an
+       allowance of 2 fF across the winding and 10 fF from each terminal
+       to the substrate. A value for each inductance, tied to a drawn coil
+       and stated in the datasheet, is not set yet, so the case stays open
+       under ``unbuilt:model:inductor``.
    * - R4
      - The test of the hand-over two-port compares only S21 and NF in dB at
        three frequencies. An ideal 50 ohm two-port with fitted gain and
@@ -287,3 +310,91 @@ case.
        NF at several source impedances.
      - The two-port's test. Not built yet, and the case stays open under
        ``unbuilt:handover:veriloga_twoport``.
+
+Findings of the second round
+----------------------------
+
+The plan's later changes were read again with ngspice probes on the decks of
+the second feasibility search. The four findings below were entered with the
+second part of the sizing study, which shows each case with the shortest run
+that the study makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - 15
+     - cap_cmim has no substrate pin, so a study that uses it never sees the
+       bottom plate's path to the substrate. In the best design of the
+       second search, Cc of 19.2 pF drawn as four cap_rfcmim units with the
+       substrate pin on ground took the least S21 at tt from 5.54 to
+       -1.17 dB, at 10.6 GHz.
+     - high
+     - Every MIM of the study is a bank of cap_rfcmim units with the
+       substrate pin on vss (``sizing/mim.py``), the bottom plate on the
+       side of lower impedance, and the area of each bank counted.
+     - Fixed in the study. A test holds the bottom-plate capacitance of one
+       unit at 1 GHz to the hand calculation from the kit's cap_rfcmim
+       parameters within 5% (46.96 fF against 46.957 fF for a 75 um unit).
+       The study puts each coupling capacitor's bottom plate on the side
+       of lower impedance, found by a current injection at tt. On the
+       chosen design (Cc of 1.9 pF) the least S21 at tt is -3.01 dB with
+       ideal capacitors and -2.94 dB with the bottom plates (``make
+       sizing``). The second search's design, with its 19.2 pF Cc, was not
+       rerun, because the study's search never reached it. The cmim_bank
+       primitive and the passives bench are not built yet
+       (``unbuilt:primitive:cmim_bank``).
+   * - 16
+     - ngspice gives the source resistor the circuit temperature, so at 85 C
+       a true NF of 6.06 dB reads 5.39 dB, and NF binds at hot rather than
+       at slow and cold. A 3 dB resistive tee at 85 C reads 3.00 dB with
+       ngspice's own noise figure and 3.49 dB referred to 290 K. A probe of
+       this round also showed that ngspice 45 adds the nominal temperature
+       to a resistor's instance temperature: ``temp=16.85`` puts the
+       source at 317 K, not 290 K, when tnom is 27 C.
+     - high
+     - The study's cost and report take NF with the source resistor at
+       290 K by its instance temperature (``temp=-10.15`` with tnom at
+       27 C, written by ``sizing/noise.py``), F being the total output noise
+       over the source's part.
+     - Fixed in the study. Tests: the tee at 85 C reads 3.48 dB by the
+       study's function (hand calculation 3.4814 dB, within 0.01 dB of
+       3.49), a noiseless amplifier reads 0 dB at 27 and 85 C, the
+       instance-temperature rule reads 317 K for ``temp=16.85``, and the
+       NF of the study's design at ss, 85 C agrees with a separate deck
+       whose source is noiseless within 0.1 dB. The noise benches are not
+       built yet (``unbuilt:bench:noise``, ``unbuilt:bench:noise_check``).
+   * - 17
+     - Every optimum of the PMOS candidate put M2's well within 15 mV of
+       ground. At ff, 85 C, 0.715 V that drew 9.1 uA through Rb2 (10.1 uA
+       with the kit's pnpMPA at M2's source area) against the 2 uA row.
+     - high
+     - Each body generator drives its body with a one-sided current of at
+       most 1 uA above a divider floor, and that limit is the clamp, which
+       holds at every temperature. The study runs the generator at ff and
+       fs, 85 C, 0.715 V and reports both body currents, the pnpMPA
+       collector current and an estimate of M1's vertical NPN.
+     - Fixed in the study. A test flags a body at 2.01 uA, passes one at
+       1.99 uA and picks the worse of two devices in both orders. With both
+       body replicas forced off, so that each drive runs into its limit,
+       M2's well stays at 0.25 V at ff, 85 C, 0.715 V. The op bench is not
+       built yet (``unbuilt:bench:op``).
+   * - 18
+     - A per-finger netlist without junction values gets unshared areas
+       silently. 8 fingers of 2 um give 12.57 fF of drain capacitance with
+       the drawn shares and 14.89 fF with none written, because the kit
+       computes end-strip areas for any value left out.
+     - high
+     - Every MOS element carries as, ad, ps and pd, and a zero that is
+       meant is written as 1e-20.
+     - Fixed in the study: its netlister writes all four values on every
+       finger, and ``sizing/spice.py`` refuses to run a deck with a MOS
+       instance that lacks one. Tests: the 8-finger case gives 12.57 fF
+       within 2% at tt, and a line without any one of the four values
+       fails. The generator's netlister is not per-finger yet, which the
+       issue on per-finger netlists takes.

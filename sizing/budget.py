@@ -112,3 +112,11 @@ def s21_bound_db(cg_gain, cs_gain, rin_max):
 
 def parallel(*resistances):
     return 1 / sum(1 / value for value in resistances)
+
+
+def worst_body(currents):
+    """Device with the largest body current magnitude, that current, and whether it meets the 2 uA row."""
+    name, amps = worst({key: abs(value) for key, value in currents.items()}, "max")
+    if not math.isfinite(amps):
+        raise ValueError(f"the body current of {name} is not a number")
+    return name, amps, body_current_ok(amps)

@@ -62,3 +62,54 @@ def fingers_of(name, device, nets, finger_width, length, fingers, dummies=1):
             f" as={source_area:.6g}p ad={drain_area:.6g}p ps={source_perimeter:.6g}u pd={drain_perimeter:.6g}u"
         )
     return lines
+
+
+def lump(lines, size):
+    """Merges each run of size fingers of a per-finger netlist into one instance of their summed width and junctions.
+
+    Dummies stay as they are. The search uses this to cut the device count tenfold, and every reported figure
+    comes from the per-finger form.
+    """
+    if size < 1:
+        raise ValueError("a lump holds one finger at least")
+    merged, run = [], []
+
+    def flush():
+        if not run:
+            return
+        fields = [dict(field.split("=") for field in line.split()[6:]) for line in run]
+        head = run[0].split()
+        width = sum(float(entry["w"].rstrip("u")) for entry in fields)
+        total = {key: sum(float(entry[key].rstrip("pu")) for entry in fields) for key in ("as", "ad", "ps", "pd")}
+        merged.append(
+            f"{head[0]}_{len(run)} {' '.join(head[1:6])} w={width:g}u l={fields[0]['l']} ng=1"
+            f" as={total['as']:.6g}p ad={total['ad']:.6g}p ps={total['ps']:.6g}u pd={total['pd']:.6g}u"
+        )
+        run.clear()
+
+    for line in lines:
+        name = line.split()[0]
+        if not name.rsplit("_", 1)[-1].startswith("f"):
+            flush()
+            merged.append(line)
+            continue
+        run.append(line)
+        if len(run) == size:
+            flush()
+    flush()
+    return merged
+
+
+def source_diffusion(device, finger_width, length, fingers):
+    """Area (um2) and perimeter (um) of an array's source diffusion, the dummies' drains included."""
+    lines = fingers_of("m", device, {"d": "d", "g": "g", "s": "s", "b": "b"}, finger_width, length, fingers)
+    area = perimeter = 0.0
+    for line in lines:
+        fields = dict(field.split("=") for field in line.split()[6:])
+        area += float(fields["as"].rstrip("p"))
+        perimeter += float(fields["ps"].rstrip("u"))
+        # a dummy's drain is tied to the source
+        if not line.split()[0].rsplit("_", 1)[-1].startswith("f"):
+            area += float(fields["ad"].rstrip("p"))
+            perimeter += float(fields["pd"].rstrip("u"))
+    return area, perimeter

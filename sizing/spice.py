@@ -18,6 +18,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 
 
+# the kit computes unshared end-strip areas for a junction value left out, so every MOS line must carry all four
+MOS_LINE = re.compile(r"^\s*x\S*\s.*\bsg13_(lv|hv)_(nmos|pmos)\b", re.IGNORECASE)
+JUNCTIONS = ("as", "ad", "ps", "pd")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -39,9 +44,27 @@ def header(process, temp):
     return f".lib cornerMOSlv.lib mos_{process}\n.temp {temp:g}\n.options tnom=27\n"
 
 
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+
+
+def passives(res="typ", cap="typ"):
+    """Resistor, MIM, diode and bipolar libraries; the bipolar models follow the resistor corner.
+
+    The diode corners move only the Schottky diode, so the typical one is always taken.
+    """
+    for corner in (res, cap):
+        if corner not in PASSIVE_CORNERS:
+            raise SpiceError(f"unknown passive corner {corner!r}")
+    return f".lib cornerRES.lib res_{res}\n.lib cornerCAP.lib cap_{cap}\n.lib cornerHBT.lib hbt_{res}\n.lib cornerDIO.lib dio_tt\n"
+
+
 def run(folder, deck, outputs=()):
     """Runs one deck in its own folder and returns ngspice's standard output."""
     folder = Path(folder)
+    unshared = [line for line in deck.splitlines()
+                if MOS_LINE.match(line) and not all(re.search(rf"\s{key}=\S", line) for key in JUNCTIONS)]
+    if unshared:
+        raise SpiceError(f"{folder}: a MOS instance without as, ad, ps and pd: {unshared[0].split()[0]}")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -73,11 +96,27 @@ def run(folder, deck, outputs=()):
     return done.stdout
 
 
-def run_all(jobs, workers=None):
-    """Runs (folder, deck, outputs) jobs, one ngspice process per job."""
-    workers = workers or min(8, os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+def workers():
+    return min(8, os.cpu_count() or 1)
+
+
+def run_all(jobs, count=None, errors=False):
+    """Runs (folder, deck, outputs) jobs, one ngspice process per job.
+
+    With errors, a failed run gives its SpiceError in place of its output instead of raising.
+    """
+    count = count or workers()
+
+    def one(job):
+        try:
+            return run(*job)
+        except SpiceError as error:
+            if errors:
+                return error
+            raise
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(one, jobs))
 
 
 def printed(text, names):

@@ -52,13 +52,17 @@ def mv(volts):
     return round(volts, 3)
 
 
-def bias(candidate, m1_fingers, ls1, split, crossing):
-    """Voltages of the stack with the midpoint held at split of the headroom above M1's source drop."""
+def bias(candidate, m1_fingers, ls1, split, crossing, load=None):
+    """Voltages of the stack with the midpoint held at split of the headroom above M1's source drop.
+
+    load gives the DC resistances of Ld1 and of Ld2 with Rd2; Table 1's inductors and RD2 without it.
+    """
     current = candidate.current
     r_ls1 = budget.inductor_resistance(ls1)
-    r_ld1 = budget.inductor_resistance(TABLE1_HENRY["ld1"])
-    r_ld2 = budget.inductor_resistance(TABLE1_HENRY["ld2"])
-    drops = current * (r_ls1 + r_ld1 + r_ld2 + RD2)
+    if load is None:
+        load = (budget.inductor_resistance(TABLE1_HENRY["ld1"]), budget.inductor_resistance(TABLE1_HENRY["ld2"]) + RD2)
+    r_ld1, r_top = load
+    drops = current * (r_ls1 + r_ld1 + r_top)
     headroom = crossing.vdd - drops
     if headroom <= 0.02:
         raise ValueError(f"{candidate.name} has no headroom at {crossing.label}")

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import budget, search, spice, stack, threshold, vth  # noqa: E402
+from . import budget, lna, part2, schematic, search, spice, stack, threshold, vth  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "sizing" / "runs"
@@ -58,6 +58,30 @@ def plot_width_scan(candidate, table, path):
     axes.set_title(f"{candidate.title}: x where a gate or body leaves its rails or no Rin meets S11", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_band(part, path):
+    figure, (gain, noise) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
+    chosen = part["chosen"]
+    for crossing in part2.RESULT_CROSSINGS:
+        result = part["results"][chosen, crossing]
+        if part2.failed(result):
+            continue
+        band = lna.in_band(result["frequencies"])
+        line = gain.plot(result["frequencies"][band] / 1e9, 20 * np.log10(np.abs(result["s"][band, 1, 0])), linewidth=1, label=crossing.label)[0]
+        noise.plot(result["noise_frequencies"] / 1e9, result["nf"], linewidth=1, color=line.get_color())
+    gain.axhline(7.0, color="black", linewidth=0.8, linestyle="--")
+    noise.axhline(6.0, color="black", linewidth=0.8, linestyle="--")
+    gain.set_ylabel("S21 (dB)")
+    noise.set_ylabel("NF, source at 290 K (dB)")
+    noise.set_xlabel("frequency (GHz)")
+    gain.set_title("chosen design, per-finger netlist, transistor bias; dashed: the specification", fontsize=8)
+    for axes in (gain, noise):
+        axes.grid(True, linewidth=0.3)
+    gain.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
     plt.close(figure)
@@ -293,7 +317,7 @@ def reason(results, chosen):
     return text
 
 
-def write_sizes(results, chosen):
+def write_sizes(results, chosen, part=None):
     best = results[chosen]
     candidate = best["candidate"]
     lines = [
@@ -310,11 +334,14 @@ def write_sizes(results, chosen):
         f"length = {stack.LENGTH:.2f}",
         f"fingers = {candidate.m2_fingers}",
     ]
+    if part is not None:
+        lines[-1] = f"fingers = {part['chosen'].m2_fingers}"
+        lines += part2.sizes_lines(part["chosen"])
     SIZES.parent.mkdir(parents=True, exist_ok=True)
     SIZES.write_text("\n".join(lines) + "\n")
 
 
-def write_report(curves, scans, results, chosen):
+def write_report(curves, scans, results, chosen, part=None):
     best = results[chosen]
     candidate = best["candidate"]
     fingers, scan = scans[width_key(candidate)]
@@ -323,15 +350,19 @@ def write_report(curves, scans, results, chosen):
     runs = "build/sizing/runs"
 
     out = []
-    out.append("# Sizing study, part 1")
+    out.append("# Sizing study")
     out.append("")
     out.append(
-        "This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml. "
-        "Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, "
-        f"each run in its own folder under {runs}."
+        "This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the "
+        "study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the "
+        f"kit's models and one ngspice thread per run, each run in its own folder under {runs}. Part 1 chooses the "
+        "devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the "
+        "transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing."
     )
     out.append("")
-    out.append("## Design")
+    out.append("## Part 1: devices and budgets")
+    out.append("")
+    out.append("### Design")
     out.append("")
     out.append(
         f"The input device M1 is an sg13_lv_nmos of {fingers} fingers of {stack.FINGER_WIDTH:g} um at l {stack.LENGTH:g} um "
@@ -374,7 +405,7 @@ def write_report(curves, scans, results, chosen):
     )
     out.append("")
 
-    out.append("## Body effect of sg13_lv_nmos")
+    out.append("### Body effect of sg13_lv_nmos")
     out.append("")
     out.append(
         f"The threshold is extracted by linear extrapolation at the point of largest gm, with the drain at {vth.VDS * 1e3:.0f} mV "
@@ -403,7 +434,7 @@ def write_report(curves, scans, results, chosen):
     out.append(f"Figure 1. Made by {MADE_BY}, runs {runs}/threshold/*.")
     out.append("")
 
-    out.append("## Input device")
+    out.append("### Input device")
     out.append("")
     out.append(
         "The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. "
@@ -433,7 +464,7 @@ def write_report(curves, scans, results, chosen):
     out.append(input_table(best))
     out.append("")
 
-    out.append("## Budgets at the crossings")
+    out.append("### Budgets at the crossings")
     out.append("")
     out.append(
         "The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each inductor's series resistance set for "
@@ -447,7 +478,7 @@ def write_report(curves, scans, results, chosen):
     out.append(summary_rows(results))
     out.append("")
     for name, result in results.items():
-        out.append(f"### `{name}`: {result['candidate'].title}")
+        out.append(f"#### `{name}`: {result['candidate'].title}")
         out.append("")
         out.append(f"{MADE_BY}, runs {runs}/devices/*.")
         out.append("")
@@ -458,12 +489,19 @@ def write_report(curves, scans, results, chosen):
         out.append(gain_table(result))
         out.append("")
 
+    if part is not None:
+        lines, _ = part2.report(part)
+        out += lines
     REPORT.write_text("\n".join(out).rstrip() + "\n")
 
 
 def main():
     try:
         curves, scans, results, chosen = run_study()
+        start = results[chosen]
+        if (start["candidate"].m2_device, start["fingers"], start["candidate"].current) != ("sg13_lv_pmos", part2.PORTED.m1_fingers, part2.PORTED.current):
+            raise ValueError(f"part 2 starts from a PMOS CS at {part2.PORTED.current * 1e3:g} mA, and part 1 chose {chosen}")
+        part = part2.run(RUNS)
     except (spice.SpiceError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -471,8 +509,11 @@ def main():
     plot_thresholds(curves, FIGURES / "vth_vbs.png")
     candidate = results[chosen]["candidate"]
     plot_width_scan(candidate, scans[width_key(candidate)][1], FIGURES / "m1_width.png")
-    write_sizes(results, chosen)
-    write_report(curves, scans, results, chosen)
+    plot_band(part, FIGURES / "lna_band.png")
+    write_sizes(results, chosen, part)
+    write_report(curves, scans, results, chosen, part)
+    netlist, _ = lna.study_netlist(part["chosen"])
+    schematic.STUDY_NETLIST.write_text(netlist)
     print(f"sizing: {chosen} chosen, report in {REPORT.relative_to(ROOT)}")
     return 0
 

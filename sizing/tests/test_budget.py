@@ -72,3 +72,23 @@ def test_s21_bound_by_hand():
     # 5 x 0.3 x 200 / 150 = 2, so 6.02 dB
     assert budget.s21_bound_db(5.0, 0.3, 100.0) == pytest.approx(20 * math.log10(2.0), abs=1e-9)
     assert budget.s21_bound_db(0.0, 0.3, 100.0) == -math.inf
+
+
+def test_body_current_check_at_the_row():
+    assert budget.worst_body({"m1": 0.1e-6, "m2": 2.01e-6}) == ("m2", 2.01e-6, False)
+    assert budget.worst_body({"m1": 0.1e-6, "m2": 1.99e-6}) == ("m2", 1.99e-6, True)
+
+
+def test_body_current_worst_of_two_in_both_orders():
+    assert budget.worst_body({"m1": 1.5e-6, "m2": 2.5e-6})[:2] == ("m2", 2.5e-6)
+    assert budget.worst_body({"m2": 2.5e-6, "m1": 1.5e-6})[:2] == ("m2", 2.5e-6)
+    assert budget.worst_body({"m1": 2.5e-6, "m2": 1.5e-6})[:2] == ("m1", 2.5e-6)
+    # a body current is a magnitude, so a negative reading counts by its size
+    assert budget.worst_body({"m1": -2.5e-6, "m2": 1.5e-6})[:2] == ("m1", 2.5e-6)
+
+
+def test_body_current_check_refuses_a_missing_value():
+    with pytest.raises(ValueError):
+        budget.worst_body({"m1": 1e-6, "m2": float("nan")})
+    with pytest.raises(ValueError):
+        budget.worst_body({})

@@ -54,3 +54,27 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(spice.SpiceError):
         spice.header("typical", 27)
+
+
+def drain_capacitance_deck(lines):
+    return "\n".join([
+        "drain capacitance", spice.header("tt", 27), *lines, "vd d 0 dc 0.65 ac 1", "vg g 0 0.5",
+        ".control", "set num_threads=1", "ac lin 1 1e9 1e9", "let cdd = abs(imag(i(vd))) / (2 * pi * 1e9)", "print cdd",
+        ".endc", ".end",
+    ]) + "\n"
+
+
+def test_eight_fingers_give_the_drawn_drain_capacitance(tmp_path):
+    nets = {"d": "d", "g": "g", "s": "0", "b": "0"}
+    lines = mos.fingers_of("m", "sg13_lv_nmos", nets, 2.0, 0.13, 8, dummies=0)
+    out = spice.run(tmp_path / "fingers", drain_capacitance_deck(lines))
+    assert spice.printed(out, ["cdd"])["cdd"] == pytest.approx(12.57e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("key", ["as", "ad", "ps", "pd"])
+def test_a_mos_line_without_a_junction_value_fails(tmp_path, key):
+    nets = {"d": "d", "g": "g", "s": "0", "b": "0"}
+    lines = mos.fingers_of("m", "sg13_lv_nmos", nets, 2.0, 0.13, 2, dummies=0)
+    lines[1] = " ".join(field for field in lines[1].split() if not field.startswith(key + "="))
+    with pytest.raises(spice.SpiceError, match="without as, ad, ps and pd"):
+        spice.run(tmp_path / key, drain_capacitance_deck(lines))

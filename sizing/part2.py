@@ -1,0 +1,759 @@
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import budget, lna, network, schematic, search, servo, spice
+from .device import Crossing
+
+# the crossings of part 1, and the hot fast ones where the body current peaks
+HOT_FAST = (Crossing("ff_85", "ff", 85, 0.715), Crossing("fs_85", "fs", 85, 0.715))
+RESULT_CROSSINGS = search.CROSSINGS + HOT_FAST
+SEARCH_CROSSINGS = (search.CROSSINGS[0], search.CROSSINGS[3])
+BUDGET_CROSSINGS = (search.CROSSINGS[0], search.CROSSINGS[3])
+GATE_LOOPS = (0.25e-9, 0.5e-9)
+
+# differential evolution: fixed seeds and a generation count
+SEEDS = {"network": 20261224, "noise": 20261225}
+GENERATIONS = {"network": 20, "noise": 15}
+POPULATION = 4
+
+# part 1's design with the inductances of Table 1, the ported starting point
+PORTED = schematic.Design()
+
+
+@dataclass
+class Attempt:
+    name: str
+    title: str
+    design: schematic.Design
+    results: dict = field(default_factory=dict)
+    note: str = ""
+
+
+def bias_grid(start, folder):
+    """Corner-tracking bias of every stack current and CS width the search may pick, at the five crossings."""
+    pairs = list(itertools.product(network.CURRENTS, network.M2_FINGERS))
+    designs = {pair: start.replace(current=pair[0], m2_fingers=pair[1]) for pair in pairs}
+    solved = lna.solve_bias(list(designs.values()), search.CROSSINGS, folder)
+    return {pair: solved[designs[pair]] for pair in pairs}
+
+
+def weigh_noise(results):
+    """Cost of the noise-first search: the largest NF over the crossings, with S11 and mu as penalties."""
+    if not results or any(result is None for result in results):
+        return 1e3
+    worst = max(result["nf_max_db"] for result in results)
+    excess = sum(max(0.0, result["s11_max_db"] - network.S11_MAX_DB) for result in results)
+    excess += sum(10 * max(0.0, network.MU_MIN - min(result["mu_min"], result["mu_loop_min"])) for result in results)
+    excess += sum(10.0 * len(result.get("rail_faults", ())) for result in results)
+    return worst + 3 * excess
+
+
+def searches(start, solved, folder):
+    """The network search, then the noise-first search, which starts from the network search's design."""
+    runs = {}
+    first = None
+    for name, seed in SEEDS.items():
+        found = network.Search(start, SEARCH_CROSSINGS, solved, folder / name, seed, GENERATIONS[name], POPULATION, first)
+        if name == "noise":
+            found.score = weigh_noise
+        best, cost = found.run()
+        runs[name] = (found, best, cost)
+        first = best
+    return runs
+
+
+def place_bottom_plates(design, solved, folder):
+    """Puts each coupling capacitor's bottom plate on the side whose impedance, geometric mean over 3.1, 6.85 and 10.6 GHz, is lower."""
+    bench = lna.Bench(design, search.TYPICAL, bias="circuit", solved=solved[design.current, design.m2_fingers][search.TYPICAL])
+    impedances = lna.node_impedances(bench, folder)
+    mean = {node: float(np.exp(np.mean(np.log(values)))) for node, values in impedances.items()}
+    source, gate = lna.SIDES["cin"]
+    drive, load = lna.SIDES["cc"]
+    before, after = lna.SIDES["cout"]
+    placed = design.replace(cin_bottom="in" if mean[source] <= mean[gate] else "out",
+                            cc_bottom="in" if mean[drive] <= mean[load] else "out",
+                            cout_bottom="out" if mean[after] <= mean[before] else "in")
+    return placed, impedances
+
+
+def evaluate(designs, crossings, folder, bias="ideal", gate_loop=0.0, solved=None, noise=True, noiseless=False):
+    """Full per-finger runs of each design at each crossing; returns {(design, crossing): result}."""
+    benches = []
+    for design in designs:
+        for crossing in crossings:
+            given = solved[design][crossing] if solved else ()
+            benches.append(lna.Bench(design, crossing, bias=bias, gate_loop=gate_loop, solved=given, noise=noise, noiseless_source=noiseless))
+    keyed = {}
+    for index, design in enumerate(designs):
+        keyed[design] = folder / f"d{index}"
+    results = {}
+    jobs = [(keyed[bench.design] / bench.key, lna.deck(bench), lna.OUTPUTS if noise else lna.QUIET_OUTPUTS) for bench in benches]
+    texts = spice.run_all(jobs, errors=True)
+    for bench, job, text in zip(benches, jobs, texts):
+        # a run that finds no operating point is reported as such, in bold, and counts as a miss of every row
+        if isinstance(text, spice.SpiceError):
+            results[bench.design, bench.crossing] = {"run": job[0], "error": str(text).split(": ", 1)[-1]}
+            continue
+        result = lna.read(job[0], text, bench.noiseless_source, noise)
+        result["run"] = job[0]
+        result["rail_faults"] = lna.rail_faults(result["op"], bench.crossing.vdd)
+        results[bench.design, bench.crossing] = result
+    return results
+
+
+def servo_figures(design, folder):
+    """Loop gain and phase margin of the replica and servo loops, start-up at ss, 0 C, 0.585 V, and the clamp probe."""
+    bias_design = lna.bias_design(design)
+    stack = servo.Stack(ls1=design.ls1, ld1=design.ld1, ld2=design.ld2, cy=design.cy, c1=design.c1, cc=design.cc)
+    loops = {}
+    jobs = []
+    cases = [(loop, name) for loop in ("replica", "servo") for name in ("tt27", "ss0")]
+    for loop, name in cases:
+        for kind in servo.bias.INJECTIONS:
+            jobs.append(servo.loop_job(bias_design, servo.BY_NAME[name], loop, kind, folder / "loop", stack))
+    jobs.append(servo.startup_job(bias_design, servo.BY_NAME["ss0"], folder, stack))
+    clamps = ("ff85", "fs85")
+    jobs += [servo.clamp_job(bias_design, servo.BY_NAME[name], folder / "clamp") for name in clamps]
+    texts = spice.run_all(jobs)
+    for index, case in enumerate(cases):
+        frequency, voltage = servo.read_loop(jobs[2 * index][0])
+        _, current = servo.read_loop(jobs[2 * index + 1][0])
+        loops[case] = servo.margins(frequency, servo.combine(voltage, current)) + (jobs[2 * index][0],)
+    startup_folder = jobs[2 * len(cases)][0]
+    waves = servo.read_startup(startup_folder)
+    settle = {name: servo.settling_time(waves["time"], waves[name]) for name in ("vmid", "id1")}
+    clamp = {name: servo.read_op(text) for name, text in zip(clamps, texts[2 * len(cases) + 1:])}
+    return {"loops": loops, "startup": (settle, startup_folder, waves), "clamp": clamp}
+
+
+def fmt(value, digits=2):
+    if value is None or not np.isfinite(value):
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def bold(text, bad):
+    return f"**{text}**" if bad else text
+
+
+def run_name(result):
+    return str(result["run"]).split("build/", 1)[-1]
+
+
+LIMITS = {"s21": 7.0, "s11": -8.0, "nf": 6.0, "idd": 2.5, "mu": 1.0, "ibody": 2e-6}
+
+
+def failed(result):
+    return "error" in result
+
+
+def gate_loop_mu(design, crossing, results, loops):
+    """Least mu over the gate-loop sweep; a sweep run without an operating point gives minus infinity."""
+    runs = [results[design, crossing]] + [loops[design, crossing, gate] for gate in GATE_LOOPS]
+    return min(-np.inf if failed(run) else run["mu_min"] for run in runs)
+
+
+def body_current(result):
+    name, amps, ok = budget.worst_body({"M1": result["op"]["ibody1"], "M2": result["op"]["ibody2"]})
+    return name, amps, ok
+
+
+def result_rows(design, results, loops):
+    """One row per crossing: the binding rows with the run that made each."""
+    rows = []
+    for crossing in RESULT_CROSSINGS:
+        result = results[design, crossing]
+        if failed(result):
+            rows.append([crossing.label, *(["**no operating point**"] + ["none"] * 7), run_name(result)])
+            continue
+        mu = gate_loop_mu(design, crossing, results, loops)
+        name, amps, body_ok = body_current(result)
+        rows.append([
+            crossing.label,
+            bold(fmt(result["s21_min_db"]), result["s21_min_db"] < LIMITS["s21"]),
+            bold(fmt(result["s11_max_db"]), result["s11_max_db"] > LIMITS["s11"]),
+            bold(fmt(result["nf_max_db"]), result["nf_max_db"] > LIMITS["nf"]),
+            fmt(result["nf_min_db"]),
+            bold(fmt(result["idd_ma"], 3), result["idd_ma"] > LIMITS["idd"]),
+            bold(fmt(mu), mu <= LIMITS["mu"]),
+            bold(f"{amps * 1e6:.4f} ({name})", not body_ok),
+            ", ".join(result["rail_faults"]) or "none",
+            f"{run_name(result)}",
+        ])
+    return rows
+
+
+def stage_rows(design, results, crossings):
+    rows = []
+    for crossing in crossings:
+        result = results[design, crossing]
+        if failed(result):
+            rows.append([crossing.label, "no operating point"] + [""] * 8)
+            continue
+        for hertz, stages in result["stages"].items():
+            simulated = abs(stages["cg"] * stages["interstage"] * stages["cs"])
+            expression = abs(lna.equation5(design, crossing, hertz)) if (design, crossing) in lna.DEVICES else None
+            rows.append([
+                crossing.label, f"{hertz / 1e9:.2f}",
+                *(fmt(abs(stages[key])) for key in ("input", "cg", "interstage", "cs", "output")),
+                fmt(simulated), fmt(expression), fmt(20 * np.log10(abs(stages["s21"]))),
+            ])
+    return rows
+
+
+def noise_rows(design, results, crossings):
+    rows = []
+    for crossing in crossings:
+        result = results[design, crossing]
+        if failed(result):
+            rows.append([crossing.label, "no operating point", "", "", ""])
+            continue
+        shares = lna.noise_budget(result)
+        frequencies = result["noise_frequencies"]
+        picks = [int(np.argmin(np.abs(frequencies - hertz))) for hertz in lna.STAGE_HZ]
+        order = sorted(shares, key=lambda name: -float(np.max(shares[name][picks])))
+        for name in order:
+            values = shares[name][picks]
+            if np.max(values) < 0.005:
+                continue
+            rows.append([crossing.label, name, *(f"{100 * value:.1f}" for value in values)])
+        nf = result["nf"][picks]
+        rows.append([crossing.label, "noise figure (dB)", *(fmt(value) for value in nf)])
+    return rows
+
+
+def run(runs):
+    """Part 2 of the study: searches, full runs of the attempts, stability, noise and bias figures."""
+    folder = runs / "lna"
+    start = PORTED.replace(ld1=5e-9, ld2=2e-9, cin=5e-12)
+    solved = bias_grid(start, runs / "devices")
+    found = searches(start, solved, folder / "search")
+    chosen, sides = place_bottom_plates(found["network"][1], solved, folder / "impedance")
+    quiet, _ = place_bottom_plates(found["noise"][1], solved, folder / "impedance_noise")
+    attempts = [
+        Attempt("ported", "Table 1 inductances and part 1's devices at 0.8 mA", PORTED),
+        Attempt("network", "network search over four output networks, stack current and CS width", chosen),
+        Attempt("noise", "noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost", quiet),
+    ]
+    designs = [attempt.design for attempt in attempts]
+    # the device runs give the equation (5) values and the starting point of each operating point
+    guesses = lna.solve_bias(designs + [chosen.replace(ideal_mim=True)], RESULT_CROSSINGS, runs / "devices")
+    results = evaluate(designs, RESULT_CROSSINGS, folder / "circuit", bias="circuit", solved=guesses)
+    loops = {}
+    for gate in GATE_LOOPS:
+        swept = evaluate([chosen], RESULT_CROSSINGS, folder / f"gate_loop_{gate * 1e12:.0f}p", bias="circuit", gate_loop=gate, solved=guesses, noise=False)
+        for key, value in swept.items():
+            loops[key + (gate,)] = value
+    ideal_caps = evaluate([chosen.replace(ideal_mim=True)], (search.TYPICAL,), folder / "ideal_mim", bias="circuit", solved=guesses, noise=False)
+    hot = search.CROSSINGS[3]
+    check = evaluate([chosen], (hot,), folder / "noise_check", bias="circuit", solved=guesses, noiseless=True)[chosen, hot]
+    try:
+        figures = servo_figures(chosen, folder / "bias")
+    except (spice.SpiceError, ValueError) as error:
+        figures = {"error": str(error)}
+    return {
+        "start": start, "solved": solved, "searches": found, "attempts": attempts, "chosen": chosen,
+        "results": results, "loops": loops, "ideal_caps": ideal_caps, "noise_check": check, "bias": figures, "sides": sides,
+    }
+
+
+def design_rows(design):
+    values = [
+        ("stack current", f"{design.current * 1e3:.2f} mA"),
+        ("M1", f"{design.m1_fingers} fingers of {design.finger_width:g} um, l {design.m1_length:g} um, isolated sg13_lv_nmos"),
+        ("M2", f"{design.m2_fingers} fingers of {design.finger_width:g} um, l {design.m2_length:g} um, sg13_lv_pmos"),
+        ("Ls1", f"{design.ls1 * 1e9:.2f} nH"),
+        ("Ld1", f"{design.ld1 * 1e9:.2f} nH"),
+        ("Lg2", f"{design.lg2 * 1e9:.2f} nH"),
+        ("Ld2", f"{design.ld2 * 1e9:.2f} nH"),
+        ("Rd2", f"{design.rd2:.1f} ohm, {'in the DC path' if design.rd2_dc else 'out of the DC path, through Crd'}"),
+        ("Cin, C1, Cy, Cc, Cout", ", ".join(f"{value * 1e12:.2f}" for value in (design.cin, design.c1, design.cy, design.cc, design.cout)) + " pF"),
+        ("Rc1, in series with C1", f"{design.rc1:.1f} ohm" if design.rc1 > 0 else "none"),
+    ]
+    if not design.rd2_dc:
+        values.append(("Crd", f"{design.crd * 1e12:.2f} pF"))
+    if design.l_match:
+        values.append(("output L-match", f"Cp {design.cp * 1e12:.3f} pF, Lo {design.lo * 1e9:.2f} nH"))
+    else:
+        values.append(("output L-match", "none"))
+    return values
+
+
+def network_rows(found):
+    rows = []
+    best = found.best_by_network()
+    for key, title in network.NETWORKS.items():
+        if key not in best:
+            rows.append([title, "not tried", "", "", "", "", ""])
+            continue
+        design, cost, chunk = best[key]
+        tt, hot = chunk
+        rows.append([
+            title, f"{design.current * 1e3:.1f} mA, {design.m2_fingers}",
+            fmt(tt["s21_min_db"]) if tt else "failed", fmt(hot["s21_min_db"]) if hot else "failed",
+            fmt(max(r["s11_max_db"] for r in chunk if r)), fmt(max(r["nf_max_db"] for r in chunk if r)), fmt(cost),
+        ])
+    return rows
+
+
+def capacitor_rows(design):
+    _, banks = schematic.rf_lines(design)
+    bottoms = {"cin": "rfin" if design.cin_bottom == "in" else "M1's source", "c1": "C1's return", "cy": "vss", "crd": "mid",
+               "cc": "M1's drain" if design.cc_bottom == "in" else "M2's gate side",
+               "cout": "the output side" if design.cout_bottom == "out" else "M2's drain", "cp": "vss"}
+    rows = []
+    for name, bank in banks.items():
+        rows.append([name, f"{bank.farads * 1e12:.3f}", bank.units, f"{bank.side_um:.3f}", f"{bank.area_um2:.0f}", bottoms.get(name, "")])
+    total = sum(bank.area_um2 for bank in banks.values())
+    return rows, total
+
+
+def op_rows(design, results):
+    rows = []
+    for crossing in RESULT_CROSSINGS:
+        result = results[design, crossing]
+        if failed(result):
+            rows.append([crossing.label, "**no operating point**"] + [""] * 12)
+            continue
+        op = result["op"]
+        error = op["im1"] / design.current - 1
+        target = lna.bias_design(design).mid_target(crossing.vdd)
+        rows.append([
+            crossing.label, f"{op['im1'] * 1e3:.4f}", bold(f"{error * 100:+.1f}", abs(error) > 0.05),
+            *(f"{op[name]:.3f}" for name in ("g1", "g2", "mid")), f"{target:.3f}",
+            *(f"{op[name]:.3f}" for name in ("b1", "b2")),
+            f"{op['ibody1'] * 1e9:.3g}", f"{op['ibody2'] * 1e9:.3g}", f"{op['ipnp'] * 1e9:.3g}",
+            f"{servo.NPN_BETA * op['ibody1'] * 1e9:.3g}", f"{op['idd'] * 1e3:.3f}",
+        ])
+    return rows
+
+
+def attempt_worst(attempt, results):
+    """Worst S21, S11 and NF of an attempt over the result crossings, each with where it falls."""
+    worst = {}
+    for key, sense in (("s21_min_db", "min"), ("s11_max_db", "max"), ("nf_max_db", "max")):
+        # a crossing without an operating point is the worst, as worst() takes a missing value first
+        values = {c.label: results[attempt.design, c].get(key) for c in RESULT_CROSSINGS}
+        name, value = budget.worst(values, sense)
+        worst[key] = (name, np.nan if value is None else value)
+    return worst
+
+
+def attempt_rows(attempts, results):
+    rows = []
+    for attempt in attempts:
+        worst = attempt_worst(attempt, results)
+        rows.append([
+            attempt.name, attempt.title,
+            f"{fmt(worst['s21_min_db'][1])} ({worst['s21_min_db'][0]})",
+            f"{fmt(worst['s11_max_db'][1])} ({worst['s11_max_db'][0]})",
+            f"{fmt(worst['nf_max_db'][1])} ({worst['nf_max_db'][0]})",
+        ])
+    return rows
+
+
+def unmet(design, results, loops):
+    """Binding rows missed at some crossing: {row: [(crossing label, figure)]}."""
+    missed = {}
+
+    def miss(row, crossing, value):
+        missed.setdefault(row, []).append((crossing.label, value))
+
+    for crossing in RESULT_CROSSINGS:
+        result = results[design, crossing]
+        if failed(result):
+            for row in ("s21", "s11", "nf", "idd", "mu", "ibody"):
+                miss(row, crossing, np.nan)
+            continue
+        if result["s21_min_db"] < LIMITS["s21"]:
+            miss("s21", crossing, result["s21_min_db"])
+        if result["s11_max_db"] > LIMITS["s11"]:
+            miss("s11", crossing, result["s11_max_db"])
+        if result["nf_max_db"] > LIMITS["nf"]:
+            miss("nf", crossing, result["nf_max_db"])
+        if result["idd_ma"] > LIMITS["idd"]:
+            miss("idd", crossing, result["idd_ma"])
+        mu = gate_loop_mu(design, crossing, results, loops)
+        if mu <= LIMITS["mu"]:
+            miss("mu", crossing, mu)
+        if not body_current(result)[2]:
+            miss("ibody", crossing, body_current(result)[1])
+        if result["rail_faults"]:
+            miss("rails", crossing, len(result["rail_faults"]))
+    return missed
+
+
+def report(part):
+    chosen = part["chosen"]
+    results = part["results"]
+    loops = part["loops"]
+    attempts = part["attempts"]
+    found, _, cost = part["searches"]["network"]
+    quiet, _, quiet_cost = part["searches"]["noise"]
+    missed = unmet(chosen, results, loops)
+    tt = results[chosen, search.TYPICAL]
+    hot = results[chosen, search.CROSSINGS[3]]
+    out = ["## Part 2: stages, networks, bias and noise", ""]
+
+    out.append(
+        "Part 2 closes the block at schematic level with part 1's devices: the CG input M1 in its isolated p-well, the "
+        "PMOS CS device M2, and the corner-tracking body bias. Every inductor port takes models/inductor.spice, every MIM "
+        "is a bank of cap_rfcmim units with its substrate pin, and every figure below comes from the per-finger netlist "
+        "with the transistor bias of the study's schematic (sizing/lna_cgcs_study.spice), fed from a PMOS mirror on vdd. "
+        "The source resistor is held at 290 K by its instance temperature and the load resistor is noiseless."
+    )
+    out.append("")
+    out.append("### Chosen design")
+    out.append("")
+    out.append(table(["element", "value"], design_rows(chosen)))
+    out.append("")
+
+    out.append("### Result table")
+    out.append("")
+    out.append(
+        "S21 and S11 are the least and greatest in band (3.1 to 10.6 GHz), NF the greatest and least in band, mu the least "
+        "from 0.1 to 20 GHz over gate-loop inductances of 0, 0.25 and 0.5 nH in series with C1's return, and the body "
+        "current the larger of M1's and M2's. The supply current is read at each crossing's own supply, which is above "
+        "0.65 V at the fast crossings. Values outside the specification are in bold. Runs are under build/."
+    )
+    out.append("")
+    out.append(table(["crossing", "S21 min (dB)", "S11 max (dB)", "NF max (dB)", "NF min (dB)", "supply (mA)", "mu min",
+                      "body current (uA)", "rail faults", "run"], result_rows(chosen, results, loops)))
+    out.append("")
+    out.append("![S21 and NF of the chosen design](sizing/lna_band.png)")
+    out.append("")
+    out.append("Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/d1.")
+    out.append("")
+    if missed:
+        for row, where in missed.items():
+            worst = budget.worst(dict(where), "min" if row in ("s21", "mu") else "max")
+            out.append(f"- The {row} row is not met at {len(where)} of {len(RESULT_CROSSINGS)} crossings; the worst is {fmt(worst[1])} at {worst[0]}.")
+    else:
+        out.append("- Every binding row is met at every crossing.")
+    out.append("")
+
+    out += search_section(part, found, cost, quiet, quiet_cost)
+    out += attempts_section(part, missed)
+    out += gain_section(part)
+    out += noise_section(part)
+    out += bias_section(part)
+    out += stability_section(part)
+    out += capacitor_section(part)
+    return out, missed
+
+
+def sizes_lines(design):
+    """The [network] and [bias] tables of sizes.toml."""
+    lines = [
+        "",
+        "[stack]",
+        f"current_ma = {design.current * 1e3:.3f}",
+        "",
+        "[network]",
+        *(f"{name}_nh = {getattr(design, name) * 1e9:.3f}" for name in ("ls1", "ld1", "lg2", "ld2")),
+        f"lo_nh = {design.lo * 1e9:.3f}",
+        f"rd2_ohm = {design.rd2:.1f}",
+        f"rc1_ohm = {design.rc1:.1f}",
+        f"rd2_in_dc_path = {'true' if design.rd2_dc else 'false'}",
+        *(f"{name}_pf = {getattr(design, name) * 1e12:.3f}" for name in ("cin", "c1", "cy", "cc", "cout", "cp", "crd")),
+        "",
+        "[bias]",
+    ]
+    bias_design = lna.bias_design(design)
+    lines += [
+        f"replica_ratio = {bias_design.replica_ratio}",
+        f"replica_source_ohm = {bias_design.replica_source:.1f}",
+        f"mid_fraction = {bias_design.mid_fraction:.4f}",
+        f"gate_feed_ohm = {bias_design.gate_feed:.0f}",
+        f"body_feed_ohm = {bias_design.body_feed:.0f}",
+    ]
+    return lines
+
+
+def search_section(part, found, cost, quiet, quiet_cost):
+    out = ["### Network search", ""]
+    out.append(
+        f"The networks named by the plan are searched by differential evolution (SciPy, seed {SEEDS['network']}, "
+        f"{GENERATIONS['network']} generations of {POPULATION} per searched value, {found.evaluations} designs, "
+        f"{found.failed} failed runs, {found.unbiased} runs left out where part 1's devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current "
+        f"({', '.join(f'{value * 1e3:g}' for value in network.CURRENTS)} mA), M2's finger count "
+        f"({', '.join(str(value) for value in network.M2_FINGERS)}), the output L-match and Rd2's place as choices. "
+        "Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where "
+        "part 1 found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking "
+        "values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. "
+        "The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 "
+        "(in band, with 0 and with 0.5 nH of gate-loop inductance), "
+        "with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. "
+        "The chosen design is the one of least cost, and every figure of it in this report comes from the per-finger "
+        "netlist with the transistor bias."
+    )
+    out.append("")
+    out.append(table(["output network", "current, M2 fingers", "S21 min tt (dB)", "S21 min ss 85 C (dB)", "S11 max (dB)", "NF max (dB)", "cost"],
+                     network_rows(found)))
+    out.append("")
+    out.append(
+        f"Figures of the merged-finger search runs, `make sizing`, runs build/sizing/runs/lna/search/network/*. "
+        f"A second search with the same set-up starts from the chosen design and minimises the largest NF instead (seed {SEEDS['noise']}, "
+        f"{GENERATIONS['noise']} generations, {quiet.evaluations} designs, {quiet.failed} failed runs, least cost {fmt(quiet_cost)}), "
+        "to find the noise floor of the topology."
+    )
+    out.append("")
+    return out
+
+
+def attempts_section(part, missed):
+    out = ["### Attempts on the rows that are not met", ""]
+    out.append(
+        "Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the "
+        "result table (`make sizing`, runs build/sizing/runs/lna/circuit/d0 to d2). The worst figure and where it falls are given."
+    )
+    out.append("")
+    out.append(table(["attempt", "what was changed", "S21 min (dB)", "S11 max (dB)", "NF max (dB)"], attempt_rows(part["attempts"], part["results"])))
+    out.append("")
+    out += analysis(part, missed)
+    return out
+
+
+def worst_point(result, key, sense):
+    """Frequency and value of the least S21 or the largest NF of one run."""
+    if key == "s21":
+        band = lna.in_band(result["frequencies"])
+        values = 20 * np.log10(np.abs(result["s"][band, 1, 0]))
+        frequencies = result["frequencies"][band]
+    else:
+        values, frequencies = result["nf"], result["noise_frequencies"]
+    index = int(np.argmin(values) if sense == "min" else np.argmax(values))
+    return frequencies[index], values[index]
+
+
+def analysis(part, missed):
+    """Why the rows that are not met fall short, from the chosen design's own runs."""
+    chosen = part["chosen"]
+    results = part["results"]
+    out = []
+    hot = results[chosen, search.CROSSINGS[3]]
+    if failed(hot):
+        return ["The chosen design has no operating point at ss, 85 C, 0.585 V, so no analysis is made there.", ""]
+    worst = {attempt.name: attempt_worst(attempt, results) for attempt in part["attempts"]}
+    best_s21 = max(entry["s21_min_db"][1] for entry in worst.values())
+    quiet_nf = worst["noise"]["nf_max_db"][1]
+    quiet_search = part["searches"]["noise"][0]
+    searched = [chunk for design, cost, chunk in quiet_search.log if design == part["searches"]["noise"][1]]
+    searched_nf = max(result["nf_max_db"] for result in searched[0]) if searched and all(searched[0]) else np.nan
+    if "s21" in missed:
+        hertz, value = worst_point(hot, "s21", "min")
+        stages = hot["stages"]
+        cs = [abs(stages[f]["cs"]) for f in lna.STAGE_HZ]
+        front = [abs(stages[f]["cg"] * stages[f]["interstage"]) for f in lna.STAGE_HZ]
+        out.append(
+            f"S21. At ss, 85 C, 0.585 V the least S21 is {value:.2f} dB at {hertz / 1e9:.2f} GHz. The CS stage gives a "
+            f"voltage gain of {', '.join(f'{x:.2f}' for x in cs)} at 3.1, 6.85 and 10.6 GHz, and the CG stage with the "
+            f"interstage {', '.join(f'{x:.2f}' for x in front)}. S21 of 7 dB needs their product near 2.2 across the band "
+            "with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz "
+            "at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above "
+            "the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate "
+            f"capacitance load d1. The best of the three attempts reaches {best_s21:.2f} dB at its worst crossing."
+        )
+        out.append("")
+    if "nf" in missed:
+        hertz, value = worst_point(hot, "nf", "max")
+        shares = lna.noise_budget(hot)
+        index = int(np.argmin(np.abs(hot["noise_frequencies"] - hertz)))
+        top = sorted(shares, key=lambda name: -shares[name][index])[:3]
+        out.append(
+            f"NF. At ss, 85 C, 0.585 V the largest NF is {value:.2f} dB at {hertz / 1e9:.2f} GHz, where "
+            + ", ".join(f"{name} takes {100 * shares[name][index]:.0f}%" for name in top)
+            + " of the output noise. The noise of M2 and of the load reaches the input through the gain of the CG stage "
+            "and the interstage, which is low in the middle of the band, so NF follows S21. The design of the noise-first "
+            f"search, whose cost is the largest NF, reaches {quiet_nf:.2f} dB at its worst crossing with the per-finger "
+            f"netlist and the transistor bias. Its merged-finger search runs put it at {searched_nf:.2f} dB, so the "
+            "merged fingers read the noise low, and a search on the per-finger netlist, at ten times the run time, is "
+            "the next attempt on this row."
+        )
+        out.append("")
+    if "mu" in missed:
+        out.append(
+            "mu. Inductance in series with C1's return turns M1's gate inductive above the series resonance with C1, "
+            "and the CG input then shows negative resistance. Rc1 damps the loop at a cost in noise, which the search "
+            "weighs, and the result table shows where mu still falls to or below 1."
+        )
+        out.append("")
+    return out
+
+
+def gain_section(part):
+    chosen = part["chosen"]
+    out = ["### Gain budget", ""]
+    out.append(
+        "The voltage gain of each stage at 3.1, 6.85 and 10.6 GHz: input is v(s1) over half the source voltage, CG is "
+        "v(d1) / v(s1), interstage v(g2) / v(d1), CS v(d2) / v(g2) and output v(rfout) / v(d2). Equation (5) of the "
+        "reference paper on forward body biasing (section 3.1) gives v(d2) / v(s1) from the device values at bias of "
+        "part 1's runs (gmT1, ro1, gm2, Cgs2), with Lg2 as its series element and the 50 ohm load as Rout. It leaves "
+        "out the drain capacitance of M1, Ld1 and Cc, so it is the gain of the interstage at its series resonance and not "
+        "a bound on the band."
+    )
+    out.append("")
+    crossings = (search.CROSSINGS[0], search.CROSSINGS[1], search.CROSSINGS[3])
+    out.append(table(["crossing", "GHz", "input", "CG", "interstage", "CS", "output", "CG to CS drain", "equation (5)", "S21 (dB)"],
+                     stage_rows(chosen, part["results"], crossings)))
+    out.append("")
+    return out
+
+
+def noise_section(part):
+    chosen = part["chosen"]
+    results = part["results"]
+    check = part["noise_check"]
+    hot = results[chosen, search.CROSSINGS[3]]
+    out = ["### Noise budget", ""]
+    out.append(
+        "Share (%) of the output noise of each contributor at 3.1, 6.85 and 10.6 GHz, from ngspice's per-device noise "
+        "with the source at 290 K. The inductor losses are the series resistances of the Q = 10 model, the gate feeds are "
+        "RG1 and RG2, the body feeds Rb1 and Rb2, and the bias is every device of the bias block."
+    )
+    out.append("")
+    out.append(table(["crossing", "contributor", "3.1 GHz", "6.85 GHz", "10.6 GHz"], noise_rows(chosen, results, BUDGET_CROSSINGS)))
+    out.append("")
+    if failed(hot) or failed(check):
+        out.append("The noise figure cross-check at ss, 85 C, 0.585 V found no operating point.")
+        out.append("")
+        return out
+    difference = float(np.max(np.abs(hot["nf"] - check["nf"])))
+    out.append(
+        f"The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose source resistor is noiseless, "
+        f"F = 1 + (output noise) / (4 k 290 K 50 ohm |G|^2): the two differ by at most {difference:.3f} dB over the band "
+        f"(runs {run_name(hot)} and build/sizing/runs/lna/noise_check)."
+    )
+    out.append("")
+    return out
+
+
+def bias_section(part):
+    chosen = part["chosen"]
+    figures = part["bias"]
+    bias_design = lna.bias_design(chosen)
+    out = ["### Bias", ""]
+    if "error" in figures:
+        out += [f"**The bias loops could not be measured**: {figures['error']}", ""]
+    out.append(
+        f"M1's current is set by a replica of one finger of M1 at 1/{bias_design.replica_ratio} of its current, with an "
+        f"rppd source resistor of {bias_design.replica_source:.0f} ohm ({bias_design.replica_ratio} times the DC resistance "
+        "of Ls1) and its own 10 kOhm body feed from vb1. An amplifier holds the replica's drain at M1's drain voltage (d1, "
+        "sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at "
+        f"{bias_design.mid_fraction:.4f} of vdd from an rhigh divider and drives g2 through RG2. The body generators put "
+        "a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a "
+        "one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit "
+        "is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with "
+        "their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. "
+        "ibias comes from a PMOS mirror on vdd in every bench."
+    )
+    out.append("")
+    out.append(table(["crossing", "M1 (mA)", "error (%)", "g1 (V)", "g2 (V)", "mid (V)", "mid target (V)", "b1 (V)", "b2 (V)", "M1 body (nA)", "M2 well (nA)",
+                      "pnpMPA collector (nA)", f"NPN at beta {servo.NPN_BETA:g} (nA)", "supply (mA)"], op_rows(chosen, part["results"])))
+    out.append("")
+    out.append(
+        "The pnpMPA is the kit's model placed on M2's well at the area and perimeter of M2's source diffusion. M1's "
+        f"vertical NPN has no kit model, so its collector current is estimated as an assumed beta of {servo.NPN_BETA:g} "
+        "times M1's body current."
+    )
+    out.append("")
+    if "error" in figures:
+        return out
+    rows = []
+    for (loop, name), (gain, unity, margin, folder) in figures["loops"].items():
+        rows.append([loop, servo.BY_NAME[name].label, f"{gain:.1f}", f"{unity / 1e6:.3f}", f"{margin:.1f}", str(folder).split("build/", 1)[-1]])
+    out.append(table(["loop", "crossing", "low-frequency gain (dB)", "unity gain (MHz)", "phase margin (deg)", "run"], rows))
+    out.append("")
+    out.append("The loop gain is Middlebrook's, from a voltage and a current injection at the amplifier's output ahead of the gate feed.")
+    out.append("")
+    settle, folder, waves = figures["startup"]
+    out.append(
+        f"Start-up at ss, 0 C, 0.585 V with vdd and the reference ramped from zero in {servo.RAMP_S * 1e6:g} us: the "
+        f"midpoint is within 1% of its final value after {settle['vmid'] * 1e6:.1f} us and M1's current after "
+        f"{settle['id1'] * 1e6:.1f} us (run {str(folder).split('build/', 1)[-1]})."
+    )
+    out.append("")
+    rows = []
+    for name, values in figures["clamp"].items():
+        rows.append([servo.BY_NAME[name].label, f"{values['b1']:.3f}", f"{values['b2']:.3f}", f"{values['ibody1'] * 1e6:.3f}",
+                     f"{values['ibody2'] * 1e6:.3f}", f"{values['ipnp_c'] * 1e6:.3f}"])
+    out.append(
+        "The clamp probe turns both body replicas off, so that each drive runs into its limit, at the hot fast crossings "
+        "where a forward-biased well draws the most (runs build/sizing/runs/lna/bias/clamp):"
+    )
+    out.append("")
+    out.append(table(["crossing", "b1 (V)", "b2 (V)", "M1 body (uA)", "M2 well (uA)", "pnpMPA collector (uA)"], rows))
+    out.append("")
+    return out
+
+
+def stability_section(part):
+    chosen = part["chosen"]
+    rows = []
+    for crossing in RESULT_CROSSINGS:
+        runs = [part["results"][chosen, crossing]] + [part["loops"][chosen, crossing, gate] for gate in GATE_LOOPS]
+        cells = []
+        for run in runs:
+            if failed(run):
+                cells.append("**no operating point**")
+                continue
+            index = int(np.argmin(run["mu"]))
+            cells.append(bold(f"{run['mu'][index]:.3f} at {run['frequencies'][index] / 1e9:.1f} GHz", not run["mu"][index] > 1))
+        rows.append([crossing.label, *cells])
+    out = ["### Stability", ""]
+    out.append(
+        "The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-loop inductance in series with "
+        "C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit and gate_loop_*). At the low end "
+        "of the sweep the output sees only Cout, so S22 nears 1 and mu nears 1 / |S22| from above."
+    )
+    out.append("")
+    out.append(table(["crossing", "0 nH", "0.25 nH", "0.5 nH"], rows))
+    out.append("")
+    return out
+
+
+def capacitor_section(part):
+    chosen = part["chosen"]
+    rows, total = capacitor_rows(chosen)
+    ideal = part["ideal_caps"][chosen.replace(ideal_mim=True), search.TYPICAL]
+    real = part["results"][chosen, search.TYPICAL]
+    out = ["### MIM capacitors", ""]
+    out.append(
+        "Every MIM is a bank of equal square cap_rfcmim units with the substrate pin on vss, and the bottom plate on the "
+        "side of lower impedance. The bias block's capacitors are banks too, with the bottom plate on vss."
+    )
+    out.append("")
+    out.append(table(["capacitor", "value (pF)", "units", "side (um)", "area (um2)", "bottom plate on"], rows))
+    out.append("")
+    out.append(
+        "The side of lower impedance is found on the searched design at tt, 27 C, 0.65 V with a 1 A ac current into each "
+        "side in turn (runs build/sizing/runs/lna/impedance), by the geometric mean over the three frequencies:"
+    )
+    out.append("")
+    names = {"rfin": "rfin", "ls1": "s1", "ld1_a": "d1", "lg2_a": "g2a", "ld2_a": "d2", "rfout": "rfout"}
+    rows = []
+    for capacitor, pair in lna.SIDES.items():
+        for node in pair:
+            values = part["sides"][node]
+            rows.append([capacitor, names[node], *(f"{value:.1f}" for value in values), f"{float(np.exp(np.mean(np.log(values)))):.1f}"])
+    out.append(table(["capacitor", "side", "3.1 GHz (ohm)", "6.85 GHz (ohm)", "10.6 GHz (ohm)", "geometric mean (ohm)"], rows))
+    out.append("")
+    if failed(ideal) or failed(real):
+        out.append(f"The RF capacitors take {total:.0f} um2. The comparison with ideal capacitors found no operating point.")
+        out.append("")
+        return out
+    out.append(
+        f"The RF capacitors take {total:.0f} um2. With ideal capacitors of the same values the least S21 at tt, 27 C, "
+        f"0.65 V is {fmt(ideal['s21_min_db'])} dB against {fmt(real['s21_min_db'])} dB with the bottom plates "
+        f"(runs {run_name(ideal)} and {run_name(real)})."
+    )
+    out.append("")
+    return out

@@ -1,6 +1,6 @@
 # basalt-weave
 
-basalt-weave designs a forward-body-biased, current-reuse common-gate/common-source UWB LNA (`lna_cgcs`, 3.1 to 10.6 GHz at 0.65 V) on IHP SG13G2, and the Rust layout generator `weave` that draws its cells. One placement file per cell (`cells/<cell>/place.toml`) names the primitives, their sizes, nets and positions, and `weave` writes from it the cell's SPICE subcircuit, its GDS (gds21) and its LEF (lef21), so the netlist that is simulated and the layout that is verified come from one description. The block's topology follows LNA1 of *On the Use of Forward Body Biasing Technique for Low Power Ultra-Wideband Low Noise Amplifiers Design and Implementation* (section 3.1). So far the generator and its first primitives are built: `mos_array` (sg13_lv_nmos and sg13_lv_pmos finger arrays with dummies and a closed body tie ring) and `isolated_nmos` (the NMOS array in an isolated p-well over nBuLay, with its own body and ring pins). They are described in doc/primitives.md. The first part of the sizing study (doc/sizing.md) fits the body effect of sg13_lv_nmos, sizes the input device and sets the budgets of the stack at the worst crossings. It chooses a PMOS CS device over a 0.8 mA stack with a corner-tracking body bias.
+basalt-weave designs a forward-body-biased, current-reuse common-gate/common-source UWB LNA (`lna_cgcs`, 3.1 to 10.6 GHz at 0.65 V) on IHP SG13G2, and the Rust layout generator `weave` that draws its cells. One placement file per cell (`cells/<cell>/place.toml`) names the primitives, their sizes, nets and positions, and `weave` writes from it the cell's SPICE subcircuit, its GDS (gds21) and its LEF (lef21), so the netlist that is simulated and the layout that is verified come from one description. The block's topology follows LNA1 of *On the Use of Forward Body Biasing Technique for Low Power Ultra-Wideband Low Noise Amplifiers Design and Implementation* (section 3.1). So far the generator and its first primitives are built: `mos_array` (sg13_lv_nmos and sg13_lv_pmos finger arrays with dummies and a closed body tie ring) and `isolated_nmos` (the NMOS array in an isolated p-well over nBuLay, with its own body and ring pins). They are described in doc/primitives.md. The first part of the sizing study (doc/sizing.md) fits the body effect of sg13_lv_nmos, sizes the input device and sets the budgets of the stack at the worst crossings. It chooses a PMOS CS device with a corner-tracking body bias. Its second part sets the stages, the output network, the transistor-level bias (replica, midpoint servo, body-bias generators with their clamp) and the noise budget at schematic level, with every inductor port on the lumped model models/inductor.spice and every MIM with its bottom plate, and writes the study's schematic of the block to sizing/lna_cgcs_study.spice.
 
 ## Commands
 
@@ -8,9 +8,9 @@ basalt-weave designs a forward-body-biased, current-reuse common-gate/common-sou
 |---|---|
 | `make` | builds `weave` and every cell into build/<cell>/ (spice, gds, lef), and the Python environment that the study and the fault scripts use |
 | `make test` | runs the Rust tests and the study's tests, builds every cell and runs `signoff run signoff/primitives.toml` |
-| `make sizing` | runs the sizing study (about 4 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/ and cells/lna_cgcs/sizes.toml |
+| `make sizing` | runs the sizing study (about 25 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 
-On a fresh machine these commands do all the set-up themselves: the Rust build (`cargo build --release --locked`) and the Python virtual environment in .venv (klayout, pytest, NumPy, SciPy and matplotlib from requirements.txt). The study and its tests need ngspice and the kit under `$PDK_ROOT`. `bash .ci/run` is what CI runs: it installs the Debian packages it needs, runs `make test`, runs `make sizing` and fails if the committed report or sizes differ from what it writes, prints the time of each step and prints signoff/pending.
+On a fresh machine these commands do all the set-up themselves: the Rust build (`cargo build --release --locked`) and the Python virtual environment in .venv (klayout, pytest, NumPy, SciPy and matplotlib from requirements.txt). The study and its tests need ngspice and the kit under `$PDK_ROOT`. `bash .ci/run` is what CI runs: it installs the Debian packages it needs, runs `make test`, runs `make sizing` and fails if the committed report, plots, sizes or study schematic differ from what it writes, prints the time of each step and prints signoff/pending.
 
 ## Sign-off
 
@@ -24,6 +24,7 @@ The project needs the machine's sign-off command `signoff`, with the kit under `
 | cells/ | one folder per cell with its placement file |
 | sizing/ | the sizing study (Python, driving ngspice) and its tests in sizing/tests/ |
 | benches/ | ngspice decks |
+| models/ | the lumped inductor model that every inductor port takes |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/cases/, tests/faults/ | own test inputs and fault scripts |
 | doc/ | primitive documentation, the sizing report and the design review table |

@@ -1,8 +1,10 @@
-# Sizing study, part 1
+# Sizing study
 
-This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs.
+This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs. Part 1 chooses the devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing.
 
-## Design
+## Part 1: devices and budgets
+
+### Design
 
 The input device M1 is an sg13_lv_nmos of 100 fingers of 2 um at l 0.13 um (200 um) in an isolated p-well. The stack carries 0.8 mA. Both bodies are forward-biased by 0.3 V where the gates then stay 60 mV inside VDD and ground, and where they would not, the gate is held there and the body is driven until the device carries the current (M1 at ss, 0 C, 0.585 V; M2 at ss, 0 C, 0.585 V, fs, 0 C, 0.585 V). This is the corner-tracking body bias of the plan, and it is what lets one M1 width meet the gate budget and the input match at every crossing. The CS device M2 is a PMOS of 100 fingers of 2 um. The source choke Ls1 is 3.62 nH, which resonates M1's source node (211 fF at tt) at 5.73 GHz, the geometric centre of the band, and the midpoint is held so that M1 takes 0.65 of the headroom.
 
@@ -16,7 +18,7 @@ These budgets of the chosen design do not close:
 
 The S21 bound is a low-frequency figure, the CG gain window times the CS gain into Rd2, the 50 ohm load and ro2, times 2 Rin / (Rin + 50). It leaves out Cgs2, the interstage network and every loss in the band, so the S21 that part 2 reaches is lower. Gain, noise, the networks and the bias circuits are set in part 2.
 
-## Body effect of sg13_lv_nmos
+### Body effect of sg13_lv_nmos
 
 The threshold is extracted by linear extrapolation at the point of largest gm, with the drain at 50 mV and the gate swept from 0 to 1.2 V in 5 mV steps: the tangent at the largest gm crosses zero current at VGS = VTH + VDS / 2. The device is two fingers of M1's geometry in the per-finger form, source at 0 V, with the bulk swept from -0.6 V to +0.5 V in 0.1 V steps. Equation (1) of the reference paper on forward body biasing (section 2) is fitted by least squares with VTH0, gamma and abs(2 phiF) free and VSB = -VBS.
 
@@ -34,7 +36,7 @@ The second method is the kit's own threshold, the vth output of the PSP model, r
 
 Figure 1. Made by `make sizing`, runs build/sizing/runs/threshold/*.
 
-## Input device
+### Input device
 
 The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to 40 ohm across the band, so the gmb that reaches the input is less than this part counts. M1's source node also carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the CG voltage gain ZL / Rin. Without the node's reactance that Rin would be 116.1 ohm.
 
@@ -66,7 +68,7 @@ M1 of the chosen design at each crossing (`track_pmos`, `make sizing`, runs buil
 | ss, 85 C, 0.585 V | 0.472 | 0.485 | 0.300 | 0.312 | 12.69 | 1.98 | 14.66 | 1063 | 217 | 64.1 | 87.6 | 4.45 |
 | ff, 0 C, 0.715 V | 0.403 | 0.416 | 0.300 | 0.312 | 13.82 | 2.07 | 15.89 | 1190 | 210 | 59.8 | 90.1 | 6.70 |
 
-## Budgets at the crossings
+### Budgets at the crossings
 
 The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each inductor's series resistance set for Q = 10 at 6.85 GHz and Rd2 of 50 ohm in the DC path. Ld1 and Ld2 keep their Table 1 values (8.78 and 1.23 nH) in this part. The rest of the supply is split between vds1 and vds2, and each candidate's split is chosen from 0.35 to 0.65 by the same ranking as the candidates: crossings on the rails first, then the least S21 bound. Gates must lie between 0.05 V and VDD less 0.05 V, bodies between the rails, and no body may carry more than 2 uA. An NMOS M2's body is fed from at most VDD. Values outside a budget are in bold.
 
@@ -79,7 +81,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | `track_nmos` | 0.8 mA stack, body bias raised at M1's gate limit, NMOS CS | 0.8 | 200 | 3.62 | 0.35 | 1 of 5 | none (tt, 27 C, 0.65 V) | none (tt, 27 C, 0.65 V) | none (tt, 27 C, 0.65 V) |
 | `track_pmos` | 0.8 mA stack, body bias raised at M1's gate limit, PMOS CS | 0.8 | 200 | 3.62 | 0.65 | 5 of 5 | 4.45 (ss, 85 C, 0.585 V) | 2.28 (ss, 85 C, 0.585 V) | 0.012 (ss, 85 C, 0.585 V) |
 
-### `nmos_cs`: NMOS CS on an isolated body
+#### `nmos_cs`: NMOS CS on an isolated body
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -112,7 +114,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | 75.8 | 7.73 | 19.48 | 23.3 | 0.454 | 12.52 |
 | ff, 0 C, 0.715 V | 78.8 | 10.51 | 21.81 | 23.8 | 0.520 | 16.50 |
 
-### `pmos_cs`: PMOS CS
+#### `pmos_cs`: PMOS CS
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -145,7 +147,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | 75.7 | 7.45 | 13.65 | 23.3 | 0.318 | 9.12 |
 | ff, 0 C, 0.715 V | 78.7 | 10.21 | 16.87 | 24.0 | 0.404 | 14.06 |
 
-### `low_nmos`: 1 mA stack, wide M1 at 0.45 V forward bias, NMOS CS
+#### `low_nmos`: 1 mA stack, wide M1 at 0.45 V forward bias, NMOS CS
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -178,7 +180,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | 91.2 | 6.86 | 14.84 | 24.0 | 0.356 | 9.97 |
 | ff, 0 C, 0.715 V | 96.3 | 10.00 | 16.34 | 24.2 | 0.395 | 14.33 |
 
-### `low_pmos`: 1 mA stack, wide M1 at 0.45 V forward bias, PMOS CS
+#### `low_pmos`: 1 mA stack, wide M1 at 0.45 V forward bias, PMOS CS
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -211,7 +213,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | 90.8 | 5.63 | 11.46 | 24.4 | 0.280 | 6.16 |
 | ff, 0 C, 0.715 V | 95.9 | 8.66 | 13.38 | 24.5 | 0.328 | 11.43 |
 
-### `track_nmos`: 0.8 mA stack, body bias raised at M1's gate limit, NMOS CS
+#### `track_nmos`: 0.8 mA stack, body bias raised at M1's gate limit, NMOS CS
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -244,7 +246,7 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | none | none | none | 0.0 | 0.000 | none |
 | ff, 0 C, 0.715 V | 89.0 | 5.42 | 13.83 | 24.5 | 0.339 | 7.42 |
 
-### `track_pmos`: 0.8 mA stack, body bias raised at M1's gate limit, PMOS CS
+#### `track_pmos`: 0.8 mA stack, body bias raised at M1's gate limit, PMOS CS
 
 `make sizing`, runs build/sizing/runs/devices/*.
 
@@ -276,3 +278,193 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | fs, 0 C, 0.585 V | 89.4 | 6.10 | 10.91 | 24.3 | 0.265 | 6.32 |
 | ss, 85 C, 0.585 V | 87.6 | 4.45 | 9.45 | 24.3 | 0.229 | 2.28 |
 | ff, 0 C, 0.715 V | 90.1 | 6.70 | 11.19 | 24.5 | 0.274 | 7.44 |
+
+## Part 2: stages, networks, bias and noise
+
+Part 2 closes the block at schematic level with part 1's devices: the CG input M1 in its isolated p-well, the PMOS CS device M2, and the corner-tracking body bias. Every inductor port takes models/inductor.spice, every MIM is a bank of cap_rfcmim units with its substrate pin, and every figure below comes from the per-finger netlist with the transistor bias of the study's schematic (sizing/lna_cgcs_study.spice), fed from a PMOS mirror on vdd. The source resistor is held at 290 K by its instance temperature and the load resistor is noiseless.
+
+### Chosen design
+
+| element | value |
+|---|---|
+| stack current | 1.00 mA |
+| M1 | 100 fingers of 2 um, l 0.13 um, isolated sg13_lv_nmos |
+| M2 | 100 fingers of 2 um, l 0.13 um, sg13_lv_pmos |
+| Ls1 | 3.34 nH |
+| Ld1 | 3.80 nH |
+| Lg2 | 2.50 nH |
+| Ld2 | 4.48 nH |
+| Rd2 | 28.7 ohm, in the DC path |
+| Cin, C1, Cy, Cc, Cout | 5.00, 5.00, 8.00, 1.88, 1.58 pF |
+| Rc1, in series with C1 | 12.7 ohm |
+| output L-match | none |
+
+### Result table
+
+S21 and S11 are the least and greatest in band (3.1 to 10.6 GHz), NF the greatest and least in band, mu the least from 0.1 to 20 GHz over gate-loop inductances of 0, 0.25 and 0.5 nH in series with C1's return, and the body current the larger of M1's and M2's. The supply current is read at each crossing's own supply, which is above 0.65 V at the fast crossings. Values outside the specification are in bold. Runs are under build/.
+
+| crossing | S21 min (dB) | S11 max (dB) | NF max (dB) | NF min (dB) | supply (mA) | mu min | body current (uA) | rail faults | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 0.65 V | **-2.94** | -11.88 | **8.40** | 5.93 | 1.046 | 1.01 | 0.0001 (M2) | none | sizing/runs/lna/circuit/d1/tt_27_650mv_circuit_lg0p |
+| ss, 0 C, 0.585 V | **-2.63** | -11.73 | **7.81** | 5.43 | 1.021 | 1.01 | 0.0021 (M2) | none | sizing/runs/lna/circuit/d1/ss_0_585mv_circuit_lg0p |
+| fs, 0 C, 0.585 V | **-2.92** | -11.90 | **8.03** | 5.59 | 1.029 | 1.01 | 0.0001 (M2) | none | sizing/runs/lna/circuit/d1/fs_0_585mv_circuit_lg0p |
+| ss, 85 C, 0.585 V | **-3.79** | -11.03 | **9.55** | 6.74 | 1.032 | 1.01 | 0.0195 (M2) | none | sizing/runs/lna/circuit/d1/ss_85_585mv_circuit_lg0p |
+| ff, 0 C, 0.715 V | **-2.46** | -12.12 | **7.74** | 5.49 | 1.066 | 1.01 | 0.0000 (M2) | none | sizing/runs/lna/circuit/d1/ff_0_715mv_circuit_lg0p |
+| ff, 85 C, 0.715 V | **-3.38** | -11.59 | **9.30** | 6.64 | 1.086 | 1.01 | 0.0147 (M2) | none | sizing/runs/lna/circuit/d1/ff_85_715mv_circuit_lg0p |
+| fs, 85 C, 0.715 V | **-3.42** | -11.42 | **9.32** | 6.65 | 1.068 | 1.01 | 0.0128 (M2) | none | sizing/runs/lna/circuit/d1/fs_85_715mv_circuit_lg0p |
+
+![S21 and NF of the chosen design](sizing/lna_band.png)
+
+Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/d1.
+
+- The s21 row is not met at 7 of 7 crossings; the worst is -3.79 at ss, 85 C, 0.585 V.
+- The nf row is not met at 7 of 7 crossings; the worst is 9.55 at ss, 85 C, 0.585 V.
+
+### Network search
+
+The networks named by the plan are searched by differential evolution (SciPy, seed 20261224, 20 generations of 4 per searched value, 1260 designs, 0 failed runs, 0 runs left out where part 1's devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current (0.8, 1, 1.2 mA), M2's finger count (100, 150, 200), the output L-match and Rd2's place as choices. Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where part 1 found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 (in band, with 0 and with 0.5 nH of gate-loop inductance), with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. The chosen design is the one of least cost, and every figure of it in this report comes from the per-finger netlist with the transistor bias.
+
+| output network | current, M2 fingers | S21 min tt (dB) | S21 min ss 85 C (dB) | S11 max (dB) | NF max (dB) | cost |
+|---|---|---|---|---|---|---|
+| shunt-peaked CS load, Rd2 in the DC path | 1.0 mA, 100 | -3.30 | -3.94 | -11.76 | 9.37 | 21.14 |
+| shunt-peaked CS load, Rd2 out of the DC path | 1.0 mA, 100 | -3.97 | -4.73 | -10.06 | 9.64 | 23.22 |
+| output L-match, Rd2 in the DC path | 1.0 mA, 100 | -3.06 | -3.56 | -12.12 | 9.38 | 21.46 |
+| output L-match, Rd2 out of the DC path | 1.0 mA, 100 | -4.30 | -5.09 | -15.55 | 10.39 | 31.19 |
+
+Figures of the merged-finger search runs, `make sizing`, runs build/sizing/runs/lna/search/network/*. A second search with the same set-up starts from the chosen design and minimises the largest NF instead (seed 20261225, 15 generations, 960 designs, 0 failed runs, least cost 9.05), to find the noise floor of the topology.
+
+### Attempts on the rows that are not met
+
+Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the result table (`make sizing`, runs build/sizing/runs/lna/circuit/d0 to d2). The worst figure and where it falls are given.
+
+| attempt | what was changed | S21 min (dB) | S11 max (dB) | NF max (dB) |
+|---|---|---|---|---|
+| ported | Table 1 inductances and part 1's devices at 0.8 mA | -7.51 (ss, 85 C, 0.585 V) | -6.85 (ss, 85 C, 0.585 V) | 11.38 (ss, 85 C, 0.585 V) |
+| network | network search over four output networks, stack current and CS width | -3.79 (ss, 85 C, 0.585 V) | -11.03 (ss, 85 C, 0.585 V) | 9.55 (ss, 85 C, 0.585 V) |
+| noise | noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost | -5.14 (ss, 85 C, 0.585 V) | -10.08 (ss, 85 C, 0.585 V) | 9.94 (ss, 85 C, 0.585 V) |
+
+S21. At ss, 85 C, 0.585 V the least S21 is -3.79 dB at 6.70 GHz. The CS stage gives a voltage gain of 0.54, 0.54, 0.57 at 3.1, 6.85 and 10.6 GHz, and the CG stage with the interstage 2.98, 1.24, 1.03. S21 of 7 dB needs their product near 2.2 across the band with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate capacitance load d1. The best of the three attempts reaches -3.79 dB at its worst crossing.
+
+NF. At ss, 85 C, 0.585 V the largest NF is 9.55 dB at 6.85 GHz, where M2 takes 58%, M1 takes 14%, source takes 11% of the output noise. The noise of M2 and of the load reaches the input through the gain of the CG stage and the interstage, which is low in the middle of the band, so NF follows S21. The design of the noise-first search, whose cost is the largest NF, reaches 9.94 dB at its worst crossing with the per-finger netlist and the transistor bias. Its merged-finger search runs put it at 9.05 dB, so the merged fingers read the noise low, and a search on the per-finger netlist, at ten times the run time, is the next attempt on this row.
+
+### Gain budget
+
+The voltage gain of each stage at 3.1, 6.85 and 10.6 GHz: input is v(s1) over half the source voltage, CG is v(d1) / v(s1), interstage v(g2) / v(d1), CS v(d2) / v(g2) and output v(rfout) / v(d2). Equation (5) of the reference paper on forward body biasing (section 3.1) gives v(d2) / v(s1) from the device values at bias of part 1's runs (gmT1, ro1, gm2, Cgs2), with Lg2 as its series element and the 50 ohm load as Rout. It leaves out the drain capacitance of M1, Ld1 and Cc, so it is the gain of the interstage at its series resonance and not a bound on the band.
+
+| crossing | GHz | input | CG | interstage | CS | output | CG to CS drain | equation (5) | S21 (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 0.65 V | 3.10 | 1.02 | 2.77 | 1.15 | 0.60 | 0.83 | 1.92 | 2.85 | 4.25 |
+| tt, 27 C, 0.65 V | 6.85 | 1.00 | 0.66 | 1.90 | 0.60 | 0.95 | 0.75 | 1.53 | -2.93 |
+| tt, 27 C, 0.65 V | 10.60 | 1.19 | 2.65 | 0.38 | 0.63 | 0.97 | 0.63 | 1.02 | -2.77 |
+| ss, 0 C, 0.585 V | 3.10 | 1.00 | 2.98 | 1.15 | 0.61 | 0.83 | 2.09 | 3.23 | 4.75 |
+| ss, 0 C, 0.585 V | 6.85 | 0.97 | 0.70 | 1.94 | 0.60 | 0.95 | 0.82 | 1.74 | -2.47 |
+| ss, 0 C, 0.585 V | 10.60 | 1.18 | 2.69 | 0.38 | 0.63 | 0.97 | 0.65 | 1.16 | -2.63 |
+| ss, 85 C, 0.585 V | 3.10 | 1.04 | 2.61 | 1.14 | 0.54 | 0.83 | 1.61 | 2.52 | 2.86 |
+| ss, 85 C, 0.585 V | 6.85 | 1.03 | 0.58 | 2.15 | 0.54 | 0.95 | 0.66 | 1.36 | -3.77 |
+| ss, 85 C, 0.585 V | 10.60 | 1.21 | 2.55 | 0.40 | 0.57 | 0.97 | 0.59 | 0.90 | -3.23 |
+
+### Noise budget
+
+Share (%) of the output noise of each contributor at 3.1, 6.85 and 10.6 GHz, from ngspice's per-device noise with the source at 290 K. The inductor losses are the series resistances of the Q = 10 model, the gate feeds are RG1 and RG2, the body feeds Rb1 and Rb2, and the bias is every device of the bias block.
+
+| crossing | contributor | 3.1 GHz | 6.85 GHz | 10.6 GHz |
+|---|---|---|---|---|
+| tt, 27 C, 0.65 V | M2 | 18.2 | 53.7 | 33.1 |
+| tt, 27 C, 0.65 V | M1 | 21.3 | 15.0 | 24.6 |
+| tt, 27 C, 0.65 V | source | 18.9 | 14.4 | 15.7 |
+| tt, 27 C, 0.65 V | Ld1 loss | 17.3 | 2.4 | 1.3 |
+| tt, 27 C, 0.65 V | Rc1 | 8.1 | 7.0 | 13.0 |
+| tt, 27 C, 0.65 V | Lg2 loss | 6.4 | 0.7 | 7.2 |
+| tt, 27 C, 0.65 V | Ls1 loss | 3.4 | 0.5 | 0.2 |
+| tt, 27 C, 0.65 V | Rd2 | 2.6 | 2.7 | 0.7 |
+| tt, 27 C, 0.65 V | MIM substrate and plate loss | 1.7 | 1.5 | 2.4 |
+| tt, 27 C, 0.65 V | Ld2 loss | 1.4 | 1.5 | 0.4 |
+| tt, 27 C, 0.65 V | bias | 0.5 | 0.4 | 1.0 |
+| tt, 27 C, 0.65 V | noise figure (dB) | 7.24 | 8.40 | 8.03 |
+| ss, 85 C, 0.585 V | M2 | 22.1 | 57.9 | 35.1 |
+| ss, 85 C, 0.585 V | M1 | 21.0 | 14.3 | 25.0 |
+| ss, 85 C, 0.585 V | Ld1 loss | 17.2 | 2.4 | 1.4 |
+| ss, 85 C, 0.585 V | source | 14.9 | 11.1 | 12.9 |
+| ss, 85 C, 0.585 V | Rc1 | 7.6 | 6.4 | 12.8 |
+| ss, 85 C, 0.585 V | Lg2 loss | 6.4 | 0.7 | 7.6 |
+| ss, 85 C, 0.585 V | Rd2 | 3.4 | 3.0 | 0.8 |
+| ss, 85 C, 0.585 V | Ls1 loss | 3.2 | 0.5 | 0.2 |
+| ss, 85 C, 0.585 V | MIM substrate and plate loss | 1.7 | 1.4 | 2.4 |
+| ss, 85 C, 0.585 V | Ld2 loss | 1.9 | 1.7 | 0.5 |
+| ss, 85 C, 0.585 V | bias | 0.6 | 0.3 | 1.0 |
+| ss, 85 C, 0.585 V | noise figure (dB) | 8.26 | 9.55 | 8.89 |
+
+The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose source resistor is noiseless, F = 1 + (output noise) / (4 k 290 K 50 ohm |G|^2): the two differ by at most 0.000 dB over the band (runs sizing/runs/lna/circuit/d1/ss_85_585mv_circuit_lg0p and build/sizing/runs/lna/noise_check).
+
+### Bias
+
+M1's current is set by a replica of one finger of M1 at 1/100 of its current, with an rppd source resistor of 1437 ohm (100 times the DC resistance of Ls1) and its own 10 kOhm body feed from vb1. An amplifier holds the replica's drain at M1's drain voltage (d1, sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at 0.6186 of vdd from an rhigh divider and drives g2 through RG2. The body generators put a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. ibias comes from a PMOS mirror on vdd in every bench.
+
+| crossing | M1 (mA) | error (%) | g1 (V) | g2 (V) | mid (V) | mid target (V) | b1 (V) | b2 (V) | M1 body (nA) | M2 well (nA) | pnpMPA collector (nA) | NPN at beta 10 (nA) | supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 0.65 V | 0.9864 | -1.4 | 0.474 | 0.165 | 0.400 | 0.402 | 0.312 | 0.350 | 0.00327 | 0.0942 | 0.00275 | 0.0327 | 1.046 |
+| ss, 0 C, 0.585 V | 0.9614 | -3.9 | 0.520 | 0.060 | 0.353 | 0.362 | 0.517 | 0.035 | 0.174 | 2.09 | 0.586 | 1.74 | 1.021 |
+| fs, 0 C, 0.585 V | 0.9711 | -2.9 | 0.468 | 0.069 | 0.356 | 0.362 | 0.281 | 0.164 | 0.00147 | 0.0748 | 0.00291 | 0.0147 | 1.029 |
+| ss, 85 C, 0.585 V | 0.9734 | -2.7 | 0.504 | 0.069 | 0.350 | 0.362 | 0.281 | 0.248 | 0.172 | 19.5 | 3.5 | 1.72 | 1.032 |
+| ff, 0 C, 0.715 V | 1.0057 | +0.6 | 0.427 | 0.291 | 0.444 | 0.442 | 0.343 | 0.385 | 0.000749 | 0.0106 | 0.000465 | 0.00749 | 1.066 |
+| ff, 85 C, 0.715 V | 1.0248 | +2.5 | 0.368 | 0.348 | 0.447 | 0.442 | 0.343 | 0.400 | 1 | 14.7 | 3.13 | 10 | 1.086 |
+| fs, 85 C, 0.715 V | 1.0072 | +0.7 | 0.397 | 0.236 | 0.444 | 0.442 | 0.343 | 0.399 | 0.995 | 12.8 | 3.13 | 9.95 | 1.068 |
+
+The pnpMPA is the kit's model placed on M2's well at the area and perimeter of M2's source diffusion. M1's vertical NPN has no kit model, so its collector current is estimated as an assumed beta of 10 times M1's body current.
+
+| loop | crossing | low-frequency gain (dB) | unity gain (MHz) | phase margin (deg) | run |
+|---|---|---|---|---|---|
+| replica | tt, 27 C, 0.65 V | 55.3 | 2.397 | 58.3 | sizing/runs/lna/bias/loop/replica_voltage_tt27 |
+| replica | ss, 0 C, 0.585 V | 41.9 | 2.631 | 55.3 | sizing/runs/lna/bias/loop/replica_voltage_ss0 |
+| servo | tt, 27 C, 0.65 V | 52.5 | 0.288 | 66.0 | sizing/runs/lna/bias/loop/servo_voltage_tt27 |
+| servo | ss, 0 C, 0.585 V | 35.0 | 0.264 | 68.2 | sizing/runs/lna/bias/loop/servo_voltage_ss0 |
+
+The loop gain is Middlebrook's, from a voltage and a current injection at the amplifier's output ahead of the gate feed.
+
+Start-up at ss, 0 C, 0.585 V with vdd and the reference ramped from zero in 10 us: the midpoint is within 1% of its final value after 21.0 us and M1's current after 22.4 us (run sizing/runs/lna/bias/startup_ss0).
+
+The clamp probe turns both body replicas off, so that each drive runs into its limit, at the hot fast crossings where a forward-biased well draws the most (runs build/sizing/runs/lna/bias/clamp):
+
+| crossing | b1 (V) | b2 (V) | M1 body (uA) | M2 well (uA) | pnpMPA collector (uA) |
+|---|---|---|---|---|---|
+| ff, 85 C, 0.715 V | 0.552 | 0.254 | 0.696 | 0.227 | 0.041 |
+| fs, 85 C, 0.715 V | 0.550 | 0.249 | 0.648 | 0.229 | 0.049 |
+
+### Stability
+
+The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-loop inductance in series with C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit and gate_loop_*). At the low end of the sweep the output sees only Cout, so S22 nears 1 and mu nears 1 / |S22| from above.
+
+| crossing | 0 nH | 0.25 nH | 0.5 nH |
+|---|---|---|---|
+| tt, 27 C, 0.65 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| ss, 0 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| fs, 0 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| ss, 85 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| ff, 0 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| ff, 85 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| fs, 85 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+
+### MIM capacitors
+
+Every MIM is a bank of equal square cap_rfcmim units with the substrate pin on vss, and the bottom plate on the side of lower impedance. The bias block's capacitors are banks too, with the bottom plate on vss.
+
+| capacitor | value (pF) | units | side (um) | area (um2) | bottom plate on |
+|---|---|---|---|---|---|
+| cin | 5.000 | 1 | 57.680 | 3327 | rfin |
+| c1 | 5.000 | 1 | 57.680 | 3327 | C1's return |
+| cy | 8.000 | 1 | 72.975 | 5325 | vss |
+| cc | 1.878 | 1 | 35.330 | 1248 | M2's gate side |
+| cout | 1.578 | 1 | 32.380 | 1048 | the output side |
+
+The side of lower impedance is found on the searched design at tt, 27 C, 0.65 V with a 1 A ac current into each side in turn (runs build/sizing/runs/lna/impedance), by the geometric mean over the three frequencies:
+
+| capacitor | side | 3.1 GHz (ohm) | 6.85 GHz (ohm) | 10.6 GHz (ohm) | geometric mean (ohm) |
+|---|---|---|---|---|---|
+| cin | rfin | 23.0 | 25.4 | 30.2 | 26.0 |
+| cin | s1 | 26.6 | 25.6 | 30.4 | 27.4 |
+| cc | d1 | 168.0 | 37.6 | 200.2 | 108.1 |
+| cc | g2a | 100.2 | 48.7 | 222.7 | 102.8 |
+| cout | d2 | 48.1 | 38.6 | 30.0 | 38.2 |
+| cout | rfout | 41.8 | 37.4 | 30.8 | 36.4 |
+
+The RF capacitors take 14276 um2. With ideal capacitors of the same values the least S21 at tt, 27 C, 0.65 V is -3.01 dB against -2.94 dB with the bottom plates (runs sizing/runs/lna/ideal_mim/d0/tt_27_650mv_circuit_lg0p and sizing/runs/lna/circuit/d1/tt_27_650mv_circuit_lg0p).
