@@ -22,8 +22,6 @@ STAGE_HZ = (3.1e9, 6.85e9, 10.6e9)
 
 Z0 = 50.0
 
-# the ideal bias: body factor used to turn a gate request past its hold into forward bias
-BODY_FACTOR = 0.15
 RG_OHMS = 20e3
 RB_OHMS = 10e3
 
@@ -173,11 +171,12 @@ def pnp_lines(design):
 def deck(bench):
     d = bench.design
     c = bench.crossing
+    lump = 0 if bench.full else SEARCH_LUMP
     if bench.bias == "ideal":
-        body, _ = subckt(d, ideal_bias_lines(d, c, dict(bench.solved)), sense=True, lump=0 if bench.full else SEARCH_LUMP)
+        body, _ = subckt(d, ideal_bias_lines(d, c, dict(bench.solved)), sense=True, lump=lump)
         library = []
     elif bench.bias == "circuit":
-        body, _ = subckt(d, circuit_bias_lines(d, True) + pnp_lines(d), sense=True, lump=0 if bench.full else SEARCH_LUMP)
+        body, _ = subckt(d, circuit_bias_lines(d, True) + pnp_lines(d), sense=True, lump=lump)
         library = [bias.subckt(bias_design(d)).rstrip("\n")]
     else:
         raise ValueError(f"unknown bias {bench.bias!r}")
@@ -459,7 +458,10 @@ SIDES = {"cin": ("rfin", "ls1"), "cc": ("ld1_a", "lg2_a"), "cout": ("ld2_a", "rf
 def impedance_deck(bench, node):
     """The bench with its ports quiet and a 1 A ac current into node, so that v(node) is the node's impedance."""
     head = deck(dataclasses.replace(bench, noise=False)).split(".control")[0]
-    head = head.replace("vp1 p1 0 dc 0 ac 1", "vp1 p1 0 dc 0")
+    drive = "vp1 p1 0 dc 0 ac 1"
+    if drive not in head:
+        raise ValueError("the bench's port drive is not where the impedance deck quiets it")
+    head = head.replace(drive, "vp1 p1 0 dc 0")
     lines = [head.rstrip("\n"), f"iz 0 {node} dc 0 ac 1", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", f"ac lin 3 {STAGE_HZ[0]:g} {STAGE_HZ[2]:g}", f"wrdata z.txt v({node})", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -64,6 +64,16 @@ def fingers_of(name, device, nets, finger_width, length, fingers, dummies=1):
     return lines
 
 
+def parameters(line):
+    """The name=value parameters of one instance line written by fingers_of."""
+    return dict(field.split("=") for field in line.split()[6:])
+
+
+def is_finger(line):
+    """True for a finger of fingers_of, false for a dummy."""
+    return line.split()[0].rsplit("_", 1)[-1].startswith("f")
+
+
 def lump(lines, size):
     """Merges each run of size fingers of a per-finger netlist into one instance of their summed width and junctions.
 
@@ -77,7 +87,7 @@ def lump(lines, size):
     def flush():
         if not run:
             return
-        fields = [dict(field.split("=") for field in line.split()[6:]) for line in run]
+        fields = [parameters(line) for line in run]
         head = run[0].split()
         width = sum(float(entry["w"].rstrip("u")) for entry in fields)
         total = {key: sum(float(entry[key].rstrip("pu")) for entry in fields) for key in ("as", "ad", "ps", "pd")}
@@ -88,8 +98,7 @@ def lump(lines, size):
         run.clear()
 
     for line in lines:
-        name = line.split()[0]
-        if not name.rsplit("_", 1)[-1].startswith("f"):
+        if not is_finger(line):
             flush()
             merged.append(line)
             continue
@@ -105,11 +114,11 @@ def source_diffusion(device, finger_width, length, fingers):
     lines = fingers_of("m", device, {"d": "d", "g": "g", "s": "s", "b": "b"}, finger_width, length, fingers)
     area = perimeter = 0.0
     for line in lines:
-        fields = dict(field.split("=") for field in line.split()[6:])
+        fields = parameters(line)
         area += float(fields["as"].rstrip("p"))
         perimeter += float(fields["ps"].rstrip("u"))
         # a dummy's drain is tied to the source
-        if not line.split()[0].rsplit("_", 1)[-1].startswith("f"):
+        if not is_finger(line):
             area += float(fields["ad"].rstrip("p"))
             perimeter += float(fields["pd"].rstrip("u"))
     return area, perimeter

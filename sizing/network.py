@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -97,18 +96,15 @@ def score(results):
 
 
 def run_quiet(benches, folders):
-    """Runs every bench; one whose run fails gives None, and the caller counts it."""
-    jobs = [(folder, lna.deck(bench), lna.OUTPUTS, bench) for bench, folder in zip(benches, folders)]
-
-    def one(job):
-        folder, deck, outputs, bench = job
+    """Runs every bench; one whose run or tables fail gives None, and the caller counts it."""
+    jobs = [(folder, lna.deck(bench), lna.OUTPUTS) for bench, folder in zip(benches, folders)]
+    results = []
+    for folder, text in zip(folders, spice.run_all(jobs, errors=True)):
         try:
-            return lna.read(folder, spice.run(folder, deck, outputs))
+            results.append(None if isinstance(text, spice.SpiceError) else lna.read(folder, text))
         except spice.SpiceError:
-            return None
-
-    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-        return list(pool.map(one, jobs))
+            results.append(None)
+    return results
 
 
 class Search:

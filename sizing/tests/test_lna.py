@@ -75,7 +75,7 @@ def test_lumped_fingers_keep_width_and_junctions():
     assert len(lumped) == 4
 
     def total(lines, key):
-        return sum(float(dict(f.split("=") for f in line.split()[6:])[key].rstrip("pu")) for line in lines)
+        return sum(float(schematic.mos.parameters(line)[key].rstrip("pu")) for line in lines)
 
     for key in ("w", "as", "ad", "ps", "pd"):
         assert total(lumped, key) == pytest.approx(total(fingers, key))
