@@ -7,7 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells venv test test-rust test-sizing sizing sizing-check signoff clean
+.PHONY: all cells venv test test-rust test-sizing test-checks checks sizing sizing-check signoff clean
 
 all: cells venv
 
@@ -45,12 +45,25 @@ sizing-check: sizing
 	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml sizing/lna_cgcs_study.spice
 	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs sizing/lna_cgcs_study.spice)"
 
+# the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
+CHECKS := kit_lvs pcell_peer rings latchup wide_space
+
+checks: cells venv
+	@mkdir -p build/checks
+	@status=0; for check in $(CHECKS); do \
+		$(PYTHON) -m checks.$$check $(CELLS) > build/checks/$$check.txt 2>&1 || status=1; \
+		cat build/checks/$$check.txt; \
+	done; exit $$status
+
+test-checks: cells venv
+	$(PYTHON) -m pytest -q checks/tests
+
 # only a last line of SIGNOFF PASS is signed off
 signoff: cells venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
 	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
 
-test: test-rust test-sizing cells signoff
+test: test-rust test-sizing test-checks checks signoff
 
 clean:
 	rm -rf build target

@@ -19,7 +19,10 @@ the cells prim_nmos, prim_pmos, prim_isonmos and prim_nmos_rf140,
 ``signoff/primitives.toml`` with its rows on prim_isonmos (iso_ibody,
 iso_vth_shift and the own row iso_well_cap, bench ``benches/fbb.sp``), the
 planted faults metal_spacing_cut and well_junction_dropped, ``.ci/run`` and
-``signoff/pending``. The first part of the sizing study is built
+``signoff/pending``. The five own layout checks are built (``checks/``,
+``doc/checks.md``): kit LVS agreement, PCell peer, ring closure, LU.b ties
+and wide-line spacing, with the faults isolation_ring_open and
+tie_ring_gap. The first part of the sizing study is built
 (``sizing/``, report ``doc/sizing.md``): the body-effect fit, the input
 device and the budgets at five crossings (tt, 27 C, 0.65 V, ss and fs at
 0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). Its second
@@ -164,10 +167,11 @@ The failing cases were found with short ngspice probes at schematic level
      - Each fault must pass on a clean copy and fail its named check. Built
        for the generator and for metal_spacing_cut, which moves a Metal1
        shape of the built GDS to 0.15 um from its neighbour and must fail
-       drc. The other faults are not built yet
-       (``unbuilt:fault:cs_quarter_width``, ``unbuilt:fault:body_short``,
-       ``unbuilt:fault:m1_finger_dropped``,
-       ``unbuilt:fault:isolation_ring_open``).
+       drc, and for isolation_ring_open and tie_ring_gap, which cut gaps
+       with clean ends into the NWell ring of prim_isonmos and the body ring
+       of prim_pmos and must fail the ring check (``checks/rings.py``). The
+       other faults are not built yet (``unbuilt:fault:cs_quarter_width``,
+       ``unbuilt:fault:body_short``, ``unbuilt:fault:m1_finger_dropped``).
    * - 9
      - An ideal ibias source hides a bias above the supply. With g1 limited
        to VDD minus 0.1 V and g2 to 0.05 V the stack falls from 1.5 to
@@ -216,9 +220,12 @@ The failing cases were found with short ngspice probes at schematic level
        named for this fault as well. A fault that its check does not catch
        is a listed miss, and the finger count is never chosen to make the
        fault visible.
-     - The m1_finger_dropped fault. Not built yet
-       (``unbuilt:fault:m1_finger_dropped``,
-       ``unbuilt:check:kit_lvs_agreement``).
+     - The kit LVS agreement check (``checks/kit_lvs.py``) is built. It
+       compares every finger in width and length in whole nanometres and
+       counts them exactly, and its test fails a netlist of prim_isonmos with
+       19 fingers for the drawn 20. The m1_finger_dropped fault is not built
+       yet, because the block does not exist
+       (``unbuilt:fault:m1_finger_dropped``).
    * - 14
      - The block's runs were estimated at 22 to 26 minutes against 25
        planned, with no margin in the CI time.

@@ -1,0 +1,75 @@
+import tomllib
+
+import pytest
+
+from checks.layout import CheckError, Layout, Report
+from checks.rings import check_rings
+
+
+def run(folder, name):
+    with (folder / f"{name}.toml").open("rb") as file:
+        place = tomllib.load(file)
+    report = Report("rings")
+    check_rings(report, name, Layout(folder / f"{name}.gds", name), place)
+    return report
+
+
+@pytest.fixture(scope="module")
+def cases(written):
+    return written("rings_cases")
+
+
+@pytest.mark.parametrize("name", ["nmos_closed", "pmos_closed", "iso_closed"])
+def test_closed_rings_pass(cases, name):
+    report = run(cases, name)
+    assert not report.failed, report.lines
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("nmos_gap", "P+ body ring not closed"),
+        ("nmos_psd_gap", "P+ body ring not closed"),
+        ("pmos_gap", "N+ body ring not closed"),
+        ("iso_nwell_gap", "NWell isolation ring not closed"),
+        ("iso_tie_gap", "its N+ tie ring is not closed"),
+        ("iso_body_gap", "the P+ body ring inside it is not closed"),
+        ("iso_nbulay_short", "nBuLay does not cover the ring's hole"),
+        ("iso_nbulay_wide", "nBuLay reaches beyond the NWell ring's outer edge"),
+        ("iso_no_substrate", "no closed P+ substrate ring"),
+        ("iso_substrate_gap", "no closed P+ substrate ring"),
+    ],
+)
+def test_opened_rings_fail(cases, name, says):
+    report = run(cases, name)
+    assert report.failed
+    assert any("FAIL" in line and says in line for line in report.lines), report.lines
+
+
+@pytest.mark.parametrize("name, says", [("iso_no_nbulay", "no shapes on nBuLay"), ("iso_no_nwell", "no shapes on NWell")])
+def test_missing_layer_fails(cases, name, says):
+    with pytest.raises(CheckError, match=says):
+        run(cases, name)
+
+
+def test_empty_gds_fails(cases):
+    with pytest.raises(CheckError, match="empty"):
+        run(cases, "empty")
+
+
+def test_placement_without_ring_primitive_fails(cases):
+    report = Report("rings")
+    with pytest.raises(CheckError, match="names no primitive"):
+        check_rings(report, "nmos_closed", Layout(cases / "nmos_closed.gds"), {"cell": "nmos_closed"})
+
+
+@pytest.mark.parametrize(
+    "primitive, says",
+    [
+        ({"name": "r1", "kind": "rppd_strip", "nets": {}}, "no ring rule for kind 'rppd_strip'"),
+        ({"name": "m1", "kind": "mos_array", "device": "nokit_nmos", "nets": {}}, "no ring rule for device 'nokit_nmos'"),
+    ],
+)
+def test_primitive_without_ring_rule_fails(cases, primitive, says):
+    with pytest.raises(CheckError, match=says):
+        check_rings(Report("rings"), "nmos_closed", Layout(cases / "nmos_closed.gds"), {"primitive": [primitive]})

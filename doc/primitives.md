@@ -34,7 +34,7 @@ The netlist is that of the NMOS array, with every body terminal on `b`. The ring
 
 ### The isolbox marker
 
-The generator draws no isolbox recognition marker, so neither the netlist nor an extraction carries an isolbox device. This was decided from what both extractors report for prim_isonmos. Sign-off's Magic extraction puts every body on the isolated p-well, separate from the substrate, and its LVS matches all six ports (run `signoff run signoff/primitives.toml`, 2026-12-23). The kit's KLayout deck, run by run_lvs.py in deep mode on the same GDS, also extracts the body as its own net `b`. It reports a mismatch only because it drops the ports `ring` and `sub`, which connect to no device. That agreement is the subject of the own kit LVS agreement check, which is not built yet. With the marker, the schematic would have to carry the kit's isolbox device, which Magic cannot extract, so sign-off would compare with the kit deck and need an own extracted netlist.
+The generator draws no isolbox recognition marker, so neither the netlist nor an extraction carries an isolbox device. This was decided from what both extractors report for prim_isonmos. Sign-off's Magic extraction puts every body on the isolated p-well, separate from the substrate, and its LVS matches all six ports (run `signoff run signoff/primitives.toml`, 2026-12-23). The kit's KLayout deck, run by run_lvs.py in deep mode on the same GDS, also extracts the body as its own net `b`. It reports a mismatch only because it drops the ports `ring` and `sub`, which connect to no device. The own kit LVS agreement check (doc/checks.md) now holds the deck's extraction of every cell to the own netlist. It compares devices, not ports, and finds the body of prim_isonmos on its own net `b`. With the marker, the schematic would have to carry the kit's isolbox device, which Magic cannot extract, so sign-off would compare with the kit deck and need an own extracted netlist.
 
 The p-well to nBuLay and nBuLay to substrate junctions are still simulated, because Magic extracts no well junction. In the extracted netlist of prim_isonmos the only capacitance from `b` to `ring` is 1.7 fF of wiring. Every bench of an isolated body places the kit's isolbox model on the cell's `b`, `ring` and `sub` ports, with the outer size of the NWell ring as its w and l (15.84 by 7.4 um for prim_isonmos). The model takes the p-well as that box less a 1.05 um ring, which is 72.8 um2 against the 65.4 um2 drawn inside the 1.25 um ring, so the junction capacitance it adds is about 11% high.
 
