@@ -4,8 +4,9 @@ The deck is the kit's run_lvs.py in deep mode, run with --net_only (extraction w
 --no_simplify (so that every finger stays a device of its own) and --top_lvl_pins. Every MOS device on each
 side becomes fingers, each with its model, width, length, gate net, body net and the pair of diffusion nets;
 the two sides must hold the same fingers the same number of times, so W, L and the finger count of every device
-agree exactly, and a device on one side only fails. Nets are matched by name: weave labels every net it
-draws, and the deck names a net by its label, joining two labels of one net with '|'.
+agree exactly, and a device on one side only fails. Nets are matched by name: the deck names a net by its
+label, joining two labels of one net with '|', and weave labels every port. Every net of the cells built so
+far is a port; a net without a label gets a name such as $5 from the deck and then fails to match.
 
 For each isolated_nmos of the placement file the body must be its own net: the extracted body of its devices
 is the net labelled with its `b` and holds no label of its `sub`.

@@ -14,7 +14,7 @@ The specification asks for five layout checks that the sign-off command does not
 
 The kit's run_lvs.py extracts the cell's GDS in deep mode with `--net_only --no_simplify --top_lvl_pins`. Without simplification every finger is a device of its own, so the comparison needs no finger count from the deck. The check reads every MOS element of both netlists: the deck's M lines, and the own netlist's X lines of sg13_lv_nmos and sg13_lv_pmos, one instance of ng fingers or one instance per finger. Each element becomes fingers, each with model, finger width, length, gate net, body net and the pair of diffusion nets. The two sides must hold the same fingers the same number of times. Widths and lengths are compared in whole nanometres, so they must agree exactly.
 
-Nets are matched by their names. weave labels every net that it draws, and the deck names a net by its label. Where one net carries two labels, the deck joins them with '|' (`b|sub` for prim_isonmos with its NWell ring and nBuLay deleted, a probe of 2026-12-24), and the check fails on such a net. For each isolated_nmos of the placement file, the own netlist must put every body of the primitive on the primitive's `b` net. Some extracted device must have its body on that net, and no extracted body may carry the `sub` label.
+Nets are matched by their names. The deck names a net by its label, and weave labels every port. Every net of the four cells is a port. A cell with an unlabelled inner net would fail the check, because the deck names such a net $N; the check will need to match such nets by their connections before a cell has one. Where one net carries two labels, the deck joins them with '|' (`b|sub` for prim_isonmos with its NWell ring and nBuLay deleted, a probe of 2026-12-24), and the check fails on such a net. For each isolated_nmos of the placement file, the own netlist must put every body of the primitive on the primitive's `b` net. Some extracted device must have its body on that net, and no extracted body may carry the `sub` label.
 
 The deck does not write the ports `ring` and `sub` of prim_isonmos, because no device connects to them. The check compares devices, so these ports do not count. On the four cells the extractions agree with the own netlists: 10 fingers each for prim_nmos and prim_pmos, 22 for prim_isonmos and 72 for prim_nmos_rf140, dummies included (`make checks`, 2026-12-24).
 
@@ -59,7 +59,7 @@ In every NMOS cell the worst distance is 1.760 um (`make checks`, 2026-12-24). B
 
 ## Wide-line spacing
 
-The wide part of a layer is what an opening by half the rule's width leaves. A line of exactly that width vanishes, and one a grid step wider stays. Every space below the rule's limit between facing edges of the layer is found with projection metrics, so the run of a space is the length over which its two edges face each other. A space counts when the part of its edges that bounds a wide part is longer than the rule's run. The check reports each space that breaks a rule, and the least of them for each rule and cell. The four cells have one wide part each on Metal1 (over 0.3 um) and on Metal2 (over 0.39 um), and none past 10 um. None of them has a space below a limit (`make checks`, 2026-12-24).
+The wide part of a layer is what an opening by half the rule's width leaves (exact for Manhattan shapes, which are all that weave draws). A line of exactly that width vanishes, and one a grid step wider stays. Every space below the rule's limit between facing edges of the layer is found with projection metrics, so the run of a space is the length over which its two edges face each other. A space counts when the part of its edges that bounds a wide part is longer than the rule's run. The check reports each space that breaks a rule, and the least of them for each rule and cell. The four cells have one wide part each on Metal1 (over 0.3 um) and on Metal2 (over 0.39 um), and none past 10 um. None of them has a space below a limit (`make checks`, 2026-12-24).
 
 ## Tests
 
