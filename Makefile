@@ -1,4 +1,6 @@
-CELLS := prim_nmos prim_pmos prim_isonmos prim_nmos_rf140
+# every folder of cells/ with a placement file is a cell (signoff/primitives.toml lists them too, and a Rust test
+# holds that list to this one)
+CELLS := $(patsubst cells/%/place.toml,%,$(wildcard cells/*/place.toml))
 
 export RUSTUP_HOME ?= /root/.rustup
 CARGO ?= cargo
@@ -7,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells venv test test-rust test-sizing test-checks checks sizing sizing-check signoff clean
+.PHONY: all cells venv test test-rust test-sizing test-checks test-benches checks sizing sizing-check signoff clean
 
 all: cells venv
 
@@ -31,6 +33,7 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 cells: $(foreach cell,$(CELLS),build/$(cell)/$(cell).spice)
 
 test-rust:
+	$(CARGO) fmt --check
 	$(CARGO) test --release --locked
 
 # the study writes doc/sizing.md, doc/sizing/*.png and cells/lna_cgcs/sizes.toml
@@ -46,7 +49,7 @@ sizing-check: sizing
 	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs sizing/lna_cgcs_study.spice)"
 
 # the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
-CHECKS := kit_lvs pcell_peer rings latchup wide_space
+CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies
 
 checks: cells venv
 	@mkdir -p build/checks
@@ -58,12 +61,16 @@ checks: cells venv
 test-checks: cells venv
 	$(PYTHON) -m pytest -q checks/tests
 
+# the junction bench compares the cells' netlists with the ones sign-off extracts
+test-benches: cells venv
+	$(PYTHON) -m pytest -q benches/tests
+
 # only a last line of SIGNOFF PASS is signed off
 signoff: cells venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
 	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
 
-test: test-rust test-sizing test-checks checks signoff
+test: test-rust test-sizing test-checks test-benches checks signoff
 
 clean:
 	rm -rf build target

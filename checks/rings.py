@@ -8,6 +8,12 @@ it guards. For each primitive of the placement file:
 - isolated_nmos: a closed P+ body ring around its gates; a closed NWell ring whose hole holds that body ring;
   a closed N+ tie ring inside the NWell ring; nBuLay under the whole hole of the NWell ring and inside its
   outer edge; and a closed P+ substrate ring whose hole holds the NWell ring.
+- substrate_ring: one more closed P+ ring around the gates.
+- isolation_ring: a closed NWell ring around the gates with a closed P+ ring inside it and a closed N+ tie ring
+  in it, and with nbulay = true the nBuLay of an isolated_nmos.
+
+The P+ rings around gates must number at least those drawn, and the NWell rings that hold gates at least
+those drawn; the NWell rings are taken, smallest first, for the primitives in the order of the placement file.
 
 Usage: python -m checks.rings CELL...   (reads cells/CELL/place.toml and build/CELL/CELL.gds)
 """
@@ -38,8 +44,9 @@ def inside(inner, outer):
 
 
 def expected_rings(place):
-    """Counts of the rings that the placement file's primitives draw."""
+    """Counts of the tie rings, and the list of NWell rings, that the placement file's primitives draw."""
     counts = Counter()
+    wells = []
     for primitive in place.get("primitive", []):
         kind = primitive["kind"]
         device = primitive.get("device", "")
@@ -48,26 +55,30 @@ def expected_rings(place):
         elif kind == "mos_array" and device == "sg13_lv_pmos":
             counts["N+ body"] += 1
         elif kind == "isolated_nmos":
+            counts["P+ body"] += 2
+            wells.append({"name": primitive["name"], "nbulay": True, "substrate": True})
+        elif kind == "substrate_ring":
             counts["P+ body"] += 1
-            counts["NWell isolation"] += 1
+        elif kind == "isolation_ring":
+            wells.append({"name": primitive["name"], "nbulay": bool(primitive.get("nbulay", False)), "substrate": False})
         elif kind == "mos_array":
             raise CheckError(f"primitive {primitive['name']}: no ring rule for device {device!r}")
         else:
             raise CheckError(f"primitive {primitive['name']}: no ring rule for kind {kind!r}")
-    return counts
+    return counts, wells
 
 
 def check_rings(report, cell, layout, place):
     """Proves the rings of one cell; each finding goes to report."""
-    expected = expected_rings(place)
-    if not expected:
+    expected, wells = expected_rings(place)
+    if not expected and not wells:
         raise CheckError(f"placement file of {cell} names no primitive with rings")
     layout.require("Activ", "GatPoly", "Cont")
     if expected["P+ body"]:
         layout.require("pSD")
-    if expected["N+ body"] or expected["NWell isolation"]:
+    if expected["N+ body"] or wells:
         layout.require("NWell")
-    if expected["NWell isolation"]:
+    if any(well["nbulay"] for well in wells):
         layout.require("nBuLay")
 
     activ = layout.region("Activ")
@@ -101,6 +112,13 @@ def check_rings(report, cell, layout, place):
             report.fail(cell, f"{label} ring: the placement file draws {need}, but the GDS has no gate of that polarity")
             continue
         loose = gates_of - sum((ring[1] for ring in guarding), db.Region())
+        if len(guarding) < need:
+            report.fail(
+                cell,
+                f"{label} ring not closed: the placement file draws {need} around gates, and {len(guarding)} tie "
+                "shape(s) have one hole that holds gates",
+            )
+            continue
         if not loose.is_empty():
             box = loose.bbox()
             report.fail(
@@ -111,47 +129,48 @@ def check_rings(report, cell, layout, place):
             continue
         report.ok(cell, f"{label} ring closed: every gate lies in the one hole of a closed tie ring (rings holding gates: {len(guarding)})")
 
-    isolations = expected["NWell isolation"]
-    if not isolations:
+    if not wells:
         return
-    found = 0
+    found = []
     for ring, hole, hull in wrings:
         held = ngates & hole
-        if held.is_empty():
-            continue
-        found += 1
+        if not held.is_empty():
+            found.append((ring, hole, hull, held))
+    if len(found) < len(wells):
+        report.fail(
+            cell,
+            f"NWell isolation ring not closed: the placement file draws {len(wells)}, and {len(found)} NWell shape(s) "
+            "have one hole that holds gates",
+        )
+        return
+    found.sort(key=lambda item: item[2].area())
+    for well, (ring, hole, hull, held) in zip(wells, found):
         box = hull.bbox()
-        where = f"NWell ring at ({layout.um(box.left):.3f}, {layout.um(box.bottom):.3f}) um"
-        bodies = [p for p in prings if inside(p[2], hole) and not (held & p[1]).is_empty()]
-        if not inside(held, sum((p[1] for p in bodies), db.Region())):
-            report.fail(cell, f"{where}: the P+ body ring inside it is not closed around its gates")
+        where = f"NWell ring of {well['name']} at ({layout.um(box.left):.3f}, {layout.um(box.bottom):.3f}) um"
+        inner = [p for p in prings if inside(p[2], hole) and not (held & p[1]).is_empty()]
+        if not inside(held, sum((p[1] for p in inner), db.Region())):
+            report.fail(cell, f"{where}: the P+ ring inside it is not closed around its gates")
         else:
-            report.ok(cell, f"{where}: closed P+ body ring inside it around its gates")
+            report.ok(cell, f"{where}: closed P+ ring inside it around its gates")
         ties = [n for n in nrings if inside(n[0], ring) and inside(hole, n[1])]
         if not ties:
             report.fail(cell, f"{where}: its N+ tie ring is not closed")
         else:
             report.ok(cell, f"{where}: N+ tie ring closed inside it")
-        buried = nbulay & hull
-        if not inside(hole, nbulay):
-            report.fail(cell, f"{where}: nBuLay does not cover the ring's hole, so the p-well is open to the substrate below")
-        elif not inside(nbulay.interacting(hole), hull):
-            report.fail(cell, f"{where}: nBuLay reaches beyond the NWell ring's outer edge")
-        else:
-            report.ok(cell, f"{where}: nBuLay covers its hole ({buried.area() * um2:.2f} um2) and lies inside its outer edge")
-        outer = [p for p in prings if inside(hull, p[1])]
-        if not outer:
-            report.fail(cell, f"{where}: no closed P+ substrate ring around it")
-        else:
-            report.ok(cell, f"{where}: closed P+ substrate ring around it")
-    if found < isolations:
-        report.fail(
-            cell,
-            f"NWell isolation ring not closed: the placement file draws {isolations}, and {found} NWell shape(s) have "
-            "one hole that holds gates",
-        )
-    else:
-        report.ok(cell, f"NWell isolation ring closed: {found} with one hole around gates")
+        if well["nbulay"]:
+            buried = nbulay & hull
+            if not inside(hole, nbulay):
+                report.fail(cell, f"{where}: nBuLay does not cover the ring's hole, so the p-well is open to the substrate below")
+            elif not inside(nbulay.interacting(hole), hull):
+                report.fail(cell, f"{where}: nBuLay reaches beyond the NWell ring's outer edge")
+            else:
+                report.ok(cell, f"{where}: nBuLay covers its hole ({buried.area() * um2:.2f} um2) and lies inside its outer edge")
+        if well["substrate"]:
+            if not [p for p in prings if inside(hull, p[1])]:
+                report.fail(cell, f"{where}: no closed P+ substrate ring around it")
+            else:
+                report.ok(cell, f"{where}: closed P+ substrate ring around it")
+    report.ok(cell, f"NWell rings closed: {len(found)} with one hole around gates, for {len(wells)} drawn")
 
 
 def check_cell(report, cell, build="build"):

@@ -19,10 +19,14 @@ the cells prim_nmos, prim_pmos, prim_isonmos and prim_nmos_rf140,
 ``signoff/primitives.toml`` with its rows on prim_isonmos (iso_ibody,
 iso_vth_shift and the own row iso_well_cap, bench ``benches/fbb.sp``), the
 planted faults metal_spacing_cut and well_junction_dropped, ``.ci/run`` and
-``signoff/pending``. The five own layout checks are built (``checks/``,
-``doc/checks.md``): kit LVS agreement, PCell peer, ring closure, LU.b ties
-and wide-line spacing, with the faults isolation_ring_open and
-tie_ring_gap. The first part of the sizing study is built
+``signoff/pending``. The six own layout checks are built (``checks/``,
+``doc/checks.md``): kit LVS agreement, PCell peer, ring closure, LU.b ties,
+wide-line spacing, and dummies and cuts, with the faults
+isolation_ring_open, tie_ring_gap, dummy_finger_deleted and
+contact_narrowed. The generator writes one netlist line per finger, draws
+every ring through one function, and has the guard rings substrate_ring and
+isolation_ring, signed off in the cell prim_guarded. The first part of the
+sizing study is built
 (``sizing/``, report ``doc/sizing.md``): the body-effect fit, the input
 device and the budgets at five crossings (tt, 27 C, 0.65 V, ss and fs at
 0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). Its second
@@ -167,9 +171,11 @@ The failing cases were found with short ngspice probes at schematic level
      - Each fault must pass on a clean copy and fail its named check. Built
        for the generator and for metal_spacing_cut, which moves a Metal1
        shape of the built GDS to 0.15 um from its neighbour and must fail
-       drc, and for isolation_ring_open and tie_ring_gap, which cut gaps
+       drc, for isolation_ring_open and tie_ring_gap, which cut gaps
        with clean ends into the NWell ring of prim_isonmos and the body ring
-       of prim_pmos and must fail the ring check (``checks/rings.py``). The
+       of prim_pmos and must fail the ring check (``checks/rings.py``), and
+       for dummy_finger_deleted and contact_narrowed, which must fail the
+       dummies-and-cuts check (``checks/dummies.py``). The
        other faults are not built yet (``unbuilt:fault:cs_quarter_width``,
        ``unbuilt:fault:body_short``, ``unbuilt:fault:m1_finger_dropped``).
    * - 9
@@ -403,5 +409,12 @@ that the study makes.
        finger, and ``sizing/spice.py`` refuses to run a deck with a MOS
        instance that lacks one. Tests: the 8-finger case gives 12.57 fF
        within 2% at tt, and a line without any one of the four values
-       fails. The generator's netlister is not per-finger yet, which the
-       issue on per-finger netlists takes.
+       fails. Fixed in the generator too: weave writes one line per finger
+       and dummy with the four values of its drawn share
+       (``shares_add_up_to_the_drawn_columns``), and a run refuses such a
+       line in an included netlist as well (``benches/tests/
+       test_junction.py``: 12.57 fF for prim_nmos as built, 9.75 fF for the
+       old one-instance form, 14.89 fF with every value at zero). The
+       schematic's drain capacitance is 9.9% below the extracted netlist's
+       against 3%, a listed miss
+       (``miss:case:drain_cap_schematic_extracted``).

@@ -58,13 +58,33 @@ def passives(res="typ", cap="typ"):
     return f".lib cornerRES.lib res_{res}\n.lib cornerCAP.lib cap_{cap}\n.lib cornerHBT.lib hbt_{res}\n.lib cornerDIO.lib dio_tt\n"
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+
+
+def included(deck):
+    """Text and path of each file that the deck includes by an absolute path (kit libraries come by .lib)."""
+    found = []
+    for line in deck.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        path = Path(match.group(1))
+        if not path.is_absolute():
+            raise SpiceError(f"an included file needs an absolute path: {path}")
+        if not path.is_file():
+            raise SpiceError(f"included file {path} does not exist")
+        found.append((path.read_text(), str(path)))
+    return found
+
+
 def run(folder, deck, outputs=()):
     """Runs one deck in its own folder and returns ngspice's standard output."""
     folder = Path(folder)
-    unshared = [line for line in deck.splitlines()
-                if MOS_LINE.match(line) and not all(re.search(rf"\s{key}=\S", line) for key in JUNCTIONS)]
-    if unshared:
-        raise SpiceError(f"{folder}: a MOS instance without as, ad, ps and pd: {unshared[0].split()[0]}")
+    for text, where in [(deck, "the deck")] + included(deck):
+        unshared = [line for line in text.splitlines()
+                    if MOS_LINE.match(line) and not all(re.search(rf"\s{key}=\S", line) for key in JUNCTIONS)]
+        if unshared:
+            raise SpiceError(f"{folder}: a MOS instance without as, ad, ps and pd in {where}: {unshared[0].split()[0]}")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

@@ -19,7 +19,7 @@ def cases(written):
     return written("rings_cases")
 
 
-@pytest.mark.parametrize("name", ["nmos_closed", "pmos_closed", "iso_closed"])
+@pytest.mark.parametrize("name", ["nmos_closed", "pmos_closed", "iso_closed", "guarded_closed"])
 def test_closed_rings_pass(cases, name):
     report = run(cases, name)
     assert not report.failed, report.lines
@@ -33,7 +33,10 @@ def test_closed_rings_pass(cases, name):
         ("pmos_gap", "N+ body ring not closed"),
         ("iso_nwell_gap", "NWell isolation ring not closed"),
         ("iso_tie_gap", "its N+ tie ring is not closed"),
-        ("iso_body_gap", "the P+ body ring inside it is not closed"),
+        ("iso_body_gap", "the P+ ring inside it is not closed"),
+        ("guarded_substrate_gap", "P+ body ring not closed: the placement file draws 2 around gates, and 1"),
+        ("guarded_well_gap", "NWell isolation ring not closed"),
+        ("guarded_tie_gap", "its N+ tie ring is not closed"),
         ("iso_nbulay_short", "nBuLay does not cover the ring's hole"),
         ("iso_nbulay_wide", "nBuLay reaches beyond the NWell ring's outer edge"),
         ("iso_no_substrate", "no closed P+ substrate ring"),

@@ -143,16 +143,21 @@ impl Orientation {
 
 /// Orientation about the origin, then a shift that puts the oriented outline's lower left at `origin`.
 #[derive(Clone, Copy, Debug)]
-pub struct Placement {
+pub struct Transform {
     pub orientation: Orientation,
     pub dx: i64,
     pub dy: i64,
 }
 
-impl Placement {
-    pub fn new(outline: &Rect, orientation: Orientation, origin: (i64, i64)) -> Placement {
+impl Transform {
+    pub fn new(outline: &Rect, orientation: Orientation, origin: (i64, i64)) -> Transform {
         let turned = orientation.rect(outline);
-        Placement { orientation, dx: origin.0 - turned.x0, dy: origin.1 - turned.y0 }
+        Transform { orientation, dx: origin.0 - turned.x0, dy: origin.1 - turned.y0 }
+    }
+
+    /// No turn and no shift: for a ring, which is drawn in the cell's frame.
+    pub fn identity() -> Transform {
+        Transform { orientation: Orientation::R0, dx: 0, dy: 0 }
     }
 
     pub fn rect(&self, rect: &Rect) -> Rect {
@@ -170,13 +175,15 @@ mod tests {
     use super::*;
 
     #[test]
-    fn placement_puts_the_outline_at_its_origin() {
+    fn transform_puts_the_outline_at_its_origin() {
         let outline = Rect::new(0, 0, 400, 100);
-        for orientation in [Orientation::R0, Orientation::R90, Orientation::R180, Orientation::R270, Orientation::MX, Orientation::MY, Orientation::MXR90, Orientation::MYR90] {
-            let placed = Placement::new(&outline, orientation, (1000, 2000)).rect(&outline);
+        for orientation in
+            [Orientation::R0, Orientation::R90, Orientation::R180, Orientation::R270, Orientation::MX, Orientation::MY, Orientation::MXR90, Orientation::MYR90]
+        {
+            let placed = Transform::new(&outline, orientation, (1000, 2000)).rect(&outline);
             assert_eq!((placed.x0, placed.y0), (1000, 2000), "{:?}", orientation);
         }
-        let turned = Placement::new(&outline, Orientation::R90, (0, 0)).rect(&outline);
+        let turned = Transform::new(&outline, Orientation::R90, (0, 0)).rect(&outline);
         assert_eq!((turned.width(), turned.height()), (100, 400));
     }
 
@@ -184,7 +191,7 @@ mod tests {
     fn mirror_moves_a_shape_to_the_other_side() {
         let outline = Rect::new(0, 0, 400, 100);
         let shape = Rect::new(0, 0, 10, 10);
-        let mirrored = Placement::new(&outline, Orientation::MY, (0, 0)).rect(&shape);
+        let mirrored = Transform::new(&outline, Orientation::MY, (0, 0)).rect(&shape);
         assert_eq!(mirrored, Rect::new(390, 0, 400, 10));
     }
 

@@ -1,6 +1,8 @@
 use std::collections::BTreeMap;
 
-use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
 
 use crate::geom::{Rect, Shape};
 use crate::tech::metal_of;
@@ -25,7 +27,9 @@ fn layers<'a>(shapes: impl Iterator<Item = &'a Shape>) -> Vec<LefLayerGeometries
                 layer_name: name.to_string(),
                 geometries: rects
                     .into_iter()
-                    .map(|rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(rect.x0), decimal(rect.y0)), LefPoint::new(decimal(rect.x1), decimal(rect.y1)))))
+                    .map(|rect| {
+                        LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(rect.x0), decimal(rect.y0)), LefPoint::new(decimal(rect.x1), decimal(rect.y1))))
+                    })
                     .collect(),
                 ..Default::default()
             }

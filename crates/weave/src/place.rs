@@ -6,6 +6,7 @@ use serde::Deserialize;
 use toml::Spanned;
 
 use crate::geom::Orientation;
+use crate::prim::{self, IsolatedNmos, IsolationRing, MosArray, Params, SubstrateRing};
 use crate::tech::{self, Kit};
 
 /// An error in a placement or sizes file, with where it stands.
@@ -65,6 +66,10 @@ struct RawPrimitive {
     origin: Option<Spanned<[f64; 2]>>,
     #[serde(default)]
     orientation: Option<Spanned<String>>,
+    #[serde(default)]
+    around: Option<Spanned<Vec<String>>>,
+    #[serde(default)]
+    nbulay: Option<Spanned<bool>>,
     nets: Spanned<BTreeMap<String, Spanned<String>>>,
 }
 
@@ -90,34 +95,11 @@ struct RawSizes {
     dummies: Option<Spanned<i64>>,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Kind {
-    MosArray,
-    IsolatedNmos,
-}
-
-impl Kind {
-    pub fn name(&self) -> &'static str {
-        match self {
-            Kind::MosArray => "mos_array",
-            Kind::IsolatedNmos => "isolated_nmos",
-        }
-    }
-
-    pub fn pins(&self) -> &'static [&'static str] {
-        match self {
-            Kind::MosArray => &crate::prim::MOS_ARRAY_PINS,
-            Kind::IsolatedNmos => &crate::prim::ISOLATED_NMOS_PINS,
-        }
-    }
-}
-
 #[derive(Clone, Debug)]
 pub struct Primitive {
     pub name: String,
     pub line: usize,
-    pub kind: Kind,
-    pub sizes: crate::prim::MosSizes,
+    pub params: Params,
     pub origin: (i64, i64),
     pub orientation: Orientation,
     /// pin name to net name
@@ -226,7 +208,13 @@ fn to_nm(source: &Source, value: &Spanned<f64>, entry: &str, what: &str) -> Resu
 }
 
 /// A size from the placement or from the sizes file, never both; true where the sizes file gave it.
-fn pick<T: Clone>(source: &Source, label: &str, own: &Option<Spanned<T>>, other: Option<&Option<Spanned<T>>>, key: &str) -> Result<Option<(Spanned<T>, bool)>, PlaceError> {
+fn pick<T: Clone>(
+    source: &Source,
+    label: &str,
+    own: &Option<Spanned<T>>,
+    other: Option<&Option<Spanned<T>>>,
+    key: &str,
+) -> Result<Option<(Spanned<T>, bool)>, PlaceError> {
     match (own, other.and_then(|value| value.clone())) {
         (Some(value), Some(_)) => Err(source.error(value.span().start, label, format!("{} is given here and in the sizes file", key))),
         (Some(value), None) => Ok(Some((value.clone(), false))),
@@ -235,12 +223,98 @@ fn pick<T: Clone>(source: &Source, label: &str, own: &Option<Spanned<T>>, other:
     }
 }
 
-fn in_range(source: &Source, span: usize, entry: &str, what: &str, value: i64, range: (i64, i64), unit: &str) -> Result<(), PlaceError> {
-    if value < range.0 || value > range.1 {
-        let show = |nm: i64| if unit == "um" { tech::um(nm) } else { nm.to_string() };
-        return Err(source.error(span, entry, format!("{} {} {} is outside the kit's range {} to {} {}", what, show(value), unit, show(range.0), show(range.1), unit)));
+/// The parameters of a mos_array or isolated_nmos, from the placement file or the sizes file, never both; a
+/// size the primitive refuses is reported where it was given.
+fn mos_params(
+    source: &Source,
+    sizes_source: Option<&Source>,
+    kit: &Kit,
+    item: &RawPrimitive,
+    label: &str,
+    kind: &str,
+    extra: Option<&RawSizes>,
+) -> Result<Params, PlaceError> {
+    let at = item.name.span().start;
+    for (key, given) in [("around", item.around.as_ref().map(|value| value.span().start)), ("nbulay", item.nbulay.as_ref().map(|value| value.span().start))] {
+        if let Some(span) = given {
+            return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a ring", key, kind)));
+        }
     }
-    Ok(())
+    let width = pick(source, label, &item.finger_width, extra.map(|s| &s.finger_width), "finger_width")?;
+    let length = pick(source, label, &item.length, extra.map(|s| &s.length), "length")?;
+    let fingers = pick(source, label, &item.fingers, extra.map(|s| &s.fingers), "fingers")?;
+    let dummies = pick(source, label, &item.dummies, extra.map(|s| &s.dummies), "dummies")?;
+    let origin_of = |from_sizes: bool| if from_sizes { sizes_source.expect("a size from the sizes file") } else { source };
+
+    let model = item.device.as_ref().map(|device| device.get_ref().clone()).unwrap_or_else(|| "sg13_lv_nmos".into());
+    let device_at = item.device.as_ref().map_or(at, |device| device.span().start);
+    let device = kit.device(&model).ok_or_else(|| source.error(device_at, label, format!("unknown device '{}' in {}", model, kit.name)))?;
+    let needed = |value: Option<(Spanned<f64>, bool)>, key: &str| value.ok_or_else(|| source.error(at, label, format!("{} is missing", key)));
+    let (width, width_sized) = needed(width, "finger_width")?;
+    let (length, length_sized) = needed(length, "length")?;
+    let (fingers, fingers_sized) = fingers.ok_or_else(|| source.error(at, label, "fingers is missing"))?;
+    let width_nm = to_nm(origin_of(width_sized), &width, label, "finger_width")?;
+    let length_nm = to_nm(origin_of(length_sized), &length, label, "length")?;
+    let (dummy_count, dummies_at, dummies_sized) = match &dummies {
+        Some((value, from_sizes)) => (*value.get_ref(), value.span().start, *from_sizes),
+        None => (1, at, false),
+    };
+    let fingers_at = (origin_of(fingers_sized), fingers.span().start);
+    let array = MosArray { device, finger_width: width_nm, length: length_nm, fingers: *fingers.get_ref(), dummies: dummy_count };
+    let params = if kind == "isolated_nmos" { Params::IsolatedNmos(IsolatedNmos { array }) } else { Params::MosArray(array) };
+    let checked = match &params {
+        Params::IsolatedNmos(isolated) => isolated.check(),
+        _ => array.check(),
+    };
+    checked.map_err(|error| {
+        let (file, span) = match error.key {
+            "finger_width" => (origin_of(width_sized), width.span().start),
+            "length" => (origin_of(length_sized), length.span().start),
+            "fingers" => fingers_at,
+            "dummies" => (origin_of(dummies_sized), dummies_at),
+            _ => (source, device_at),
+        };
+        file.error(span, label, error.message)
+    })?;
+    Ok(params)
+}
+
+/// The parameters of a substrate_ring or isolation_ring: the primitives it is drawn around, placed above it.
+fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in_sizes_file: bool, placed: &[Primitive]) -> Result<Params, PlaceError> {
+    let sizes = [
+        ("device", item.device.as_ref().map(|value| value.span().start)),
+        ("finger_width", item.finger_width.as_ref().map(|value| value.span().start)),
+        ("length", item.length.as_ref().map(|value| value.span().start)),
+        ("fingers", item.fingers.as_ref().map(|value| value.span().start)),
+        ("dummies", item.dummies.as_ref().map(|value| value.span().start)),
+    ];
+    if let Some((key, Some(span))) = sizes.iter().find(|(_, span)| span.is_some()) {
+        return Err(source.error(*span, label, format!("unknown key '{}': a {} has no sizes", key, kind)));
+    }
+    if in_sizes_file {
+        return Err(source.error(item.name.span().start, label, format!("a {} has no sizes, but the sizes file gives some", kind)));
+    }
+    let Some(around) = &item.around else {
+        return Err(source.error(item.name.span().start, label, format!("a {} needs around, the primitives it encloses", kind)));
+    };
+    if around.get_ref().is_empty() {
+        return Err(source.error(around.span().start, label, "around names no primitive"));
+    }
+    for name in around.get_ref() {
+        if !placed.iter().any(|other| &other.name == name) {
+            return Err(source.error(around.span().start, label, format!("around names {}, which is not placed above this ring", name)));
+        }
+    }
+    let around = around.get_ref().clone();
+    match kind {
+        "substrate_ring" => {
+            if let Some(value) = &item.nbulay {
+                return Err(source.error(value.span().start, label, "unknown key 'nbulay': only an isolation_ring takes it"));
+            }
+            Ok(Params::SubstrateRing(SubstrateRing { around }))
+        }
+        _ => Ok(Params::IsolationRing(IsolationRing { around, nbulay: item.nbulay.as_ref().is_some_and(|value| *value.get_ref()) })),
+    }
 }
 
 pub fn load(path: &Path) -> Result<Placement, PlaceError> {
@@ -261,7 +335,8 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
     let ports = raw.ports.get_ref().clone();
     let declared = raw.nets.as_ref().map(|nets| nets.get_ref().clone()).unwrap_or_default();
     let mut known: Vec<String> = Vec::new();
-    for (name, span) in ports.iter().map(|port| (port, raw.ports.span().start)).chain(declared.iter().map(|net| (net, raw.nets.as_ref().unwrap().span().start))) {
+    for (name, span) in ports.iter().map(|port| (port, raw.ports.span().start)).chain(declared.iter().map(|net| (net, raw.nets.as_ref().unwrap().span().start)))
+    {
         if known.contains(name) {
             return Err(source.error(span, "top level", format!("net '{}' is named twice", name)));
         }
@@ -276,53 +351,26 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
         if primitives.iter().any(|other| &other.name == item.name.get_ref()) {
             return Err(source.error(item.name.span().start, &label, "a primitive of this name is placed already"));
         }
-        let kind = match item.kind.get_ref().as_str() {
-            "mos_array" => Kind::MosArray,
-            "isolated_nmos" => Kind::IsolatedNmos,
-            other => return Err(source.error(item.kind.span().start, &label, format!("unknown kind '{}'", other))),
+        let kind = item.kind.get_ref().as_str();
+        let Some(pins) = prim::pins_of(kind) else {
+            return Err(source.error(item.kind.span().start, &label, format!("unknown kind '{}'", kind)));
         };
-
-        // sizes from the placement or the sizes file, never both
         let extra = sized.get(item.name.get_ref());
-        let extra_sizes = extra.map(|value| value.get_ref());
-        let width = pick(&source, &label, &item.finger_width, extra_sizes.map(|s| &s.finger_width), "finger_width")?;
-        let length = pick(&source, &label, &item.length, extra_sizes.map(|s| &s.length), "length")?;
-        let fingers = pick(&source, &label, &item.fingers, extra_sizes.map(|s| &s.fingers), "fingers")?;
-        let dummies = pick(&source, &label, &item.dummies, extra_sizes.map(|s| &s.dummies), "dummies")?;
-        let sizes_file = sizes_source.as_ref();
-        let origin_of = |from_sizes: bool| if from_sizes { sizes_file.unwrap() } else { &source };
-
-        let model = item.device.as_ref().map(|device| device.get_ref().clone()).unwrap_or_else(|| "sg13_lv_nmos".into());
-        let device_at = item.device.as_ref().map_or(at, |device| device.span().start);
-        let device = kit.device(&model).ok_or_else(|| source.error(device_at, &label, format!("unknown device '{}' in {}", model, kit.name)))?;
-        if kind == Kind::IsolatedNmos && device.polarity != tech::Polarity::N {
-            return Err(source.error(device_at, &label, "isolated_nmos takes an NMOS device"));
-        }
-        let needed = |value: Option<(Spanned<f64>, bool)>, key: &str| value.ok_or_else(|| source.error(at, &label, format!("{} is missing", key)));
-        let (width, width_sized) = needed(width, "finger_width")?;
-        let (length, length_sized) = needed(length, "length")?;
-        let (fingers, fingers_sized) = fingers.ok_or_else(|| source.error(at, &label, "fingers is missing"))?;
-        let width_nm = to_nm(origin_of(width_sized), &width, &label, "finger_width")?;
-        let length_nm = to_nm(origin_of(length_sized), &length, &label, "length")?;
-        in_range(origin_of(width_sized), width.span().start, &label, "finger_width", width_nm, device.finger_width, "um")?;
-        in_range(origin_of(length_sized), length.span().start, &label, "length", length_nm, device.length, "um")?;
-        let range = (device.fingers.0 as i64, device.fingers.1 as i64);
-        in_range(origin_of(fingers_sized), fingers.span().start, &label, "fingers", *fingers.get_ref(), range, "fingers")?;
-        if width_nm < crate::prim::MIN_CONTACTED_WIDTH {
-            return Err(origin_of(width_sized).error(width.span().start, &label, format!(
-                "finger_width {} um is below the {} um that a contacted finger with a Via1 needs", width.get_ref(), tech::um(crate::prim::MIN_CONTACTED_WIDTH))));
-        }
-        let (dummy_count, dummies_at, dummies_sized) = match &dummies {
-            Some((value, from_sizes)) => (*value.get_ref(), value.span().start, *from_sizes),
-            None => (1, at, false),
+        let params = if kind == "substrate_ring" || kind == "isolation_ring" {
+            ring_params(&source, item, &label, kind, extra.is_some(), &primitives)?
+        } else {
+            mos_params(&source, sizes_source.as_ref(), kit, item, &label, kind, extra.map(|value| value.get_ref()))?
         };
-        if !(0..=4).contains(&dummy_count) {
-            return Err(origin_of(dummies_sized).error(dummies_at, &label, format!("dummies {} is outside 0 to 4 a side", dummy_count)));
-        }
-        if dummy_count > 0 && fingers.get_ref() % 2 == 1 {
-            return Err(origin_of(fingers_sized).error(fingers.span().start, &label, "an odd finger count leaves a drain beside a dummy: use an even count or no dummies"));
-        }
 
+        if !params.around().is_empty() {
+            if let Some(value) = item.origin.as_ref().map(|value| value.span().start).or(item.orientation.as_ref().map(|value| value.span().start)) {
+                return Err(source.error(
+                    value,
+                    &label,
+                    format!("a {} takes no origin or orientation: it is drawn around {}", kind, params.around().join(", ")),
+                ));
+            }
+        }
         let origin = match &item.origin {
             Some(origin) => {
                 let [x, y] = *origin.get_ref();
@@ -333,33 +381,30 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
             None => (0, 0),
         };
         let orientation = match &item.orientation {
-            Some(text) => Orientation::parse(text.get_ref()).ok_or_else(|| source.error(text.span().start, &label, format!("unknown orientation '{}'", text.get_ref())))?,
+            Some(text) => Orientation::parse(text.get_ref())
+                .ok_or_else(|| source.error(text.span().start, &label, format!("unknown orientation '{}'", text.get_ref())))?,
             None => Orientation::R0,
         };
 
         let mut nets = BTreeMap::new();
         for (pin, net) in item.nets.get_ref() {
-            if !kind.pins().contains(&pin.as_str()) {
-                return Err(source.error(net.span().start, &label, format!("unknown key '{}': {} has the pins {}", pin, kind.name(), kind.pins().join(", "))));
+            if !pins.contains(&pin.as_str()) {
+                return Err(source.error(net.span().start, &label, format!("unknown key '{}': {} has the pins {}", pin, kind, pins.join(", "))));
             }
             if !known.contains(net.get_ref()) {
-                return Err(source.error(net.span().start, &label, format!("unknown net '{}' on pin {}: it is neither a port nor in nets", net.get_ref(), pin)));
+                return Err(source.error(
+                    net.span().start,
+                    &label,
+                    format!("unknown net '{}' on pin {}: it is neither a port nor in nets", net.get_ref(), pin),
+                ));
             }
             nets.insert(pin.clone(), net.get_ref().clone());
         }
-        if let Some(pin) = kind.pins().iter().find(|pin| !nets.contains_key(**pin)) {
+        if let Some(pin) = pins.iter().find(|pin| !nets.contains_key(**pin)) {
             return Err(source.error(item.nets.span().start, &label, format!("missing net for pin {}", pin)));
         }
 
-        primitives.push(Primitive {
-            name: item.name.get_ref().clone(),
-            line: source.line(at),
-            kind,
-            sizes: crate::prim::MosSizes { device, finger_width: width_nm, length: length_nm, fingers: *fingers.get_ref() as u32, dummies: dummy_count as u32 },
-            origin,
-            orientation,
-            nets,
-        });
+        primitives.push(Primitive { name: item.name.get_ref().clone(), line: source.line(at), params, origin, orientation, nets });
     }
 
     // sizes for primitives that are not placed
@@ -374,7 +419,8 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
         if !known.contains(item.net.get_ref()) {
             return Err(source.error(item.net.span().start, &label, format!("unknown net '{}'", item.net.get_ref())));
         }
-        let metal = tech::metal(item.layer.get_ref()).ok_or_else(|| source.error(item.layer.span().start, &label, format!("unknown routing layer '{}'", item.layer.get_ref())))?;
+        let metal = tech::metal(item.layer.get_ref())
+            .ok_or_else(|| source.error(item.layer.span().start, &label, format!("unknown routing layer '{}'", item.layer.get_ref())))?;
         let width = to_nm(&source, &item.width, &label, "width")?;
         if width < metal.width.nm {
             return Err(source.error(item.width.span().start, &label, format!("width {} um is below {}", item.width.get_ref(), metal.width)));

@@ -42,7 +42,7 @@ pub struct Metal {
     pub width: Rule,
     pub space: Rule,
     pub wide_space: Rule,
-    /// via to the metal above, with its size, space and enclosure by this metal
+    /// the cut to the metal above; its rules come from `via_rules`
     pub via_up: Option<Layer>,
 }
 
@@ -107,6 +107,7 @@ pub const VN_B: Rule = rule("Vn.b", 220);
 
 // implants
 pub const PSD_A: Rule = rule("pSD.a", 310);
+pub const PSD_B: Rule = rule("pSD.b", 310);
 pub const PSD_C: Rule = rule("pSD.c", 180);
 pub const PSD_C1: Rule = rule("pSD.c1", 30);
 pub const PSD_D: Rule = rule("pSD.d", 180);
@@ -127,6 +128,22 @@ pub const NMOSI_C: Rule = rule("nmosi.c", 390);
 pub const NMOSI_D: Rule = rule("nmosi.d", 620);
 /// NWell beyond the outer edge of nBuLay, as the kit's isolbox draws it
 pub const ISOLBOX_NW_OVER_NBL: Rule = rule("isolbox NWell over nBuLay", 400);
+
+// outline margins: half the space that the outermost layer of a primitive needs to a neighbour's
+/// pSD.b (0.31 um) halved and rounded up to 0.01 um: beyond the pSD of an NMOS or a substrate tie ring
+pub const OUTLINE_MARGIN_SUBSTRATE: Rule = rule("pSD.b / 2", snap_half(PSD_B.nm));
+/// NW.b1 (1.8 um, the p-well between NWells of different nets) halved: beyond an NWell
+pub const OUTLINE_MARGIN_NWELL: Rule = rule("NW.b1 / 2", NW_B1.nm / 2);
+/// Min. PWell width between NWell regions of different nets
+pub const NW_B1: Rule = rule("NW.b1", 1800);
+
+/// Half a space, rounded up to 10 nm.
+const fn snap_half(nm: i64) -> i64 {
+    (nm / 2 + 9) / 10 * 10
+}
+
+/// Height of the Metal1 source bus under a mos_array, weave's own choice rather than a kit rule
+pub const SOURCE_BUS: Rule = rule("mos_array source bus", 500);
 
 // latch-up
 pub const LU_B: Rule = rule("LU.b", 20000);

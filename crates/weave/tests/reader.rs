@@ -61,7 +61,7 @@ fn size_off_grid() {
 fn sizes_just_outside_the_kit() {
     refused("width_above", "width_above.toml", 9, "primitive m1", "finger_width 10.005 um is outside the kit's range 0.15 to 10 um");
     refused("length_below", "length_below.toml", 10, "primitive m1", "length 0.125 um is outside the kit's range 0.13 to 10 um");
-    refused("fingers_above", "fingers_above.toml", 11, "primitive m1", "fingers 101 fingers is outside the kit's range 1 to 100 fingers");
+    refused("fingers_above", "fingers_above.toml", 11, "primitive m1", "fingers 101 is outside the kit's range 1 to 100");
 }
 
 #[test]
@@ -122,7 +122,11 @@ fn sizes_file_off_grid() {
 fn sizes_file_is_read() {
     let folder = built("sizes_ok");
     let netlist = std::fs::read_to_string(folder.join("case_sizes_ok.spice")).unwrap();
-    assert!(netlist.contains("Xm1 d g s b sg13_lv_nmos w=4u l=0.13u ng=4\n"), "{}", netlist);
+    // the sizes file gives 4 fingers of 1 um: one line per finger, each 1 um wide
+    for finger in 1..=4 {
+        assert!(netlist.contains(&format!("Xm1_f{} d g s b sg13_lv_nmos w=1u l=0.13u ng=1 ", finger)), "{}", netlist);
+    }
+    assert!(!netlist.contains("Xm1_f5"), "{}", netlist);
 }
 
 #[test]
@@ -142,4 +146,54 @@ fn wire_across_another_net() {
 #[test]
 fn port_on_no_pin() {
     refused("port_unused", "port_unused.toml", 3, "top level", "port x is on no pin");
+}
+
+#[test]
+fn rings_build_around_their_primitives() {
+    let folder = built("ring_ok");
+    let netlist = std::fs::read_to_string(folder.join("case_ring_ok.spice")).unwrap();
+    // the rings are ties, so the netlist holds only the array's fingers and dummies
+    assert_eq!(netlist.lines().filter(|line| line.starts_with('X')).count(), 10, "{}", netlist);
+    let placement = weave::place::load(&cases().join("ring_ok.toml")).unwrap();
+    let cell = weave::assemble(&placement).unwrap();
+    let array = weave::assemble(&weave::place::load(&cases().join("wire_ok.toml")).unwrap()).unwrap().outline;
+    assert!(cell.outline.width() > array.width() && cell.outline.height() > array.height(), "the rings lie around the array");
+    for port in ["b", "vdd"] {
+        assert!(cell.labels.iter().any(|label| label.text == port), "port {} has no label", port);
+    }
+}
+
+#[test]
+fn ring_without_around() {
+    refused("ring_no_around", "ring_no_around.toml", 17, "primitive guard", "a substrate_ring needs around, the primitives it encloses");
+}
+
+#[test]
+fn ring_around_an_unplaced_primitive() {
+    refused("ring_unplaced", "ring_unplaced.toml", 19, "primitive guard", "around names m9, which is not placed above this ring");
+}
+
+#[test]
+fn ring_with_origin() {
+    refused("ring_origin", "ring_origin.toml", 20, "primitive guard", "a substrate_ring takes no origin or orientation: it is drawn around m1");
+}
+
+#[test]
+fn ring_with_sizes() {
+    refused("ring_sizes", "ring_sizes.toml", 20, "primitive guard", "unknown key 'fingers': a substrate_ring has no sizes");
+}
+
+#[test]
+fn substrate_ring_with_nbulay() {
+    refused("ring_nbulay", "ring_nbulay.toml", 20, "primitive guard", "unknown key 'nbulay': only an isolation_ring takes it");
+}
+
+#[test]
+fn array_with_around() {
+    refused("mos_around", "mos_around.toml", 13, "primitive m1", "unknown key 'around': mos_array takes it only for a ring");
+}
+
+#[test]
+fn array_over_a_ring() {
+    refused("ring_overlap", "ring_overlap.toml", 22, "primitive m2", "its outline overlaps the outline of guard");
 }

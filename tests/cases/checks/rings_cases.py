@@ -50,6 +50,41 @@ def isolated(case, nwell=True, tie=True, nbulay=(-3.4, -3.4, 7.4, 5.4), substrat
     return case
 
 
+GUARDED = """# written by tests/cases/checks/rings_cases.py
+cell = "{name}"
+ports = ["d", "g", "s", "vss", "vdd"]
+
+[[primitive]]
+name = "m1"
+kind = "mos_array"
+device = "sg13_lv_nmos"
+nets = {{ d = "d", g = "g", s = "s", b = "vss" }}
+
+[[primitive]]
+name = "guard"
+kind = "substrate_ring"
+around = ["m1"]
+nets = {{ tie = "vss" }}
+
+[[primitive]]
+name = "well"
+kind = "isolation_ring"
+around = ["guard"]
+nbulay = false
+nets = {{ tie = "vdd" }}
+"""
+
+
+def guarded(case):
+    """An NMOS with its body ring, a P+ substrate ring around it and an NWell guard ring (0.78 um) around that."""
+    body_ring(device(case))
+    case.ring("Activ", -2.5, -2.5, 6.5, 4.5, 0.5).ring("pSD", -2.7, -2.7, 6.7, 4.7, 0.9)
+    case.box("Cont", -2.33, 0.92, -2.17, 1.08)
+    case.ring("NWell", -3.59, -3.59, 7.59, 5.59, 0.78)
+    case.ring("Activ", -3.35, -3.35, 7.35, 5.35, 0.3).box("Cont", -3.28, 0.92, -3.12, 1.08)
+    return case
+
+
 def cases():
     yield "nmos_closed", "mos_array", "sg13_lv_nmos", body_ring(device(Case("nmos_closed")))
     # a 0.5 um gap across the left side of the ring, pSD left whole
@@ -76,13 +111,22 @@ def cases():
     yield "iso_no_nbulay", "isolated_nmos", "sg13_lv_nmos", isolated(Case("iso_no_nbulay"), nbulay=None)
     yield "iso_no_nwell", "isolated_nmos", "sg13_lv_nmos", isolated(Case("iso_no_nwell"), nwell=False)
     yield "empty", "mos_array", "sg13_lv_nmos", Case("empty")
+    yield "guarded_closed", GUARDED, None, guarded(Case("guarded_closed"))
+    yield "guarded_substrate_gap", GUARDED, None, guarded(Case("guarded_substrate_gap")).cut("Activ", -2.6, 0.25, -1.9, 0.75)
+    yield "guarded_well_gap", GUARDED, None, guarded(Case("guarded_well_gap")).cut("NWell", -3.7, 0.69, -2.7, 1.31).cut(
+        "Activ", -3.4, 0.45, -3.0, 1.55
+    ).cut("Cont", -3.3, 0.8, -3.1, 1.2)
+    yield "guarded_tie_gap", GUARDED, None, guarded(Case("guarded_tie_gap")).cut("Activ", -3.4, 0.25, -3.0, 0.75)
 
 
 def main():
     folder = folder_from_argv()
     for name, kind, model, case in cases():
         case.write(folder)
-        (folder / f"{name}.toml").write_text(PLACE.format(name=name, kind=kind, device=model))
+        if model is None:
+            (folder / f"{name}.toml").write_text(kind.format(name=name))
+        else:
+            (folder / f"{name}.toml").write_text(PLACE.format(name=name, kind=kind, device=model))
     (folder / "garbled.gds").write_text("this is not a GDS file\n")
 
 

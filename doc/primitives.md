@@ -4,7 +4,7 @@
 
 A `mos_array` is a row of sg13_lv_nmos or sg13_lv_pmos fingers with shared diffusion. The gates run vertically and are strapped by a poly bar above the diffusion, contacted over every finger and covered by the Metal1 gate bar (pin `g`). Every diffusion column carries one row of contacts and a Metal1 strip. The source strips run down to a Metal1 source bus below the row (pin `s`), and the drain strips carry Via1 cuts along their length to a Metal2 drain bus over the row (pin `d`). The outer columns are always sources, so the finger count must be even when dummies are drawn.
 
-Dummy fingers sit at both ends of the row. Their gates are contacted on a poly pad under the source bus and their outer diffusion is contacted too, so gate, drain and source of every dummy are on the source net. The netlist lists each dummy as a device with its three terminals shorted, which sign-off LVS drops.
+Dummy fingers sit at both ends of the row. Their gates are contacted on a poly pad under the source bus and their outer diffusion is contacted too, so gate, drain and source of every dummy are on the source net. The netlist lists each dummy as a device with its three terminals shorted, which sign-off LVS drops. It has one line per finger and per dummy, each with the as, ad, ps and pd of its share of the drawn diffusion (Netlist form and junctions, below).
 
 The body ties form a closed ring of diffusion, contacts and Metal1 around the row (pin `b`), so the ties lie along both sides of the array and no part of the diffusion is farther than the array height from a tie. For an NMOS the ring is a P+ substrate tie (LU.b holds for any finger count). For a PMOS it is an N+ tie inside an NWell that encloses it by 0.31 um, and the array's pSD extends 0.18 um beyond the diffusion and 0.3 um beyond each gate.
 
@@ -44,6 +44,21 @@ C = 0.967 fF/um2 x 72.82 um2 / (1 + 0.2 / 0.731)^0.344 + 0.436 fF/um x 35.08 um 
 
 With the 1.7 fF of wiring that is 80.6 fF, and the bench gives 80.60 fF at tt on the extracted netlist.
 
+## Rings
+
+One ring function (crates/weave/src/prim/ring.rs) draws every ring: the body rings of mos_array and isolated_nmos, the NWell ring and the substrate ring of isolated_nmos, and the two guard rings below. It draws three types:
+
+| type | drawn | pin |
+|---|---|---|
+| P+ tie | Activ 0.3 um wide (a contact with Cnt.c on both sides), contacts all round, Metal1 over it, and pSD 0.03 um beyond the Activ on both sides (pSD.c1) | the Metal1 of its bottom side |
+| N+ tie | the same without pSD, inside an NWell that the primitive draws | the same |
+| isolation | an NWell ring with an N+ tie ring in it; over nBuLay as isolated_nmos draws it (table above), or without nBuLay NW.d (0.31 um) beyond the enclosed Activ, with the tie 0.24 um (NW.e) inside both edges, 0.78 um wide in all | the tie's Metal1 |
+
+The guard rings are primitives that the placement file draws around other primitives, named in `around`, which must be placed above them in the file. A ring takes no origin, orientation or size. It is drawn in the cell's frame, and its outline may hold the outlines of what it encloses, but no other.
+
+- `substrate_ring` is a closed P+ tie ring with contacts and Metal1 all round, its pin `tie` on the ground net. Its hole clears the enclosed shapes by the kit's spacings: Activ by 0.21 um (Act.b, which also keeps pSD.d from its own pSD), NWell by 0.24 um (NW.f), nBuLay by 0.5 um (NBL.f), GatPoly by 0.07 um (Gat.d) and Metal1 by 0.22 um (M1.e). Its pin must be on the net of the substrate under it, because a second net that taps the substrate would be shorted to the first through it.
+- `isolation_ring` is a closed NWell ring with its N+ tie, its pin `tie` on the supply net, around the outer edge of the enclosed Activ, over nBuLay with `nbulay = true`.
+
 ## Cells
 
 | cell | primitive | device | fingers | outline |
@@ -52,8 +67,9 @@ With the 1.7 fF of wiring that is 80.6 fF, and the bench gives 80.60 fF at tt on
 | prim_pmos | mos_array | sg13_lv_pmos, 8 x 2 um, l 0.13 um, 1 dummy a side | 8 | 8.86 x 6.54 um |
 | prim_isonmos | isolated_nmos | sg13_lv_nmos, 20 x 2 um, l 0.13 um, 1 dummy a side | 20 | 17.3 x 8.86 um |
 | prim_nmos_rf140 | mos_array | sg13_lv_nmos, 70 x 2 um, l 0.13 um, 1 dummy a side | 70 | 38.44 x 4.5 um |
+| prim_guarded | mos_array in a substrate_ring in an isolation_ring without nBuLay | sg13_lv_nmos, 8 x 2 um, l 0.13 um, 1 dummy a side | 8 | 11.46 x 9.14 um |
 
-The ports of the mos_array cells are `d g s b` and those of prim_isonmos are `d g s b ring sub`.
+The ports of the mos_array cells are `d g s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
 
 ## Forward body bias of prim_isonmos
 
@@ -66,4 +82,32 @@ The fbb bench (benches/fbb.sp) holds the source at 0 V, the drain and gate at vd
 | vth_shift_mv | at least 30 | 44.2 | 45.2 | 43.9 |
 | cwell_ff | at least 40 (own row) | 80.6 | 86.5 | 77.2 |
 
-The body current on the extracted netlist is about 2.5 times the 13.3 nA that the schematic gave at 85 C in a run of the same deck with `signoff sim --schematic`. The cause of the difference was not traced. Both are far below the limit.
+The body current on the extracted netlist is about 2.5 times the 13.3 nA that the schematic gave at 85 C in a run of the same deck with `signoff sim --schematic`. Both are far below the limit. The likely cause is the source junction that the extraction carries, 2.15 times the drawn area and 2.25 times its perimeter (next section). The forward-biased body-source junction carries the body current, so the current grows with that junction. The fbb bench was not rerun with the source junction set to the drawn values, so this cause is inferred, not measured.
+
+## Netlist form and junctions
+
+weave writes one instance per finger and per dummy, the form of the extracted netlist that sign-off simulates. Each instance carries w, l, ng=1 and the as, ad, ps and pd of its share of the drawn diffusion. A column between two gates (0.38 um wide) is split between them, and each gets half its area and a perimeter of the finger width plus 0.38 um. A column at the end of a row (0.34 um) belongs to its one gate, with area w x 0.34 um and perimeter 2 (w + 0.34 um). These are the values that the kit's KLayout deck extracts finger by finger (AS 0.38p and PS 2.38u for an inner share of a 2 um finger, 0.68p and 4.68u at an end). The Rust test `shares_add_up_to_the_drawn_columns` holds the shares to the drawn columns. The test `isolated_body_netlist` holds the whole netlist of prim_isonmos to the one that the study's own netlister (sizing/mos.py) writes, through tests/cases/make_expected_netlist.py. Every run of the project's ngspice decks refuses a MOS line, in the deck or in a file it includes, that lacks any of the four values. The kit's model computes unshared end strips for all four whenever as is zero, so a zero that is meant must be written as 1e-20.
+
+Drain capacitance of prim_nmos at 1 GHz (tt, 0.5 V gate, 0.65 V drain, source and body at 0 V; benches/tests/test_junction.py, 2026-12-24):
+
+| netlist | C(d) |
+|---|---|
+| one line per finger with the drawn shares (weave) | 12.57 fF |
+| one instance of ng = 8, junction values at zero (the old form; the model computes the same 3.04 um2 of drain area) | 9.75 fF |
+| one line per finger with every junction value at zero (unshared end strips) | 14.89 fF |
+| the per-finger netlist with pre_layout=0 | 10.60 fF |
+| the extracted netlist without its wiring capacitors (pre_layout=0) | 10.60 fF |
+| the extracted netlist (`signoff extract signoff/primitives.toml prim_nmos`) | 13.81 fF |
+
+The drain junctions are the same on both sides: 3.04 um2 and 19.04 um. With pre_layout=0 and without wiring, the two netlists agree to 0.5% (a test). The schematic is still 9.9% below the extracted netlist, against the 3% that the review asked for. The extraction adds 3.2 fF of wiring (2.4 fF of it between drain and source), and its pre_layout=0 drops the 2.0 fF of layout estimate that the model adds to a schematic. The case stays in as an expected failure and is listed as `miss:case:drain_cap_schematic_extracted`.
+
+Source of prim_isonmos at 1 GHz (the same bias, ring at 0.65 V, substrate at 0 V; `python -m benches.junction`, 2026-12-24):
+
+| netlist | C(s) | junction on s |
+|---|---|---|
+| schematic (weave, pre_layout=1) | 42.79 fF | 9.72 um2, 61.72 um |
+| schematic with pre_layout=0 | 35.37 fF | 9.72 um2, 61.72 um |
+| extracted, devices only (pre_layout=0) | 48.54 fF | 20.9 um2, 138.8 um |
+| extracted | 58.98 fF | 20.9 um2, 138.8 um |
+
+Magic gives every finger its share of the source diffusion. It also puts 11.56 um2 and 79.5 um on one shorted dummy, and writes the other dummy with as=0 and ps=0, for which the kit's model adds 0.68 um2 and 4.68 um. The extracted source net so carries 20.9 um2 of junction against the 9.72 um2 drawn, and 138.8 um of perimeter against 61.72 um. This adds 13.2 fF on the source net at 1 GHz (48.54 against 35.37 fF with pre_layout=0 on both), beside 10.4 fF of wiring. The sum is 16.2 fF over the schematic's 42.79 fF. M1's source will be the block's input node, so the block's S11 and NF after extraction will carry this excess. The layout is not changed for it. When the block exists and this moves a figure of its specification, it becomes a 'tool:' row.
