@@ -12,6 +12,7 @@ import re
 import sys
 from pathlib import Path
 
+from checks.kit_lvs import number
 from sizing import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,14 +24,6 @@ Z1_UM = 0.34
 ZERO_AS = 1e-50
 
 MOS = re.compile(r"^\s*x\S*\s.*\bsg13_lv_(nmos|pmos)\b", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
 
 
 def junctions(text):

@@ -18,10 +18,9 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from checks.layout import LAYERS, CheckError, Layout, gds_path, main, read_place
+from checks.layout import LAYERS, MOS_KINDS, CheckError, Layout, gds_path, main, read_place
 
 CUTS = (("Cont", 0.16), ("Via1", 0.19))
-MOS_KINDS = ("mos_array", "isolated_nmos")
 
 Row = namedtuple("Row", "box pattern")
 

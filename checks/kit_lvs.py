@@ -18,7 +18,6 @@ Usage: python -m checks.kit_lvs CELL...   (reads build/CELL/CELL.gds, build/CELL
 cells/CELL/place.toml; the deck's run folder is build/checks/kit_lvs/CELL)
 """
 
-import os
 import re
 import shutil
 import subprocess
@@ -26,7 +25,7 @@ import sys
 from collections import Counter, namedtuple
 from pathlib import Path
 
-from checks.layout import CheckError, gds_path, main, read_place
+from checks.layout import CheckError, gds_path, kit_root, main, read_place
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # a hang guard only: the deck takes about 4 s on a primitive
@@ -40,10 +39,7 @@ Finger = namedtuple("Finger", "model w l gate body diffusions")
 
 
 def run_deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    deck = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    deck = kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     if not deck.is_file():
         raise CheckError(f"{deck}: no such file")
     return deck

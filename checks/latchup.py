@@ -49,16 +49,20 @@ def regions(layout):
     return found
 
 
-def covered(nactive, ties, radius, points=None, scale=1.0):
-    """True when every part of nactive lies within radius (database units) of ties.
+def uncovered(nactive, ties, radius, points=None, scale=1.0):
+    """The part of nactive farther than radius (database units) from ties.
 
     The ties grow by a polygon of points corners (by default, those of layout.circle) with its corners at
     radius times scale.
     """
     if radius <= 0:
-        return (nactive - ties).is_empty()
-    grown = ties.minkowski_sum(circle(radius * scale, points)) + ties
-    return (nactive - grown).is_empty()
+        return nactive - ties
+    return nactive - (ties.minkowski_sum(circle(radius * scale, points)) + ties)
+
+
+def covered(nactive, ties, radius, points=None, scale=1.0):
+    """True when every part of nactive lies within radius (database units) of ties."""
+    return uncovered(nactive, ties, radius, points, scale).is_empty()
 
 
 def bisect(test, low, high):
@@ -106,8 +110,8 @@ def check_latchup(report, cell, layout):
                 "has no contacted substrate tie in its p-region",
             )
             continue
-        if not covered(nactive, ties, limit):
-            far = nactive - (ties.minkowski_sum(circle(limit)) + ties)
+        far = uncovered(nactive, ties, limit)
+        if not far.is_empty():
             box = far.bbox()
             distance = worst_distance(nactive, ties, 4 * limit)
             text = f"{layout.um(distance):.3f} um" if distance is not None else f"more than {4 * LU_B_UM:g} um"

@@ -1,6 +1,7 @@
 """What the own layout checks share: reading a cell's GDS and its placement file, the kit's layers, and the report."""
 
 import math
+import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -93,6 +94,14 @@ class Layout:
 
     def um(self, units):
         return units * self.dbu
+
+
+def kit_root():
+    """The ihp-sg13g2 folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2"
 
 
 def read_place(cell, root=ROOT):

@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from checks.kit_lvs import DECK_TIMEOUT_S, extract, fingers, parse
-from checks.layout import ROOT, CheckError, gds_path, main, read_place
+from checks.layout import MOS_KINDS, ROOT, CheckError, gds_path, kit_root, main, read_place
 
 TOLERANCE = 0.01
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -26,14 +26,12 @@ PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 def draw(out, model, finger_width_um, length_um, count, isolated):
     """Writes the PCell peer to out with checks/pcell_draw.py in klayout -zz."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
+    kit = kit_root()
     if model not in PCELLS:
         raise CheckError(f"no PCell peer for model {model!r}")
     if shutil.which("klayout") is None:
         raise CheckError("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists():
@@ -120,7 +118,7 @@ def compare(cell_counts, peer_counts, primitive, tapped=None):
 def check_cell(report, cell, build="build"):
     place = read_place(cell)
     folder = Path(build) / "checks" / "pcell_peer" / cell
-    primitives = [p for p in place.get("primitive", []) if p["kind"] in ("mos_array", "isolated_nmos")]
+    primitives = [p for p in place.get("primitive", []) if p["kind"] in MOS_KINDS]
     if not primitives:
         raise CheckError(f"placement file of {cell} names no MOS primitive")
     cell_counts = fingers(parse(extract(gds_path(cell, build), cell, folder / "cell"), cell))

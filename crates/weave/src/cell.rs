@@ -20,7 +20,6 @@ pub struct Cell {
 }
 
 struct Placed {
-    name: String,
     outline: Rect,
     pins: Vec<(String, String, Pin)>,
     /// where its shapes lie in the cell's list
@@ -50,7 +49,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
             let mut encloses = Vec::new();
             let mut enclosed = Vec::new();
             for name in around {
-                let (_, inner) = placed.iter().find(|(_, other)| &other.name == name).expect("the reader checks that a ring's primitives are placed above it");
+                let (_, inner) = placed.iter().find(|(other, _)| &other.name == name).expect("the reader checks that a ring's primitives are placed above it");
                 encloses.push(name.clone());
                 encloses.extend(inner.encloses.iter().cloned());
                 enclosed.extend(shapes[inner.shapes.clone()].iter().cloned());
@@ -60,7 +59,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
         };
         let outline = transform.rect(&drawn.outline);
         let clash =
-            placed.iter().find(|(_, other)| other.outline.overlaps(&outline) && !encloses.contains(&other.name) && !other.encloses.contains(&primitive.name));
+            placed.iter().find(|(other, at)| at.outline.overlaps(&outline) && !encloses.contains(&other.name) && !at.encloses.contains(&primitive.name));
         if let Some((other, _)) = clash {
             return Err(error(placement, primitive.line, &entry, format!("its outline overlaps the outline of {}", other.name)));
         }
@@ -82,7 +81,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
                 params: element.params.clone(),
             });
         }
-        placed.push((primitive, Placed { name: primitive.name.clone(), outline, pins, shapes: first..shapes.len(), encloses }));
+        placed.push((primitive, Placed { outline, pins, shapes: first..shapes.len(), encloses }));
     }
 
     // wires and their vias

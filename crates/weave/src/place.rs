@@ -262,11 +262,7 @@ fn mos_params(
     let fingers_at = (origin_of(fingers_sized), fingers.span().start);
     let array = MosArray { device, finger_width: width_nm, length: length_nm, fingers: *fingers.get_ref(), dummies: dummy_count };
     let params = if kind == "isolated_nmos" { Params::IsolatedNmos(IsolatedNmos { array }) } else { Params::MosArray(array) };
-    let checked = match &params {
-        Params::IsolatedNmos(isolated) => isolated.check(),
-        _ => array.check(),
-    };
-    checked.map_err(|error| {
+    params.check().map_err(|error| {
         let (file, span) = match error.key {
             "finger_width" => (origin_of(width_sized), width.span().start),
             "length" => (origin_of(length_sized), length.span().start),

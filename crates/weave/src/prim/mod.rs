@@ -79,6 +79,15 @@ impl Params {
         pins_of(self.kind()).expect("every kind has pins")
     }
 
+    /// The primitive's own size checks; a ring has no sizes.
+    pub fn check(&self) -> Result<(), SizeError> {
+        match self {
+            Params::MosArray(array) => array.check(),
+            Params::IsolatedNmos(array) => array.check(),
+            _ => Ok(()),
+        }
+    }
+
     /// The primitives that a ring is drawn around; none for a placed primitive.
     pub fn around(&self) -> &[String] {
         match self {
