@@ -31,9 +31,13 @@ def draw(out, model, finger_width_um, length_um, count, isolated):
         raise CheckError(f"no PCell peer for model {model!r}")
     if shutil.which("klayout") is None:
         raise CheckError("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
+    # the kit's PCell library writes its preprocessed modules to the temporary folder under fixed names and
+    # deletes them, so two KLayout runs that start together race there: each run gets a folder of its own
+    scratch = out.parent / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=str(scratch.resolve()))
     if out.exists():
         out.unlink()
     values = {

@@ -21,7 +21,7 @@ The deck does not write the ports `ring` and `sub` of prim_isonmos, because no d
 
 ## PCell peer
 
-For each mos_array and isolated_nmos primitive, checks/pcell_draw.py draws the kit's nmos or pmos PCell in `klayout -zz`, with KLAYOUT_PATH set to the kit's klayout folder and technology sg13g2. It gives the PCell the primitive's total width, length and finger count as strings, such as w '16u', l '0.13u' and ng '8'. A ptap1 PCell labelled `sub` is placed 3 um beside the device, so that the substrate has a name. The peer of an isolated_nmos is the nmos PCell inside the kit's isolbox PCell, with 3 um of well all round and a ptap1 labelled `b` inside the box. The kit deck extracts the cell and the peer as above. The primitive's fingers are those whose gate is on its `g` net and whose diffusions are not that net, which leaves the dummies out. They must match the peer's fingers in finger width, length and count, each within 1%.
+For each mos_array and isolated_nmos primitive, checks/pcell_draw.py draws the kit's nmos or pmos PCell in `klayout -zz`, with KLAYOUT_PATH set to the kit's klayout folder and technology sg13g2. It gives the PCell the primitive's total width, length and finger count as strings, such as w '16u', l '0.13u' and ng '8'. A ptap1 PCell labelled `sub` is placed 3 um beside the device, so that the substrate has a name. The peer of an isolated_nmos is the nmos PCell inside the kit's isolbox PCell, with 3 um of well all round and a ptap1 labelled `b` inside the box. The kit deck extracts the cell and the peer as above. The primitive's fingers are those whose gate is on its `g` net and whose diffusions are not that net, which leaves the dummies out. They must match the peer's fingers in finger width, length and count, each within 1%. The kit's PCell library writes its preprocessed modules under fixed names into the temporary folder and deletes them, so two KLayout runs that start together can race there (a CI run of 2026-12-24 failed on /tmp/ntap1_code_pre.py). Each drawing therefore runs with TMPDIR set to a folder of its own beside the peer's GDS; 16 drawings, 8 at a time, then all passed (a probe).
 
 Result (`make checks`, 2026-12-24; the body nets as the kit deck extracts them):
 
