@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells venv test test-rust test-sizing test-checks test-benches checks sizing sizing-check signoff clean
+.PHONY: all cells venv test test-rust test-sizing test-checks test-benches test-docs checks sizing sizing-check signoff clean
 
 all: cells venv
 
@@ -43,10 +43,10 @@ sizing: venv
 test-sizing: venv
 	$(PYTHON) -m pytest -q sizing/tests
 
-# the committed report and sizes must be what the study writes, with no file left uncommitted
-sizing-check: sizing
-	git diff --exit-code -- doc/sizing.md doc/sizing cells/lna_cgcs/sizes.toml sizing/lna_cgcs_study.spice
-	test -z "$$(git status --porcelain -- doc/sizing.md doc/sizing cells/lna_cgcs sizing/lna_cgcs_study.spice)"
+# the committed design, re-simulated at the crossings of the result table, must give the report's result, bias and
+# stability tables; the searches are left to make sizing
+sizing-check: venv
+	$(PYTHON) -m sizing.check
 
 # the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
 CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies
@@ -70,7 +70,19 @@ signoff: cells venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
 	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
 
-test: test-rust test-sizing test-checks test-benches checks signoff
+# the README's status table names every pending row
+test-docs: venv
+	$(PYTHON) -m pytest -q tests/docs
+
+# every part runs, with its time, and any failure fails the whole
+TEST_PARTS := test-rust test-sizing test-checks test-benches test-docs checks sizing-check signoff
+
+test: cells venv
+	@status=0; for part in $(TEST_PARTS); do \
+		start=$$(date +%s); \
+		if $(MAKE) --no-print-directory $$part; then result=passed; else result=failed; status=1; fi; \
+		echo "== make $$part: $$result in $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 clean:
 	rm -rf build target

@@ -1,13 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from . import budget, mim, mos
+from . import budget, mim, mos, resistor as strips
 
-# kit resistors: R = 2 rzspec / w + rsh l / (w + 2 xw), at the typical corner
-RESISTORS = {
-    "rppd": {"rsh": 260.0, "rzspec": 35e-6, "xw": 0.006},
-    "rhigh": {"rsh": 1360.0, "rzspec": 80e-6, "xw": -0.04},
-}
 STRIP_WIDTH = 0.5
 
 
@@ -85,19 +80,8 @@ class BiasDesign:
         return self.mid_fraction * vdd
 
 
-def strip_length(kind, ohms, width=STRIP_WIDTH):
-    """Length (um) of a kit resistor strip of the given width (um) for a resistance at the typical corner."""
-    model = RESISTORS[kind]
-    heads = 2 * model["rzspec"] / (width * 1e-6)
-    length = (ohms - heads) * (width + 2 * model["xw"]) / model["rsh"]
-    if length <= 0:
-        raise ValueError(f"{ohms:g} ohm is below the heads of a {width:g} um {kind} strip")
-    return length
-
-
 def resistor(name, plus, minus, kind, ohms, width=STRIP_WIDTH, bulk="vss"):
-    length = strip_length(kind, ohms, width)
-    return f"X{name} {plus} {minus} {bulk} {kind} w={width:g}e-6 l={length:.4f}e-6"
+    return strips.line(name, plus, minus, bulk, kind, ohms, width)
 
 
 def capacitor(name, plus, minus, farads):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, budget, inductor, noise, schematic, search, spice, stack, twoport
+from . import bias, budget, inductor, noise, resistor, schematic, search, spice, stack, twoport
 from .device import Crossing
 
 # S-parameters and mu from 0.1 to 20 GHz in 0.1 GHz steps, so that the band edges are points of the sweep
@@ -76,9 +76,7 @@ class Bench:
 
 
 def rhigh(name, a, b, ohms):
-    """An rhigh strip of 1 um width, its length from the typical sheet resistance."""
-    length = round(ohms / 1360.0, 3)
-    return f"X{name} {a} {b} vss rhigh w=1u l={length:g}u b=0"
+    return resistor.line(name, a, b, "vss", "rhigh", ohms, 1.0)
 
 
 def stack_targets(design, crossing):

@@ -53,13 +53,13 @@ Xmpref_f1 pbias pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8
 Xmpref_f2 pbias pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
 Xmpref_f3 pbias pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
 Xmpref_f4 pbias pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
-Xrchain_hold1 vdd hold1 vss rhigh w=0.5e-6 l=21.2100e-6
-Xrchain_target hold1 target vss rhigh w=0.5e-6 l=49.2635e-6
-Xrchain_hold2 target hold2 vss rhigh w=0.5e-6 l=92.2888e-6
-Xrchain_vss hold2 vss vss rhigh w=0.5e-6 l=22.1365e-6
-Xrsense1 d1 d1f vss rhigh w=0.5e-6 l=308.7247e-6
+Xrchain_hold1 vdd hold1 vss rhigh w=0.5u l=21.210u b=0
+Xrchain_target hold1 target vss rhigh w=0.5u l=56.415u b=0
+Xrchain_hold2 target hold2 vss rhigh w=0.5u l=85.135u b=0
+Xrchain_vss hold2 vss vss rhigh w=0.5u l=22.135u b=0
+Xrsense1 d1 d1f vss rhigh w=0.5u l=308.725u b=0
 Xcsense1_u1 d1f vss vss cap_rfcmim w=36.46u l=36.46u wfeed=2u
-Xrsense2 mid midf vss rhigh w=0.5e-6 l=30.7835e-6
+Xrsense2 mid midf vss rhigh w=0.5u l=30.785u b=0
 Xcsense2_u1 midf vss vss cap_rfcmim w=18.205u l=18.205u wfeed=2u
 Xmrsrc_f1 xr pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmrsrc_f2 xr pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
@@ -82,8 +82,8 @@ Xmrsrc_f18 xr pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.3
 Xmrsrc_f19 xr pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
 Xmrsrc_f20 xr pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmrep_f1 xr g1 srep brep sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrrep srep vss vss rppd w=0.5e-6 l=2.5550e-6
-Xrbrep vb1 brep vss rhigh w=0.5e-6 l=2.9894e-6
+Xrrep srep vss vss rppd w=0.5u l=3.355u b=0
+Xrbrep vb1 brep vss rhigh w=0.5u l=2.990u b=0
 Xa1_tail_f1 a1_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xa1_inp_f1 a1_dp xr a1_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa1_inp_f2 a1_dp xr a1_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
@@ -115,7 +115,7 @@ Xa1_cross_f1 a1_nd a1_dm vdd vb2 sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=0.76p p
 Xa1_cross_f2 a1_nd a1_dm vdd vb2 sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xa1_nd_f1 a1_nd a1_nd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xa1_down_f1 o1 a1_nd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrg1 o1 g1 vss rhigh w=0.5e-6 l=6.0776e-6
+Xrg1 o1 g1 vss rhigh w=0.5u l=6.080u b=0
 Xa2_tail_f1 a2_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xa2_inp_f1 a2_dp midf a2_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa2_inp_f2 a2_dp midf a2_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
@@ -149,7 +149,7 @@ Xa2_nd_f1 a2_nd a2_nd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4
 Xa2_down_f1 o2 a2_nd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcservo_u1 o2 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 Xcservo_u2 o2 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
-Xrg2 o2 g2 vss rhigh w=0.5e-6 l=6.0776e-6
+Xrg2 o2 g2 vss rhigh w=0.5u l=6.080u b=0
 Xmg1src_f1 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmg1src_f2 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
 Xmg1src_f3 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
@@ -171,8 +171,8 @@ Xmg1src_f18 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.
 Xmg1src_f19 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
 Xmg1src_f20 y1 pbias vdd vb2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmg1_f1 y1 hold1 sg1 bg1 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrsg1 sg1 vss vss rppd w=0.5e-6 l=2.5550e-6
-Xrbg1 vb1 bg1 vss rhigh w=0.5e-6 l=2.9894e-6
+Xrsg1 sg1 vss vss rppd w=0.5u l=3.355u b=0
+Xrbg1 vb1 bg1 vss rhigh w=0.5u l=2.990u b=0
 Xa3_tail_f1 a3_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa3_tail_f2 a3_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa3_inp_f1 a3_dp d1f a3_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
@@ -219,8 +219,8 @@ Xmpx1_f1 px1 px1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u 
 Xmpx1_f2 px1 px1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmpy1_f1 vb1 px1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 Xmpy1_f2 vb1 px1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
-Xrfloor1_top vdd vb1 vss rhigh w=0.5e-6 l=321.5924e-6
-Xrfloor1_bottom vb1 vss vss rhigh w=0.5e-6 l=296.8469e-6
+Xrfloor1_top vdd vb1 vss rhigh w=0.5u l=321.590u b=0
+Xrfloor1_bottom vb1 vss vss rhigh w=0.5u l=296.845u b=0
 Xcbody1_u1 vb1 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 Xcbody1_u2 vb1 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 Xmg2snk_f1 mg2snk_a ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
@@ -263,9 +263,9 @@ Xmg2snk_c_f17 y2 ibias mg2snk_a vss sg13_lv_nmos w=16u l=1u ng=1 as=3.04p ad=3.0
 Xmg2snk_c_f18 y2 ibias mg2snk_a vss sg13_lv_nmos w=16u l=1u ng=1 as=3.04p ad=3.04p ps=16.38u pd=16.38u
 Xmg2snk_c_f19 y2 ibias mg2snk_a vss sg13_lv_nmos w=16u l=1u ng=1 as=3.04p ad=3.04p ps=16.38u pd=16.38u
 Xmg2snk_c_f20 y2 ibias mg2snk_a vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=3.04p ps=32.68u pd=16.38u
-Xrdg2 dg2 y2 vss rppd w=0.5e-6 l=9.1717e-6
+Xrdg2 dg2 y2 vss rppd w=0.5u l=17.525u b=0
 Xmg2_f1 dg2 hold2 vdd bg2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrbg2 vb2 bg2 vss rhigh w=0.5e-6 l=2.9894e-6
+Xrbg2 vb2 bg2 vss rhigh w=0.5u l=2.990u b=0
 Xa4_tail_f1 a4_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa4_tail_f2 a4_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xa4_inp_f1 a4_dp midf a4_tail vb1 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
@@ -312,12 +312,12 @@ Xmnx2_f1 nx2 nx2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u 
 Xmnx2_f2 nx2 nx2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xmny2_f1 vb2 nx2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 Xmny2_f2 vb2 nx2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-Xrfloor2_top vdd vb2 vss rhigh w=0.5e-6 l=286.6454e-6
-Xrfloor2_bottom vb2 vss vss rhigh w=0.5e-6 l=334.4879e-6
+Xrfloor2_top vdd vb2 vss rhigh w=0.5u l=286.645u b=0
+Xrfloor2_bottom vb2 vss vss rhigh w=0.5u l=334.490u b=0
 Xcbody2_u1 vb2 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 Xcbody2_u2 vb2 vss vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 .ends lna_bias
-.subckt lna_cgcs rfin rfout vdd vss ibias ls1 ld1_a ld1_b lg2_a lg2_b ld2_a ld2_b c1_ret
+.subckt lna_cgcs rfin rfout vdd vss ibias ls1 ld1_a ld1_b lg2_a lg2_b ld2_a ld2_b lo c1_ret
 * input coupling
 Xcin_u1 ls1 rfin vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
 * cg device in its isolated p-well
@@ -426,11 +426,11 @@ Xm1_dr ls1 ls1 ls1 b1 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u 
 Xwell1 b1 vdd vss isolbox w=37u l=12u
 * cg gate bypass with its damping resistor, returned through its own port
 Xc1_u1 g1 c1_r vss cap_rfcmim w=57.68u l=57.68u wfeed=2u
-Xrc1 c1_r c1_ret vss rppd w=21u l=1.023u b=0
+Xrc1 c1_r c1_ret vss rppd w=20u l=0.740u b=0
 * midpoint bypass
 Xcy_u1 ld1_b vss vss cap_rfcmim w=72.975u l=72.975u wfeed=2u
 * interstage coupling
-Xcc_u1 ld1_a lg2_a vss cap_rfcmim w=35.33u l=35.33u wfeed=2u
+Xcc_u1 ld1_a lg2_a vss cap_rfcmim w=50.37u l=50.37u wfeed=2u
 * cs device
 Xm2_dl vdd vdd vdd b2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.68p ps=2.38u pd=4.68u
 Xm2_f1 ld2_a lg2_b vdd b2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
@@ -535,11 +535,12 @@ Xm2_f99 ld2_a lg2_b vdd b2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2
 Xm2_f100 ld2_a lg2_b vdd b2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
 Xm2_dr vdd vdd vdd b2 sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 * cs load
-Xrd2 ld2_b ld1_b vss rppd w=10u l=1.103u b=0
+Xrd2 ld2_b ld1_b vss rppd w=5u l=0.945u b=0
 * output coupling
-Xcout_u1 ld2_a rfout vss cap_rfcmim w=32.38u l=32.38u wfeed=2u
+Xcout_u1 ld2_a lo vss cap_rfcmim w=47.885u l=47.885u wfeed=2u
+Xcp_u1 lo vss vss cap_rfcmim w=8.155u l=8.155u wfeed=2u
 * bias
 Xbias vdd vss ibias ld1_a ld1_b g1 lg2_b vb1 vb2 lna_bias
-Xrb1 vb1 b1 vss rhigh w=0.5e-6 l=2.9894e-6
-Xrb2 vb2 b2 vss rhigh w=0.5e-6 l=2.9894e-6
+Xrb1 vb1 b1 vss rhigh w=0.5u l=2.990u b=0
+Xrb2 vb2 b2 vss rhigh w=0.5u l=2.990u b=0
 .ends lna_cgcs

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import budget, lna, network, schematic, search, servo, spice
+from . import budget, ceiling, lna, network, schematic, search, servo, sizes, spice
 from .device import Crossing
 
 # the crossings of part 1, and the hot fast ones where the body current peaks
@@ -12,6 +12,9 @@ RESULT_CROSSINGS = search.CROSSINGS + HOT_FAST
 SEARCH_CROSSINGS = (search.CROSSINGS[0], search.CROSSINGS[3])
 BUDGET_CROSSINGS = (search.CROSSINGS[0], search.CROSSINGS[3])
 GATE_LOOPS = (0.25e-9, 0.5e-9)
+# stack currents of the fourth attempt
+RAISE_STEP = 0.1e-3
+RAISE_TOP = 2.0e-3
 
 # differential evolution: fixed seeds and a generation count
 SEEDS = {"network": 20261224, "noise": 20261225}
@@ -78,8 +81,8 @@ def place_bottom_plates(design, solved, folder):
     return placed, impedances
 
 
-def evaluate(designs, crossings, folder, bias="ideal", gate_loop=0.0, solved=None, noise=True, noiseless=False):
-    """Full per-finger runs of each design at each crossing; returns {(design, crossing): result}."""
+def evaluate(designs, crossings, folder, bias="ideal", gate_loop=0.0, solved=None, noise=True, noiseless=False, names=None):
+    """Full per-finger runs of each design at each crossing, in a folder per design (names, or d0, d1 and on); returns {(design, crossing): result}."""
     benches = []
     for design in designs:
         for crossing in crossings:
@@ -87,7 +90,7 @@ def evaluate(designs, crossings, folder, bias="ideal", gate_loop=0.0, solved=Non
             benches.append(lna.Bench(design, crossing, bias=bias, gate_loop=gate_loop, solved=given, noise=noise, noiseless_source=noiseless))
     keyed = {}
     for index, design in enumerate(designs):
-        keyed[design] = folder / f"d{index}"
+        keyed[design] = folder / (names[index] if names else f"d{index}")
     results = {}
     jobs = [(keyed[bench.design] / bench.key, lna.deck(bench), lna.OUTPUTS if noise else lna.QUIET_OUTPUTS) for bench in benches]
     texts = spice.run_all(jobs, errors=True)
@@ -145,7 +148,7 @@ def bold(text, bad):
 
 
 def run_name(result):
-    return str(result["run"]).split("build/", 1)[-1]
+    return str(result["run"]).rsplit("build/", 1)[-1]
 
 
 LIMITS = {"s21": 7.0, "s11": -8.0, "nf": 6.0, "idd": 2.5, "mu": 1.0, "ibody": 2e-6}
@@ -166,10 +169,10 @@ def body_current(result):
     return name, amps, ok
 
 
-def result_rows(design, results, loops):
+def result_rows(design, results, loops, crossings=None):
     """One row per crossing: the binding rows with the run that made each."""
     rows = []
-    for crossing in RESULT_CROSSINGS:
+    for crossing in crossings or RESULT_CROSSINGS:
         result = results[design, crossing]
         if failed(result):
             rows.append([crossing.label, *(["**no operating point**"] + ["none"] * 7), run_name(result)])
@@ -230,38 +233,91 @@ def noise_rows(design, results, crossings):
     return rows
 
 
+def gate_loops(design, crossings, folder, guesses, name):
+    """A design's stability sweep: runs with each gate-loop inductance, keyed (design, crossing, henry)."""
+    loops = {}
+    for gate in GATE_LOOPS:
+        swept = evaluate([design], crossings, folder / f"gate_loop_{gate * 1e12:.0f}p", bias="circuit", gate_loop=gate, solved=guesses, noise=False, names=[name])
+        for key, value in swept.items():
+            loops[key + (gate,)] = value
+    return loops
+
+
+def holds_bias(result, design):
+    """Every gate and body on its rails and M1 within 5% of its current, the transistor bias still in control."""
+    if failed(result) or result["rail_faults"]:
+        return False
+    return abs(result["op"]["im1"] / design.current - 1) <= servo.CURRENT_TOLERANCE and body_current(result)[2]
+
+
+def current_scan(design, folder, devices):
+    """The stack currents from the design's up, each run at the seven crossings with the transistor bias."""
+    designs = [design.replace(current=round(amps, 6)) for amps in np.arange(design.current, RAISE_TOP + 1e-9, RAISE_STEP)]
+    guesses = lna.solve_bias(designs, RESULT_CROSSINGS, devices)
+    results = evaluate(designs, RESULT_CROSSINGS, folder, bias="circuit", solved=guesses, noise=False)
+    held = {candidate: sum(holds_bias(results[candidate, crossing], candidate) for crossing in RESULT_CROSSINGS) for candidate in designs}
+    whole = [candidate for candidate in designs if held[candidate] == len(RESULT_CROSSINGS)]
+    best = max(whole, key=lambda candidate: candidate.current) if whole else design
+    return best, [(candidate, held[candidate]) for candidate in designs]
+
+
+def swept_cost(design, results, loops):
+    """The search's cost on the per-finger runs at every crossing, with mu taken over the gate-loop sweep."""
+    chunk = []
+    for crossing in RESULT_CROSSINGS:
+        result = results[design, crossing]
+        if failed(result):
+            return network.score([None])
+        chunk.append(dict(result, mu_loop_min=gate_loop_mu(design, crossing, results, loops)))
+    return network.score(chunk)
+
+
 def run(runs):
     """Part 2 of the study: searches, full runs of the attempts, stability, noise and bias figures."""
     folder = runs / "lna"
+    devices = runs / "devices"
     start = PORTED.replace(ld1=5e-9, ld2=2e-9, cin=5e-12)
-    solved = bias_grid(start, runs / "devices")
+    solved = bias_grid(start, devices)
     found = searches(start, solved, folder / "search")
-    chosen, sides = place_bottom_plates(found["network"][1], solved, folder / "impedance")
-    quiet, _ = place_bottom_plates(found["noise"][1], solved, folder / "impedance_noise")
+    # sizes.toml holds values to 1 pH, 1 fF and 0.1 ohm, and every later run simulates what it holds
+    sides = {}
+    network_design, sides["network"] = place_bottom_plates(found["network"][1], solved, folder / "impedance")
+    network_design = sizes.rounded(network_design)
+    quiet, sides["noise"] = place_bottom_plates(found["noise"][1], solved, folder / "impedance_noise")
+    quiet = sizes.rounded(quiet)
     attempts = [
         Attempt("ported", "Table 1 inductances and part 1's devices at 0.8 mA", PORTED),
-        Attempt("network", "network search over four output networks, stack current and CS width", chosen),
+        Attempt("network", "network search over four output networks, stack current and CS width", network_design),
         Attempt("noise", "noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost", quiet),
     ]
-    designs = [attempt.design for attempt in attempts]
     # the device runs give the equation (5) values and the starting point of each operating point
-    guesses = lna.solve_bias(designs + [chosen.replace(ideal_mim=True)], RESULT_CROSSINGS, runs / "devices")
-    results = evaluate(designs, RESULT_CROSSINGS, folder / "circuit", bias="circuit", solved=guesses)
+    guesses = lna.solve_bias([attempt.design for attempt in attempts], RESULT_CROSSINGS, devices)
+    results = evaluate([attempt.design for attempt in attempts], RESULT_CROSSINGS, folder / "circuit", bias="circuit",
+                       solved=guesses, names=[attempt.name for attempt in attempts])
     loops = {}
-    for gate in GATE_LOOPS:
-        swept = evaluate([chosen], RESULT_CROSSINGS, folder / f"gate_loop_{gate * 1e12:.0f}p", bias="circuit", gate_loop=gate, solved=guesses, noise=False)
-        for key, value in swept.items():
-            loops[key + (gate,)] = value
-    ideal_caps = evaluate([chosen.replace(ideal_mim=True)], (search.TYPICAL,), folder / "ideal_mim", bias="circuit", solved=guesses, noise=False)
+    for attempt in attempts[1:]:
+        loops.update(gate_loops(attempt.design, RESULT_CROSSINGS, folder, guesses, attempt.name))
+    costs = {attempt.name: swept_cost(attempt.design, results, loops) for attempt in attempts[1:]}
+    picked = min(attempts[1:], key=lambda attempt: costs[attempt.name])
+    chosen = picked.design
+
+    raised, scan = current_scan(chosen, folder / "current", devices)
+    attempts.append(Attempt("current", f"the chosen design at {raised.current * 1e3:.2f} mA, the largest current whose transistor bias holds at every crossing", raised))
+    ideal = chosen.replace(ideal_mim=True)
+    guesses.update(lna.solve_bias([raised, ideal], RESULT_CROSSINGS, devices))
+    results.update(evaluate([raised], RESULT_CROSSINGS, folder / "circuit", bias="circuit", solved=guesses, names=["current"]))
+    ideal_caps = evaluate([ideal], (search.TYPICAL,), folder / "ideal_mim", bias="circuit", solved=guesses, noise=False)
     hot = search.CROSSINGS[3]
     check = evaluate([chosen], (hot,), folder / "noise_check", bias="circuit", solved=guesses, noiseless=True)[chosen, hot]
+    bound = ceiling.bound(chosen, results[chosen, hot], runs / "ceiling")
     try:
         figures = servo_figures(chosen, folder / "bias")
     except (spice.SpiceError, ValueError) as error:
         figures = {"error": str(error)}
     return {
-        "start": start, "solved": solved, "searches": found, "attempts": attempts, "chosen": chosen,
-        "results": results, "loops": loops, "ideal_caps": ideal_caps, "noise_check": check, "bias": figures, "sides": sides,
+        "start": start, "solved": solved, "searches": found, "attempts": attempts, "chosen": chosen, "picked": picked.name,
+        "costs": costs, "scan": scan, "results": results, "loops": loops, "ideal_caps": ideal_caps, "noise_check": check,
+        "bias": figures, "sides": sides[picked.name], "ceiling": bound,
     }
 
 
@@ -316,12 +372,12 @@ def capacitor_rows(design):
     return rows, total
 
 
-def op_rows(design, results):
+def op_rows(design, results, crossings=None):
     rows = []
-    for crossing in RESULT_CROSSINGS:
+    for crossing in crossings or RESULT_CROSSINGS:
         result = results[design, crossing]
         if failed(result):
-            rows.append([crossing.label, "**no operating point**"] + [""] * 12)
+            rows.append([crossing.label, "**no operating point**"] + [""] * 13)
             continue
         op = result["op"]
         error = op["im1"] / design.current - 1
@@ -329,6 +385,7 @@ def op_rows(design, results):
         rows.append([
             crossing.label, f"{op['im1'] * 1e3:.4f}", bold(f"{error * 100:+.1f}", abs(error) > 0.05),
             *(f"{op[name]:.3f}" for name in ("g1", "g2", "mid")), f"{target:.3f}",
+            bold(f"{(op['mid'] - target) * 1e3:+.1f}", abs(op["mid"] - target) > servo.SERVO_ERROR),
             *(f"{op[name]:.3f}" for name in ("b1", "b2")),
             f"{op['ibody1'] * 1e9:.3g}", f"{op['ibody2'] * 1e9:.3g}", f"{op['ipnp'] * 1e9:.3g}",
             f"{servo.NPN_BETA * op['ibody1'] * 1e9:.3g}", f"{op['idd'] * 1e3:.3f}",
@@ -425,12 +482,11 @@ def report(part):
         "0.65 V at the fast crossings. Values outside the specification are in bold. Runs are under build/."
     )
     out.append("")
-    out.append(table(["crossing", "S21 min (dB)", "S11 max (dB)", "NF max (dB)", "NF min (dB)", "supply (mA)", "mu min",
-                      "body current (uA)", "rail faults", "run"], result_rows(chosen, results, loops)))
+    out.append(result_table(chosen, results, loops))
     out.append("")
     out.append("![S21 and NF of the chosen design](sizing/lna_band.png)")
     out.append("")
-    out.append("Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/d1.")
+    out.append(f"Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/{part['picked']}.")
     out.append("")
     if missed:
         for row, where in missed.items():
@@ -450,34 +506,6 @@ def report(part):
     return out, missed
 
 
-def sizes_lines(design):
-    """The [network] and [bias] tables of sizes.toml."""
-    lines = [
-        "",
-        "[stack]",
-        f"current_ma = {design.current * 1e3:.3f}",
-        "",
-        "[network]",
-        *(f"{name}_nh = {getattr(design, name) * 1e9:.3f}" for name in ("ls1", "ld1", "lg2", "ld2")),
-        f"lo_nh = {design.lo * 1e9:.3f}",
-        f"rd2_ohm = {design.rd2:.1f}",
-        f"rc1_ohm = {design.rc1:.1f}",
-        f"rd2_in_dc_path = {'true' if design.rd2_dc else 'false'}",
-        *(f"{name}_pf = {getattr(design, name) * 1e12:.3f}" for name in ("cin", "c1", "cy", "cc", "cout", "cp", "crd")),
-        "",
-        "[bias]",
-    ]
-    bias_design = lna.bias_design(design)
-    lines += [
-        f"replica_ratio = {bias_design.replica_ratio}",
-        f"replica_source_ohm = {bias_design.replica_source:.1f}",
-        f"mid_fraction = {bias_design.mid_fraction:.4f}",
-        f"gate_feed_ohm = {bias_design.gate_feed:.0f}",
-        f"body_feed_ohm = {bias_design.body_feed:.0f}",
-    ]
-    return lines
-
-
 def search_section(part, found, cost, quiet, quiet_cost):
     out = ["### Network search", ""]
     out.append(
@@ -492,8 +520,9 @@ def search_section(part, found, cost, quiet, quiet_cost):
         "The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 "
         "(in band, with 0 and with 0.5 nH of gate-loop inductance), "
         "with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. "
-        "The chosen design is the one of least cost, and every figure of it in this report comes from the per-finger "
-        "netlist with the transistor bias."
+        "Each search's design of least cost is then run with the per-finger netlist and the transistor bias at the seven "
+        "crossings of the result table, and the same cost over those runs, with mu over the whole gate-loop sweep, picks "
+        "the chosen design. Every figure of it in this report comes from those runs."
     )
     out.append("")
     out.append(table(["output network", "current, M2 fingers", "S21 min tt (dB)", "S21 min ss 85 C (dB)", "S11 max (dB)", "NF max (dB)", "cost"],
@@ -501,9 +530,16 @@ def search_section(part, found, cost, quiet, quiet_cost):
     out.append("")
     out.append(
         f"Figures of the merged-finger search runs, `make sizing`, runs build/sizing/runs/lna/search/network/*. "
-        f"A second search with the same set-up starts from the chosen design and minimises the largest NF instead (seed {SEEDS['noise']}, "
+        f"A second search with the same set-up starts from the network search's design and minimises the largest NF instead (seed {SEEDS['noise']}, "
         f"{GENERATIONS['noise']} generations, {quiet.evaluations} designs, {quiet.failed} failed runs, least cost {fmt(quiet_cost)}), "
         "to find the noise floor of the topology."
+    )
+    out.append("")
+    titles = {"network": "network search", "noise": "noise-first search"}
+    out.append(
+        "On the per-finger runs the cost is "
+        + " and ".join(f"{fmt(cost)} for the {titles[name]}'s design" for name, cost in part["costs"].items())
+        + f", so the chosen design is the {titles[part['picked']]}'s (runs build/sizing/runs/lna/circuit/{part['picked']})."
     )
     out.append("")
     return out
@@ -513,13 +549,69 @@ def attempts_section(part, missed):
     out = ["### Attempts on the rows that are not met", ""]
     out.append(
         "Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the "
-        "result table (`make sizing`, runs build/sizing/runs/lna/circuit/d0 to d2). The worst figure and where it falls are given."
+        "result table (`make sizing`, runs build/sizing/runs/lna/circuit/ATTEMPT). The worst figure and where it falls are given."
     )
     out.append("")
     out.append(table(["attempt", "what was changed", "S21 min (dB)", "S11 max (dB)", "NF max (dB)"], attempt_rows(part["attempts"], part["results"])))
     out.append("")
+    out += current_section(part)
     out += analysis(part, missed)
+    out += ceiling_section(part)
     return out
+
+
+def current_section(part):
+    chosen = part["chosen"]
+    raised = part["attempts"][-1].design
+    out = [
+        f"The fourth attempt raises the stack current of the chosen design from {chosen.current * 1e3:.2f} mA in steps of "
+        f"{RAISE_STEP * 1e3:.1f} mA to {RAISE_TOP * 1e3:.1f} mA, with the transistor bias and its corner-tracking body "
+        "generators, and keeps the largest current at which every gate and body stays on its rails, M1 carries its target "
+        f"within 5% and no body takes more than 2 uA at all {len(RESULT_CROSSINGS)} crossings (runs "
+        "build/sizing/runs/lna/current):",
+        "",
+        table(["stack current (mA)", "crossings where the bias holds"],
+              [[f"{design.current * 1e3:.2f}", f"{held} of {len(RESULT_CROSSINGS)}"] for design, held in part["scan"]]),
+        "",
+    ]
+    if raised == chosen:
+        out += [f"No current above {chosen.current * 1e3:.2f} mA holds the bias at every crossing, so the fourth attempt is the chosen design itself.", ""]
+    return out
+
+
+def ceiling_section(part):
+    bound = part["ceiling"]
+    m1, m2 = bound["devices"]["M1"], bound["devices"]["M2"]
+    label = bound["crossing"].label
+    rows = []
+    for name, values in bound["devices"].items():
+        rows.append([name, f"{values['fingers']}", f"{values['vgs']:.3f}", f"{values['vds']:.3f}", f"{values['forward']:.3f}",
+                     f"{values['ibody'] * 1e6:.2f}", f"{values['id'] * 1e3:.2f}", f"{values['gm'] * 1e3:.1f}",
+                     f"{values['cgg'] * 1e15:.0f}", f"{values['ft'] / 1e9:.1f}"])
+    return [
+        "### Gain ceiling at the supply",
+        "",
+        f"The bound below is set by the devices alone, at {label}, where every attempt has its least S21. Each device of the "
+        f"chosen design is driven at the largest gate-source voltage that the rails allow ({label.split(', ')[-1]} less "
+        f"{budget.RAIL_MARGIN * 1e3:.0f} mV) and at the drain-source voltage of the chosen design's run there. Its forward "
+        f"body bias is swept from zero in {ceiling.STEP * 1e3:g} mV steps, and the largest bias at which the whole array still "
+        "draws at most 2 uA of body current is taken (runs build/sizing/runs/ceiling). fT is read from h21 at 1 GHz.",
+        "",
+        table(["device", "fingers", "abs(vgs) (V)", "abs(vds) (V)", "forward bias (V)", "body current (uA)", "drain current (mA)",
+               "gm (mS)", "Cgg (fF)", "fT (GHz)"], rows),
+        "",
+        f"Both figures are upper bounds for the stack: M1's source sits above ground by the drop of Ls1, and at this drive "
+        f"M1 alone would carry {m1['id'] * 1e3:.2f} mA and M2 {m2['id'] * 1e3:.2f} mA. M2's fT of {m2['ft'] / 1e9:.1f} GHz gives the "
+        f"CS stage a current gain of {bound['cs_gain']:.2f} at {bound['hertz'] / 1e9:.1f} GHz. With the input matched, "
+        "the CG stage passing all of the input current into M2's gate capacitance and all of M2's drain current "
+        f"delivered to the 50 ohm load, S21 is fT / f, {bound['s21_db']:.2f} dB at {bound['hertz'] / 1e9:.1f} GHz, before "
+        "any resonant gain of the interstage. Resonant gain at the top of the band is bought with a narrower band or a "
+        f"higher Q than the inductor model's 10, and M1's fT of {m1['ft'] / 1e9:.1f} GHz leaves the CG stage no current "
+        "gain to add. The s21 row (7 dB) and with it the nf row, whose largest share is M2's noise referred through this "
+        "gain, are therefore out of reach in this topology at this supply. Neither limit changes, and both stay open with "
+        "the best figure of the attempts above.",
+        "",
+    ]
 
 
 def worst_point(result, key, sense):
@@ -543,6 +635,7 @@ def analysis(part, missed):
     if failed(hot):
         return ["The chosen design has no operating point at ss, 85 C, 0.585 V, so no analysis is made there.", ""]
     worst = {attempt.name: attempt_worst(attempt, results) for attempt in part["attempts"]}
+    raised = part["attempts"][-1].design
     best_s21 = max(entry["s21_min_db"][1] for entry in worst.values())
     quiet_nf = worst["noise"]["nf_max_db"][1]
     quiet_search = part["searches"]["noise"][0]
@@ -560,23 +653,24 @@ def analysis(part, missed):
             "with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz "
             "at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above "
             "the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate "
-            f"capacitance load d1. The best of the three attempts reaches {best_s21:.2f} dB at its worst crossing."
+            f"capacitance load d1. The best of the {len(part['attempts'])} attempts reaches {best_s21:.2f} dB at its worst crossing."
         )
         out.append("")
     if "nf" in missed:
         hertz, value = worst_point(hot, "nf", "max")
+        front = [abs(hot["stages"][f]["cg"] * hot["stages"][f]["interstage"]) for f in lna.STAGE_HZ]
+        nearest = int(np.argmin(np.abs(np.asarray(lna.STAGE_HZ) - hertz)))
         shares = lna.noise_budget(hot)
         index = int(np.argmin(np.abs(hot["noise_frequencies"] - hertz)))
         top = sorted(shares, key=lambda name: -shares[name][index])[:3]
         out.append(
             f"NF. At ss, 85 C, 0.585 V the largest NF is {value:.2f} dB at {hertz / 1e9:.2f} GHz, where "
             + ", ".join(f"{name} takes {100 * shares[name][index]:.0f}%" for name in top)
-            + " of the output noise. The noise of M2 and of the load reaches the input through the gain of the CG stage "
-            "and the interstage, which is low in the middle of the band, so NF follows S21. The design of the noise-first "
+            + " of the output noise. The noise of M2 and of the load is referred to the input through the gain of the CG "
+            f"stage and the interstage, {front[nearest]:.2f} at {lna.STAGE_HZ[nearest] / 1e9:g} GHz, so NF follows S21. The design of the noise-first "
             f"search, whose cost is the largest NF, reaches {quiet_nf:.2f} dB at its worst crossing with the per-finger "
-            f"netlist and the transistor bias. Its merged-finger search runs put it at {searched_nf:.2f} dB, so the "
-            "merged fingers read the noise low, and a search on the per-finger netlist, at ten times the run time, is "
-            "the next attempt on this row."
+            f"netlist and the transistor bias, against {searched_nf:.2f} dB in its merged-finger search runs. The fourth "
+            f"attempt, at {raised.current * 1e3:.2f} mA, reaches {worst['current']['nf_max_db'][1]:.2f} dB."
         )
         out.append("")
     if "mu" in missed:
@@ -656,8 +750,7 @@ def bias_section(part):
         "ibias comes from a PMOS mirror on vdd in every bench."
     )
     out.append("")
-    out.append(table(["crossing", "M1 (mA)", "error (%)", "g1 (V)", "g2 (V)", "mid (V)", "mid target (V)", "b1 (V)", "b2 (V)", "M1 body (nA)", "M2 well (nA)",
-                      "pnpMPA collector (nA)", f"NPN at beta {servo.NPN_BETA:g} (nA)", "supply (mA)"], op_rows(chosen, part["results"])))
+    out.append(op_table(chosen, part["results"]))
     out.append("")
     out.append(
         "The pnpMPA is the kit's model placed on M2's well at the area and perimeter of M2's source diffusion. M1's "
@@ -696,10 +789,34 @@ def bias_section(part):
 
 
 def stability_section(part):
-    chosen = part["chosen"]
+    out = ["### Stability", ""]
+    out.append(
+        "The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-loop inductance in series with "
+        "C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit and gate_loop_*). At the low end "
+        "of the sweep the output sees only Cout, so S22 nears 1 and mu nears 1 / |S22| from above."
+    )
+    out.append("")
+    out.append(stability_table(part["chosen"], part["results"], part["loops"]))
+    out.append("")
+    return out
+
+
+def result_table(design, results, loops, crossings=None):
+    header = ["crossing", "S21 min (dB)", "S11 max (dB)", "NF max (dB)", "NF min (dB)", "supply (mA)", "mu min",
+              "body current (uA)", "rail faults", "run"]
+    return table(header, result_rows(design, results, loops, crossings))
+
+
+def op_table(design, results, crossings=None):
+    header = ["crossing", "M1 (mA)", "error (%)", "g1 (V)", "g2 (V)", "mid (V)", "mid target (V)", "mid error (mV)", "b1 (V)", "b2 (V)",
+              "M1 body (nA)", "M2 well (nA)", "pnpMPA collector (nA)", f"NPN at beta {servo.NPN_BETA:g} (nA)", "supply (mA)"]
+    return table(header, op_rows(design, results, crossings))
+
+
+def stability_table(design, results, loops, crossings=None):
     rows = []
-    for crossing in RESULT_CROSSINGS:
-        runs = [part["results"][chosen, crossing]] + [part["loops"][chosen, crossing, gate] for gate in GATE_LOOPS]
+    for crossing in crossings or RESULT_CROSSINGS:
+        runs = [results[design, crossing]] + [loops[design, crossing, gate] for gate in GATE_LOOPS]
         cells = []
         for run in runs:
             if failed(run):
@@ -708,16 +825,7 @@ def stability_section(part):
             index = int(np.argmin(run["mu"]))
             cells.append(bold(f"{run['mu'][index]:.3f} at {run['frequencies'][index] / 1e9:.1f} GHz", not run["mu"][index] > 1))
         rows.append([crossing.label, *cells])
-    out = ["### Stability", ""]
-    out.append(
-        "The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-loop inductance in series with "
-        "C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit and gate_loop_*). At the low end "
-        "of the sweep the output sees only Cout, so S22 nears 1 and mu nears 1 / |S22| from above."
-    )
-    out.append("")
-    out.append(table(["crossing", "0 nH", "0.25 nH", "0.5 nH"], rows))
-    out.append("")
-    return out
+    return table(["crossing", "0 nH", *(f"{gate * 1e9:g} nH" for gate in GATE_LOOPS)], rows)
 
 
 def capacitor_section(part):

@@ -1,9 +1,8 @@
 import dataclasses
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import mim, mos
+from . import mim, mos, resistor
 
 # inductor allowances the study is run with: each terminal to substrate, and across the winding
 INDUCTOR_CSUB = 10e-15
@@ -13,8 +12,6 @@ INDUCTOR_CWIND = 2e-15
 WELL_W_UM = 37.0
 WELL_L_UM = 12.0
 
-# rppd at the typical corner, 1 um wide strips
-RPPD_SHEET = 260.0
 RPPD_WIDTH_UM = 1.0
 
 STUDY_NETLIST = Path(__file__).resolve().parent / "lna_cgcs_study.spice"
@@ -88,12 +85,7 @@ def inductors(design):
 
 
 def rppd(name, a, b, ohms):
-    """One rppd strip at least 1 um long, widened for a low value, its length from the typical sheet resistance."""
-    if not ohms > 0:
-        raise ValueError(f"{name}: {ohms!r} ohm")
-    width = max(RPPD_WIDTH_UM, math.ceil(RPPD_SHEET / ohms))
-    length = round(ohms / RPPD_SHEET * width, 3)
-    return f"X{name} {a} {b} vss rppd w={width:g}u l={length:g}u b=0"
+    return resistor.line(name, a, b, "vss", "rppd", ohms, RPPD_WIDTH_UM)
 
 
 def rf_lines(design, m1_source=None, lump=0):

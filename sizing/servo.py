@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, mos, spice
+from . import bias, mos, schematic, spice
 from .device import Crossing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,7 +78,7 @@ def stack_deck(design, crossing, stack=Stack(), probe=None, supply=None, referen
         "Vwell2 b2 b2m 0",
         f"Lld2 d2 ld2 {stack.ld2:g}",
         f"Rld2 ld2 rd2 {design.r_ld2:g}",
-        bias.resistor("rd2", "rd2", "mid", "rppd", design.rd2, width=10.0, bulk="0"),
+        bias.resistor("rd2", "rd2", "mid", "rppd", design.rd2, width=schematic.RPPD_WIDTH_UM, bulk="0"),
         f"Cy mid 0 {stack.cy:g}",
         f"Lld1 mid ld1 {stack.ld1:g}",
         f"Rld1 ld1 d1m {design.r_ld1:g}",

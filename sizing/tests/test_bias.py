@@ -55,8 +55,6 @@ def test_netlist_pieces():
     with pytest.raises(ValueError):
         bias.subckt(DESIGN, probe=("servo", "nokit"))
     with pytest.raises(ValueError):
-        bias.strip_length("rppd", 50.0)
-    with pytest.raises(ValueError):
         dataclasses.replace(DESIGN, replica_ratio=30).replica_fingers
 
 

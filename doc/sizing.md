@@ -1,6 +1,6 @@
 # Sizing study
 
-This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs. Part 1 chooses the devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing.
+This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs. Part 1 chooses the devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. `make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result table and fails unless its result, bias and stability tables come out exactly as below.
 
 ## Part 1: devices and budgets
 
@@ -290,14 +290,14 @@ Part 2 closes the block at schematic level with part 1's devices: the CG input M
 | stack current | 1.00 mA |
 | M1 | 100 fingers of 2 um, l 0.13 um, isolated sg13_lv_nmos |
 | M2 | 100 fingers of 2 um, l 0.13 um, sg13_lv_pmos |
-| Ls1 | 3.34 nH |
-| Ld1 | 3.80 nH |
-| Lg2 | 2.50 nH |
-| Ld2 | 4.48 nH |
-| Rd2 | 28.7 ohm, in the DC path |
-| Cin, C1, Cy, Cc, Cout | 5.00, 5.00, 8.00, 1.88, 1.58 pF |
-| Rc1, in series with C1 | 12.7 ohm |
-| output L-match | none |
+| Ls1 | 4.28 nH |
+| Ld1 | 4.51 nH |
+| Lg2 | 2.30 nH |
+| Ld2 | 6.36 nH |
+| Rd2 | 63.0 ohm, in the DC path |
+| Cin, C1, Cy, Cc, Cout | 5.00, 5.00, 8.00, 3.81, 3.45 pF |
+| Rc1, in series with C1 | 13.1 ohm |
+| output L-match | Cp 0.101 pF, Lo 0.79 nH |
 
 ### Result table
 
@@ -305,47 +305,77 @@ S21 and S11 are the least and greatest in band (3.1 to 10.6 GHz), NF the greates
 
 | crossing | S21 min (dB) | S11 max (dB) | NF max (dB) | NF min (dB) | supply (mA) | mu min | body current (uA) | rail faults | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 0.65 V | **-2.94** | -11.88 | **8.40** | 5.93 | 1.046 | 1.01 | 0.0001 (M2) | none | sizing/runs/lna/circuit/d1/tt_27_650mv_circuit_lg0p |
-| ss, 0 C, 0.585 V | **-2.63** | -11.73 | **7.81** | 5.43 | 1.021 | 1.01 | 0.0021 (M2) | none | sizing/runs/lna/circuit/d1/ss_0_585mv_circuit_lg0p |
-| fs, 0 C, 0.585 V | **-2.92** | -11.90 | **8.03** | 5.59 | 1.029 | 1.01 | 0.0001 (M2) | none | sizing/runs/lna/circuit/d1/fs_0_585mv_circuit_lg0p |
-| ss, 85 C, 0.585 V | **-3.79** | -11.03 | **9.55** | 6.74 | 1.032 | 1.01 | 0.0195 (M2) | none | sizing/runs/lna/circuit/d1/ss_85_585mv_circuit_lg0p |
-| ff, 0 C, 0.715 V | **-2.46** | -12.12 | **7.74** | 5.49 | 1.066 | 1.01 | 0.0000 (M2) | none | sizing/runs/lna/circuit/d1/ff_0_715mv_circuit_lg0p |
-| ff, 85 C, 0.715 V | **-3.38** | -11.59 | **9.30** | 6.64 | 1.086 | 1.01 | 0.0147 (M2) | none | sizing/runs/lna/circuit/d1/ff_85_715mv_circuit_lg0p |
-| fs, 85 C, 0.715 V | **-3.42** | -11.42 | **9.32** | 6.65 | 1.068 | 1.01 | 0.0128 (M2) | none | sizing/runs/lna/circuit/d1/fs_85_715mv_circuit_lg0p |
+| tt, 27 C, 0.65 V | **-2.43** | -11.16 | **8.29** | 5.60 | 1.048 | 1.04 | 0.0001 (M2) | none | sizing/runs/lna/circuit/noise/tt_27_650mv_circuit_lg0p |
+| ss, 0 C, 0.585 V | **-2.47** | -10.90 | **7.73** | 5.12 | 1.024 | 1.02 | 0.0021 (M2) | none | sizing/runs/lna/circuit/noise/ss_0_585mv_circuit_lg0p |
+| fs, 0 C, 0.585 V | **-2.64** | -11.50 | **7.94** | 5.27 | 1.032 | 1.04 | 0.0001 (M2) | none | sizing/runs/lna/circuit/noise/fs_0_585mv_circuit_lg0p |
+| ss, 85 C, 0.585 V | **-3.18** | -10.36 | **9.50** | 6.42 | 1.035 | 1.04 | 0.0235 (M2) | none | sizing/runs/lna/circuit/noise/ss_85_585mv_circuit_lg0p |
+| ff, 0 C, 0.715 V | **-2.11** | -11.84 | **7.58** | 5.16 | 1.069 | 1.02 | 0.0000 (M2) | none | sizing/runs/lna/circuit/noise/ff_0_715mv_circuit_lg0p |
+| ff, 85 C, 0.715 V | **-2.64** | -10.80 | **9.16** | 6.29 | 1.089 | 1.04 | 0.0147 (M2) | none | sizing/runs/lna/circuit/noise/ff_85_715mv_circuit_lg0p |
+| fs, 85 C, 0.715 V | **-2.67** | -10.65 | **9.20** | 6.31 | 1.071 | 1.04 | 0.0128 (M2) | none | sizing/runs/lna/circuit/noise/fs_85_715mv_circuit_lg0p |
 
 ![S21 and NF of the chosen design](sizing/lna_band.png)
 
-Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/d1.
+Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/noise.
 
-- The s21 row is not met at 7 of 7 crossings; the worst is -3.79 at ss, 85 C, 0.585 V.
-- The nf row is not met at 7 of 7 crossings; the worst is 9.55 at ss, 85 C, 0.585 V.
+- The s21 row is not met at 7 of 7 crossings; the worst is -3.18 at ss, 85 C, 0.585 V.
+- The nf row is not met at 7 of 7 crossings; the worst is 9.50 at ss, 85 C, 0.585 V.
 
 ### Network search
 
-The networks named by the plan are searched by differential evolution (SciPy, seed 20261224, 20 generations of 4 per searched value, 1260 designs, 0 failed runs, 0 runs left out where part 1's devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current (0.8, 1, 1.2 mA), M2's finger count (100, 150, 200), the output L-match and Rd2's place as choices. Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where part 1 found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 (in band, with 0 and with 0.5 nH of gate-loop inductance), with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. The chosen design is the one of least cost, and every figure of it in this report comes from the per-finger netlist with the transistor bias.
+The networks named by the plan are searched by differential evolution (SciPy, seed 20261224, 20 generations of 4 per searched value, 1260 designs, 0 failed runs, 0 runs left out where part 1's devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current (0.8, 1, 1.2 mA), M2's finger count (100, 150, 200), the output L-match and Rd2's place as choices. Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where part 1 found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 (in band, with 0 and with 0.5 nH of gate-loop inductance), with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. Each search's design of least cost is then run with the per-finger netlist and the transistor bias at the seven crossings of the result table, and the same cost over those runs, with mu over the whole gate-loop sweep, picks the chosen design. Every figure of it in this report comes from those runs.
 
 | output network | current, M2 fingers | S21 min tt (dB) | S21 min ss 85 C (dB) | S11 max (dB) | NF max (dB) | cost |
 |---|---|---|---|---|---|---|
-| shunt-peaked CS load, Rd2 in the DC path | 1.0 mA, 100 | -3.30 | -3.94 | -11.76 | 9.37 | 21.14 |
-| shunt-peaked CS load, Rd2 out of the DC path | 1.0 mA, 100 | -3.97 | -4.73 | -10.06 | 9.64 | 23.22 |
-| output L-match, Rd2 in the DC path | 1.0 mA, 100 | -3.06 | -3.56 | -12.12 | 9.38 | 21.46 |
-| output L-match, Rd2 out of the DC path | 1.0 mA, 100 | -4.30 | -5.09 | -15.55 | 10.39 | 31.19 |
+| shunt-peaked CS load, Rd2 in the DC path | 1.0 mA, 100 | -2.97 | -3.68 | -10.07 | 9.14 | 19.29 |
+| shunt-peaked CS load, Rd2 out of the DC path | 1.0 mA, 100 | -4.15 | -4.96 | -10.03 | 9.80 | 24.15 |
+| output L-match, Rd2 in the DC path | 1.0 mA, 100 | -5.47 | -5.95 | -10.32 | 9.18 | 21.83 |
+| output L-match, Rd2 out of the DC path | 1.0 mA, 150 | -7.19 | -7.88 | -9.36 | 11.48 | 37.08 |
 
-Figures of the merged-finger search runs, `make sizing`, runs build/sizing/runs/lna/search/network/*. A second search with the same set-up starts from the chosen design and minimises the largest NF instead (seed 20261225, 15 generations, 960 designs, 0 failed runs, least cost 9.05), to find the noise floor of the topology.
+Figures of the merged-finger search runs, `make sizing`, runs build/sizing/runs/lna/search/network/*. A second search with the same set-up starts from the network search's design and minimises the largest NF instead (seed 20261225, 15 generations, 960 designs, 0 failed runs, least cost 9.12), to find the noise floor of the topology.
+
+On the per-finger runs the cost is 63.13 for the network search's design and 55.40 for the noise-first search's design, so the chosen design is the noise-first search's (runs build/sizing/runs/lna/circuit/noise).
 
 ### Attempts on the rows that are not met
 
-Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the result table (`make sizing`, runs build/sizing/runs/lna/circuit/d0 to d2). The worst figure and where it falls are given.
+Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the result table (`make sizing`, runs build/sizing/runs/lna/circuit/ATTEMPT). The worst figure and where it falls are given.
 
 | attempt | what was changed | S21 min (dB) | S11 max (dB) | NF max (dB) |
 |---|---|---|---|---|
-| ported | Table 1 inductances and part 1's devices at 0.8 mA | -7.51 (ss, 85 C, 0.585 V) | -6.85 (ss, 85 C, 0.585 V) | 11.38 (ss, 85 C, 0.585 V) |
-| network | network search over four output networks, stack current and CS width | -3.79 (ss, 85 C, 0.585 V) | -11.03 (ss, 85 C, 0.585 V) | 9.55 (ss, 85 C, 0.585 V) |
-| noise | noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost | -5.14 (ss, 85 C, 0.585 V) | -10.08 (ss, 85 C, 0.585 V) | 9.94 (ss, 85 C, 0.585 V) |
+| ported | Table 1 inductances and part 1's devices at 0.8 mA | -7.53 (ss, 85 C, 0.585 V) | -6.85 (ss, 85 C, 0.585 V) | 11.40 (ss, 85 C, 0.585 V) |
+| network | network search over four output networks, stack current and CS width | -4.39 (ss, 85 C, 0.585 V) | -9.59 (ss, 85 C, 0.585 V) | 9.52 (ss, 85 C, 0.585 V) |
+| noise | noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost | -3.18 (ss, 85 C, 0.585 V) | -10.36 (ss, 85 C, 0.585 V) | 9.50 (ss, 85 C, 0.585 V) |
+| current | the chosen design at 1.10 mA, the largest current whose transistor bias holds at every crossing | -2.75 (ss, 85 C, 0.585 V) | -10.77 (ss, 85 C, 0.585 V) | 9.22 (ss, 85 C, 0.585 V) |
 
-S21. At ss, 85 C, 0.585 V the least S21 is -3.79 dB at 6.70 GHz. The CS stage gives a voltage gain of 0.54, 0.54, 0.57 at 3.1, 6.85 and 10.6 GHz, and the CG stage with the interstage 2.98, 1.24, 1.03. S21 of 7 dB needs their product near 2.2 across the band with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate capacitance load d1. The best of the three attempts reaches -3.79 dB at its worst crossing.
+The fourth attempt raises the stack current of the chosen design from 1.00 mA in steps of 0.1 mA to 2.0 mA, with the transistor bias and its corner-tracking body generators, and keeps the largest current at which every gate and body stays on its rails, M1 carries its target within 5% and no body takes more than 2 uA at all 7 crossings (runs build/sizing/runs/lna/current):
 
-NF. At ss, 85 C, 0.585 V the largest NF is 9.55 dB at 6.85 GHz, where M2 takes 58%, M1 takes 14%, source takes 11% of the output noise. The noise of M2 and of the load reaches the input through the gain of the CG stage and the interstage, which is low in the middle of the band, so NF follows S21. The design of the noise-first search, whose cost is the largest NF, reaches 9.94 dB at its worst crossing with the per-finger netlist and the transistor bias. Its merged-finger search runs put it at 9.05 dB, so the merged fingers read the noise low, and a search on the per-finger netlist, at ten times the run time, is the next attempt on this row.
+| stack current (mA) | crossings where the bias holds |
+|---|---|
+| 1.00 | 7 of 7 |
+| 1.10 | 7 of 7 |
+| 1.20 | 6 of 7 |
+| 1.30 | 6 of 7 |
+| 1.40 | 6 of 7 |
+| 1.50 | 4 of 7 |
+| 1.60 | 4 of 7 |
+| 1.70 | 4 of 7 |
+| 1.80 | 4 of 7 |
+| 1.90 | 4 of 7 |
+| 2.00 | 4 of 7 |
+
+S21. At ss, 85 C, 0.585 V the least S21 is -3.18 dB at 6.20 GHz. The CS stage gives a voltage gain of 0.49, 0.71, 0.95 at 3.1, 6.85 and 10.6 GHz, and the CG stage with the interstage 3.67, 1.23, 0.97. S21 of 7 dB needs their product near 2.2 across the band with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate capacitance load d1. The best of the 4 attempts reaches -2.75 dB at its worst crossing.
+
+NF. At ss, 85 C, 0.585 V the largest NF is 9.50 dB at 6.85 GHz, where M2 takes 59%, M1 takes 14%, source takes 11% of the output noise. The noise of M2 and of the load is referred to the input through the gain of the CG stage and the interstage, 1.23 at 6.85 GHz, so NF follows S21. The design of the noise-first search, whose cost is the largest NF, reaches 9.50 dB at its worst crossing with the per-finger netlist and the transistor bias, against 9.12 dB in its merged-finger search runs. The fourth attempt, at 1.10 mA, reaches 9.22 dB.
+
+### Gain ceiling at the supply
+
+The bound below is set by the devices alone, at ss, 85 C, 0.585 V, where every attempt has its least S21. Each device of the chosen design is driven at the largest gate-source voltage that the rails allow (0.585 V less 50 mV) and at the drain-source voltage of the chosen design's run there. Its forward body bias is swept from zero in 5 mV steps, and the largest bias at which the whole array still draws at most 2 uA of body current is taken (runs build/sizing/runs/ceiling). fT is read from h21 at 1 GHz.
+
+| device | fingers | abs(vgs) (V) | abs(vds) (V) | forward bias (V) | body current (uA) | drain current (mA) | gm (mS) | Cgg (fF) | fT (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| M1 | 100 | 0.535 | 0.291 | 0.570 | 1.99 | 3.30 | 34.2 | 316 | 17.3 |
+| M2 | 100 | 0.535 | 0.169 | 0.560 | 1.82 | 1.93 | 15.8 | 283 | 8.9 |
+
+Both figures are upper bounds for the stack: M1's source sits above ground by the drop of Ls1, and at this drive M1 alone would carry 3.30 mA and M2 1.93 mA. M2's fT of 8.9 GHz gives the CS stage a current gain of 0.84 at 10.6 GHz. With the input matched, the CG stage passing all of the input current into M2's gate capacitance and all of M2's drain current delivered to the 50 ohm load, S21 is fT / f, -1.52 dB at 10.6 GHz, before any resonant gain of the interstage. Resonant gain at the top of the band is bought with a narrower band or a higher Q than the inductor model's 10, and M1's fT of 17.3 GHz leaves the CG stage no current gain to add. The s21 row (7 dB) and with it the nf row, whose largest share is M2's noise referred through this gain, are therefore out of reach in this topology at this supply. Neither limit changes, and both stay open with the best figure of the attempts above.
 
 ### Gain budget
 
@@ -353,15 +383,15 @@ The voltage gain of each stage at 3.1, 6.85 and 10.6 GHz: input is v(s1) over ha
 
 | crossing | GHz | input | CG | interstage | CS | output | CG to CS drain | equation (5) | S21 (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 0.65 V | 3.10 | 1.02 | 2.77 | 1.15 | 0.60 | 0.83 | 1.92 | 2.85 | 4.25 |
-| tt, 27 C, 0.65 V | 6.85 | 1.00 | 0.66 | 1.90 | 0.60 | 0.95 | 0.75 | 1.53 | -2.93 |
-| tt, 27 C, 0.65 V | 10.60 | 1.19 | 2.65 | 0.38 | 0.63 | 0.97 | 0.63 | 1.02 | -2.77 |
-| ss, 0 C, 0.585 V | 3.10 | 1.00 | 2.98 | 1.15 | 0.61 | 0.83 | 2.09 | 3.23 | 4.75 |
-| ss, 0 C, 0.585 V | 6.85 | 0.97 | 0.70 | 1.94 | 0.60 | 0.95 | 0.82 | 1.74 | -2.47 |
-| ss, 0 C, 0.585 V | 10.60 | 1.18 | 2.69 | 0.38 | 0.63 | 0.97 | 0.65 | 1.16 | -2.63 |
-| ss, 85 C, 0.585 V | 3.10 | 1.04 | 2.61 | 1.14 | 0.54 | 0.83 | 1.61 | 2.52 | 2.86 |
-| ss, 85 C, 0.585 V | 6.85 | 1.03 | 0.58 | 2.15 | 0.54 | 0.95 | 0.66 | 1.36 | -3.77 |
-| ss, 85 C, 0.585 V | 10.60 | 1.21 | 2.55 | 0.40 | 0.57 | 0.97 | 0.59 | 0.90 | -3.23 |
+| tt, 27 C, 0.65 V | 3.10 | 1.11 | 3.04 | 1.26 | 0.55 | 0.89 | 2.09 | 2.99 | 6.31 |
+| tt, 27 C, 0.65 V | 6.85 | 1.00 | 0.73 | 1.72 | 0.79 | 0.80 | 0.99 | 1.54 | -2.03 |
+| tt, 27 C, 0.65 V | 10.60 | 1.15 | 2.53 | 0.37 | 1.06 | 0.67 | 0.99 | 1.02 | -2.43 |
+| ss, 0 C, 0.585 V | 3.10 | 1.08 | 3.25 | 1.25 | 0.55 | 0.89 | 2.25 | 3.39 | 6.76 |
+| ss, 0 C, 0.585 V | 6.85 | 0.97 | 0.77 | 1.76 | 0.79 | 0.80 | 1.08 | 1.75 | -1.60 |
+| ss, 0 C, 0.585 V | 10.60 | 1.13 | 2.56 | 0.38 | 1.03 | 0.67 | 1.00 | 1.16 | -2.47 |
+| ss, 85 C, 0.585 V | 3.10 | 1.14 | 2.96 | 1.24 | 0.49 | 0.89 | 1.78 | 2.63 | 5.13 |
+| ss, 85 C, 0.585 V | 6.85 | 1.03 | 0.63 | 1.96 | 0.71 | 0.80 | 0.87 | 1.35 | -2.97 |
+| ss, 85 C, 0.585 V | 10.60 | 1.16 | 2.43 | 0.40 | 0.95 | 0.67 | 0.92 | 0.89 | -2.91 |
 
 ### Noise budget
 
@@ -369,66 +399,68 @@ Share (%) of the output noise of each contributor at 3.1, 6.85 and 10.6 GHz, fro
 
 | crossing | contributor | 3.1 GHz | 6.85 GHz | 10.6 GHz |
 |---|---|---|---|---|
-| tt, 27 C, 0.65 V | M2 | 18.2 | 53.7 | 33.1 |
-| tt, 27 C, 0.65 V | M1 | 21.3 | 15.0 | 24.6 |
-| tt, 27 C, 0.65 V | source | 18.9 | 14.4 | 15.7 |
-| tt, 27 C, 0.65 V | Ld1 loss | 17.3 | 2.4 | 1.3 |
-| tt, 27 C, 0.65 V | Rc1 | 8.1 | 7.0 | 13.0 |
-| tt, 27 C, 0.65 V | Lg2 loss | 6.4 | 0.7 | 7.2 |
-| tt, 27 C, 0.65 V | Ls1 loss | 3.4 | 0.5 | 0.2 |
-| tt, 27 C, 0.65 V | Rd2 | 2.6 | 2.7 | 0.7 |
-| tt, 27 C, 0.65 V | MIM substrate and plate loss | 1.7 | 1.5 | 2.4 |
-| tt, 27 C, 0.65 V | Ld2 loss | 1.4 | 1.5 | 0.4 |
-| tt, 27 C, 0.65 V | bias | 0.5 | 0.4 | 1.0 |
-| tt, 27 C, 0.65 V | noise figure (dB) | 7.24 | 8.40 | 8.03 |
-| ss, 85 C, 0.585 V | M2 | 22.1 | 57.9 | 35.1 |
-| ss, 85 C, 0.585 V | M1 | 21.0 | 14.3 | 25.0 |
-| ss, 85 C, 0.585 V | Ld1 loss | 17.2 | 2.4 | 1.4 |
-| ss, 85 C, 0.585 V | source | 14.9 | 11.1 | 12.9 |
-| ss, 85 C, 0.585 V | Rc1 | 7.6 | 6.4 | 12.8 |
-| ss, 85 C, 0.585 V | Lg2 loss | 6.4 | 0.7 | 7.6 |
-| ss, 85 C, 0.585 V | Rd2 | 3.4 | 3.0 | 0.8 |
-| ss, 85 C, 0.585 V | Ls1 loss | 3.2 | 0.5 | 0.2 |
-| ss, 85 C, 0.585 V | MIM substrate and plate loss | 1.7 | 1.4 | 2.4 |
-| ss, 85 C, 0.585 V | Ld2 loss | 1.9 | 1.7 | 0.5 |
-| ss, 85 C, 0.585 V | bias | 0.6 | 0.3 | 1.0 |
-| ss, 85 C, 0.585 V | noise figure (dB) | 8.26 | 9.55 | 8.89 |
+| tt, 27 C, 0.65 V | M2 | 11.3 | 54.3 | 28.9 |
+| tt, 27 C, 0.65 V | M1 | 24.7 | 14.9 | 25.4 |
+| tt, 27 C, 0.65 V | source | 25.3 | 14.8 | 17.0 |
+| tt, 27 C, 0.65 V | Ld1 loss | 18.3 | 2.0 | 1.1 |
+| tt, 27 C, 0.65 V | Rc1 | 7.6 | 5.6 | 11.3 |
+| tt, 27 C, 0.65 V | Lg2 loss | 4.4 | 1.1 | 8.1 |
+| tt, 27 C, 0.65 V | Ls1 loss | 3.6 | 0.4 | 0.2 |
+| tt, 27 C, 0.65 V | MIM substrate and plate loss | 2.3 | 1.8 | 3.0 |
+| tt, 27 C, 0.65 V | Lo loss | 0.3 | 1.2 | 2.8 |
+| tt, 27 C, 0.65 V | Rd2 | 1.1 | 2.3 | 0.5 |
+| tt, 27 C, 0.65 V | bias | 0.7 | 0.3 | 1.1 |
+| tt, 27 C, 0.65 V | Ld2 loss | 0.5 | 1.0 | 0.3 |
+| tt, 27 C, 0.65 V | noise figure (dB) | 5.97 | 8.29 | 7.68 |
+| ss, 85 C, 0.585 V | M2 | 14.4 | 59.0 | 31.1 |
+| ss, 85 C, 0.585 V | M1 | 25.2 | 14.0 | 25.7 |
+| ss, 85 C, 0.585 V | source | 20.6 | 11.2 | 13.9 |
+| ss, 85 C, 0.585 V | Ld1 loss | 18.9 | 2.0 | 1.2 |
+| ss, 85 C, 0.585 V | Rc1 | 7.2 | 5.0 | 10.9 |
+| ss, 85 C, 0.585 V | Lg2 loss | 4.6 | 1.0 | 8.6 |
+| ss, 85 C, 0.585 V | Ls1 loss | 3.5 | 0.4 | 0.2 |
+| ss, 85 C, 0.585 V | Lo loss | 0.3 | 1.4 | 3.1 |
+| ss, 85 C, 0.585 V | MIM substrate and plate loss | 2.3 | 1.8 | 3.1 |
+| ss, 85 C, 0.585 V | Rd2 | 1.5 | 2.6 | 0.6 |
+| ss, 85 C, 0.585 V | Ld2 loss | 0.7 | 1.2 | 0.3 |
+| ss, 85 C, 0.585 V | bias | 0.7 | 0.3 | 1.1 |
+| ss, 85 C, 0.585 V | noise figure (dB) | 6.85 | 9.50 | 8.57 |
 
-The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose source resistor is noiseless, F = 1 + (output noise) / (4 k 290 K 50 ohm |G|^2): the two differ by at most 0.000 dB over the band (runs sizing/runs/lna/circuit/d1/ss_85_585mv_circuit_lg0p and build/sizing/runs/lna/noise_check).
+The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose source resistor is noiseless, F = 1 + (output noise) / (4 k 290 K 50 ohm |G|^2): the two differ by at most 0.000 dB over the band (runs sizing/runs/lna/circuit/noise/ss_85_585mv_circuit_lg0p and build/sizing/runs/lna/noise_check).
 
 ### Bias
 
-M1's current is set by a replica of one finger of M1 at 1/100 of its current, with an rppd source resistor of 1437 ohm (100 times the DC resistance of Ls1) and its own 10 kOhm body feed from vb1. An amplifier holds the replica's drain at M1's drain voltage (d1, sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at 0.6186 of vdd from an rhigh divider and drives g2 through RG2. The body generators put a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. ibias comes from a PMOS mirror on vdd in every bench.
+M1's current is set by a replica of one finger of M1 at 1/100 of its current, with an rppd source resistor of 1843 ohm (100 times the DC resistance of Ls1) and its own 10 kOhm body feed from vb1. An amplifier holds the replica's drain at M1's drain voltage (d1, sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at 0.5800 of vdd from an rhigh divider and drives g2 through RG2. The body generators put a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. ibias comes from a PMOS mirror on vdd in every bench.
 
-| crossing | M1 (mA) | error (%) | g1 (V) | g2 (V) | mid (V) | mid target (V) | b1 (V) | b2 (V) | M1 body (nA) | M2 well (nA) | pnpMPA collector (nA) | NPN at beta 10 (nA) | supply (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 0.65 V | 0.9864 | -1.4 | 0.474 | 0.165 | 0.400 | 0.402 | 0.312 | 0.350 | 0.00327 | 0.0942 | 0.00275 | 0.0327 | 1.046 |
-| ss, 0 C, 0.585 V | 0.9614 | -3.9 | 0.520 | 0.060 | 0.353 | 0.362 | 0.517 | 0.035 | 0.174 | 2.09 | 0.586 | 1.74 | 1.021 |
-| fs, 0 C, 0.585 V | 0.9711 | -2.9 | 0.468 | 0.069 | 0.356 | 0.362 | 0.281 | 0.164 | 0.00147 | 0.0748 | 0.00291 | 0.0147 | 1.029 |
-| ss, 85 C, 0.585 V | 0.9734 | -2.7 | 0.504 | 0.069 | 0.350 | 0.362 | 0.281 | 0.248 | 0.172 | 19.5 | 3.5 | 1.72 | 1.032 |
-| ff, 0 C, 0.715 V | 1.0057 | +0.6 | 0.427 | 0.291 | 0.444 | 0.442 | 0.343 | 0.385 | 0.000749 | 0.0106 | 0.000465 | 0.00749 | 1.066 |
-| ff, 85 C, 0.715 V | 1.0248 | +2.5 | 0.368 | 0.348 | 0.447 | 0.442 | 0.343 | 0.400 | 1 | 14.7 | 3.13 | 10 | 1.086 |
-| fs, 85 C, 0.715 V | 1.0072 | +0.7 | 0.397 | 0.236 | 0.444 | 0.442 | 0.343 | 0.399 | 0.995 | 12.8 | 3.13 | 9.95 | 1.068 |
+| crossing | M1 (mA) | error (%) | g1 (V) | g2 (V) | mid (V) | mid target (V) | mid error (mV) | b1 (V) | b2 (V) | M1 body (nA) | M2 well (nA) | pnpMPA collector (nA) | NPN at beta 10 (nA) | supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 0.65 V | 0.9893 | -1.1 | 0.481 | 0.164 | 0.375 | 0.377 | -1.8 | 0.312 | 0.350 | 0.00282 | 0.0946 | 0.00275 | 0.0282 | 1.048 |
+| ss, 0 C, 0.585 V | 0.9640 | -3.6 | 0.522 | 0.058 | 0.330 | 0.339 | -9.7 | 0.544 | 0.036 | 0.413 | 2.08 | 0.582 | 4.13 | 1.024 |
+| fs, 0 C, 0.585 V | 0.9741 | -2.6 | 0.475 | 0.069 | 0.333 | 0.339 | -6.3 | 0.281 | 0.155 | 0.0015 | 0.0913 | 0.00405 | 0.015 | 1.032 |
+| ss, 85 C, 0.585 V | 0.9759 | -2.4 | 0.511 | 0.069 | 0.328 | 0.339 | **-11.4** | 0.281 | 0.239 | 0.155 | 23.5 | 3.75 | 1.55 | 1.035 |
+| ff, 0 C, 0.715 V | 1.0085 | +0.9 | 0.434 | 0.290 | 0.416 | 0.415 | +1.5 | 0.343 | 0.385 | 0.000881 | 0.0106 | 0.000465 | 0.00881 | 1.069 |
+| ff, 85 C, 0.715 V | 1.0278 | +2.8 | 0.376 | 0.347 | 0.419 | 0.415 | +4.5 | 0.343 | 0.400 | 0.889 | 14.7 | 3.13 | 8.89 | 1.089 |
+| fs, 85 C, 0.715 V | 1.0102 | +1.0 | 0.404 | 0.234 | 0.416 | 0.415 | +1.4 | 0.343 | 0.399 | 0.883 | 12.8 | 3.13 | 8.83 | 1.071 |
 
 The pnpMPA is the kit's model placed on M2's well at the area and perimeter of M2's source diffusion. M1's vertical NPN has no kit model, so its collector current is estimated as an assumed beta of 10 times M1's body current.
 
 | loop | crossing | low-frequency gain (dB) | unity gain (MHz) | phase margin (deg) | run |
 |---|---|---|---|---|---|
-| replica | tt, 27 C, 0.65 V | 55.3 | 2.397 | 58.3 | sizing/runs/lna/bias/loop/replica_voltage_tt27 |
-| replica | ss, 0 C, 0.585 V | 41.9 | 2.631 | 55.3 | sizing/runs/lna/bias/loop/replica_voltage_ss0 |
-| servo | tt, 27 C, 0.65 V | 52.5 | 0.288 | 66.0 | sizing/runs/lna/bias/loop/servo_voltage_tt27 |
-| servo | ss, 0 C, 0.585 V | 35.0 | 0.264 | 68.2 | sizing/runs/lna/bias/loop/servo_voltage_ss0 |
+| replica | tt, 27 C, 0.65 V | 54.9 | 2.331 | 57.8 | sizing/runs/lna/bias/loop/replica_voltage_tt27 |
+| replica | ss, 0 C, 0.585 V | 41.0 | 2.571 | 55.1 | sizing/runs/lna/bias/loop/replica_voltage_ss0 |
+| servo | tt, 27 C, 0.65 V | 51.2 | 0.182 | 71.8 | sizing/runs/lna/bias/loop/servo_voltage_tt27 |
+| servo | ss, 0 C, 0.585 V | 32.5 | 0.161 | 74.6 | sizing/runs/lna/bias/loop/servo_voltage_ss0 |
 
 The loop gain is Middlebrook's, from a voltage and a current injection at the amplifier's output ahead of the gate feed.
 
-Start-up at ss, 0 C, 0.585 V with vdd and the reference ramped from zero in 10 us: the midpoint is within 1% of its final value after 21.0 us and M1's current after 22.4 us (run sizing/runs/lna/bias/startup_ss0).
+Start-up at ss, 0 C, 0.585 V with vdd and the reference ramped from zero in 10 us: the midpoint is within 1% of its final value after 22.8 us and M1's current after 23.2 us (run sizing/runs/lna/bias/startup_ss0).
 
 The clamp probe turns both body replicas off, so that each drive runs into its limit, at the hot fast crossings where a forward-biased well draws the most (runs build/sizing/runs/lna/bias/clamp):
 
 | crossing | b1 (V) | b2 (V) | M1 body (uA) | M2 well (uA) | pnpMPA collector (uA) |
 |---|---|---|---|---|---|
-| ff, 85 C, 0.715 V | 0.552 | 0.254 | 0.696 | 0.227 | 0.041 |
-| fs, 85 C, 0.715 V | 0.550 | 0.249 | 0.648 | 0.229 | 0.049 |
+| ff, 85 C, 0.715 V | 0.556 | 0.255 | 0.685 | 0.226 | 0.041 |
+| fs, 85 C, 0.715 V | 0.553 | 0.249 | 0.642 | 0.227 | 0.048 |
 
 ### Stability
 
@@ -436,13 +468,13 @@ The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-
 
 | crossing | 0 nH | 0.25 nH | 0.5 nH |
 |---|---|---|---|
-| tt, 27 C, 0.65 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| ss, 0 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| fs, 0 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| ss, 85 C, 0.585 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| ff, 0 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| ff, 85 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
-| fs, 85 C, 0.715 V | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz | 1.007 at 0.1 GHz |
+| tt, 27 C, 0.65 V | 1.037 at 0.1 GHz | 1.037 at 0.1 GHz | 1.037 at 0.1 GHz |
+| ss, 0 C, 0.585 V | 1.036 at 0.1 GHz | 1.036 at 0.1 GHz | 1.015 at 8.7 GHz |
+| fs, 0 C, 0.585 V | 1.036 at 0.1 GHz | 1.036 at 0.1 GHz | 1.036 at 0.1 GHz |
+| ss, 85 C, 0.585 V | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz |
+| ff, 0 C, 0.715 V | 1.036 at 0.1 GHz | 1.036 at 0.1 GHz | 1.020 at 8.7 GHz |
+| ff, 85 C, 0.715 V | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz |
+| fs, 85 C, 0.715 V | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz | 1.038 at 0.1 GHz |
 
 ### MIM capacitors
 
@@ -453,18 +485,19 @@ Every MIM is a bank of equal square cap_rfcmim units with the substrate pin on v
 | cin | 5.000 | 1 | 57.680 | 3327 | rfin |
 | c1 | 5.000 | 1 | 57.680 | 3327 | C1's return |
 | cy | 8.000 | 1 | 72.975 | 5325 | vss |
-| cc | 1.878 | 1 | 35.330 | 1248 | M2's gate side |
-| cout | 1.578 | 1 | 32.380 | 1048 | the output side |
+| cc | 3.814 | 1 | 50.370 | 2537 | M2's gate side |
+| cout | 3.447 | 1 | 47.885 | 2293 | the output side |
+| cp | 0.101 | 1 | 8.155 | 67 | vss |
 
 The side of lower impedance is found on the searched design at tt, 27 C, 0.65 V with a 1 A ac current into each side in turn (runs build/sizing/runs/lna/impedance), by the geometric mean over the three frequencies:
 
 | capacitor | side | 3.1 GHz (ohm) | 6.85 GHz (ohm) | 10.6 GHz (ohm) | geometric mean (ohm) |
 |---|---|---|---|---|---|
-| cin | rfin | 23.0 | 25.4 | 30.2 | 26.0 |
-| cin | s1 | 26.6 | 25.6 | 30.4 | 27.4 |
-| cc | d1 | 168.0 | 37.6 | 200.2 | 108.1 |
-| cc | g2a | 100.2 | 48.7 | 222.7 | 102.8 |
-| cout | d2 | 48.1 | 38.6 | 30.0 | 38.2 |
-| cout | rfout | 41.8 | 37.4 | 30.8 | 36.4 |
+| cin | rfin | 26.2 | 25.5 | 29.1 | 26.9 |
+| cin | s1 | 28.7 | 25.6 | 29.2 | 27.8 |
+| cc | d1 | 191.1 | 40.8 | 179.8 | 111.9 |
+| cc | g2a | 155.1 | 45.7 | 185.8 | 109.6 |
+| cout | d2 | 39.0 | 49.9 | 40.5 | 42.9 |
+| cout | rfout | 34.0 | 31.1 | 22.5 | 28.8 |
 
-The RF capacitors take 14276 um2. With ideal capacitors of the same values the least S21 at tt, 27 C, 0.65 V is -3.01 dB against -2.94 dB with the bottom plates (runs sizing/runs/lna/ideal_mim/d0/tt_27_650mv_circuit_lg0p and sizing/runs/lna/circuit/d1/tt_27_650mv_circuit_lg0p).
+The RF capacitors take 16876 um2. With ideal capacitors of the same values the least S21 at tt, 27 C, 0.65 V is -2.30 dB against -2.43 dB with the bottom plates (runs sizing/runs/lna/ideal_mim/d0/tt_27_650mv_circuit_lg0p and sizing/runs/lna/circuit/noise/tt_27_650mv_circuit_lg0p).
