@@ -1,32 +1,129 @@
 # basalt-weave
 
-basalt-weave designs a forward-body-biased, current-reuse common-gate/common-source UWB LNA (`lna_cgcs`, 3.1 to 10.6 GHz at 0.65 V) on IHP SG13G2, and the Rust layout generator `weave` that draws its cells. One placement file per cell (`cells/<cell>/place.toml`) names the primitives, their sizes, nets and positions, and `weave` writes from it the cell's SPICE subcircuit, its GDS (gds21) and its LEF (lef21), so the netlist that is simulated and the layout that is verified come from one description. The block's topology follows LNA1 of *On the Use of Forward Body Biasing Technique for Low Power Ultra-Wideband Low Noise Amplifiers Design and Implementation* (section 3.1). So far the generator and its first primitives are built: `mos_array` (sg13_lv_nmos and sg13_lv_pmos finger arrays with dummies and a closed body tie ring), `isolated_nmos` (the NMOS array in an isolated p-well over nBuLay, with its own body and ring pins), and the guard rings `substrate_ring` and `isolation_ring`, drawn around the primitives that the placement file names. The netlist has one line per finger and dummy, each with the as, ad, ps and pd of its drawn diffusion. They are described in doc/primitives.md. The own layout checks in checks/ (doc/checks.md) hold every cell to the kit's KLayout LVS extraction and to the kit's PCells, and prove its rings closed, its latch-up ties (LU.b), its wide-line spacing, its dummies and its square cuts. The first part of the sizing study (doc/sizing.md) fits the body effect of sg13_lv_nmos, sizes the input device and sets the budgets of the stack at the worst crossings. It chooses a PMOS CS device with a corner-tracking body bias. Its second part sets the stages, the output network, the transistor-level bias (replica, midpoint servo, body-bias generators with their clamp) and the noise budget at schematic level, with every inductor port on the lumped model models/inductor.spice and every MIM with its bottom plate, and writes the study's schematic of the block to sizing/lna_cgcs_study.spice.
+basalt-weave designs `lna_cgcs`, a forward-body-biased, current-reuse common-gate/common-source UWB LNA for 3.1 to 10.6 GHz at 0.65 V on IHP SG13G2, after LNA1 of *On the Use of Forward Body Biasing Technique for Low Power Ultra-Wideband Low Noise Amplifiers Design and Implementation* (section 3.1). Its cells are drawn by `weave`, a Rust layout generator that reads one placement file per cell (`cells/<cell>/place.toml`) and writes the cell's SPICE subcircuit, GDS (gds21) and LEF (lef21), so the netlist that is simulated and the layout that is verified come from one description. The sizing study (sizing/, doc/sizing.md) sets the block's devices, networks and bias at schematic level, and the primitives are signed off on their extracted netlists.
+
+## Quick start
+
+```
+make          # builds weave, every cell into build/<cell>/, and the Python environment in .venv
+make test     # Rust, study, check and bench tests, the own layout checks, the sizing check and the primitives sign-off
+```
+
+Both need ngspice, KLayout, Magic and netgen, the kit under `$PDK_ROOT` (ihp-sg13g2) and the machine's sign-off command `signoff`, which the project uses as it is. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
+
+## Status
+
+### Cells
+
+Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
+
+| cell | what it holds | DRC, LVS | area (um2) |
+|---|---|---|---|
+| prim_nmos | mos_array, 8 x 2 um sg13_lv_nmos at l 0.13 um | clean, 10 devices | 27.17 |
+| prim_pmos | mos_array, 8 x 2 um sg13_lv_pmos at l 0.13 um | clean, 10 devices | 33.46 |
+| prim_nmos_rf140 | mos_array, 70 x 2 um sg13_lv_nmos at l 0.13 um | clean, 72 devices | 159.34 |
+| prim_isonmos | isolated_nmos, 20 x 2 um sg13_lv_nmos at l 0.13 um in an isolated p-well with its own body, ring and substrate pins | clean, 22 devices | 145.01 |
+| prim_guarded | mos_array of 8 x 2 um sg13_lv_nmos inside a substrate_ring and an isolation_ring on the supply | clean, 10 devices | 76.09 |
+| lna_cgcs | not built: the study's design is in cells/lna_cgcs/sizes.toml | | |
+
+| row of signoff/primitives.toml | limit | worst figure on the extracted netlist | state |
+|---|---|---|---|
+| iso_ibody, body current of prim_isonmos at 0.45 V forward bias | at most 2 uA | 0.0336 uA (ff, 85 C, 0.585 V) | met |
+| iso_vth_shift, threshold drop from 0 to 0.3 V forward bias | at least 30 mV | 43.9 mV (ff) | met |
+| iso_well_cap, body to ring capacitance at 1 GHz | at least 40 fF | 77.2 fF (ff) | met |
+
+The six planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
+
+### The block's rows at schematic level
+
+The block has no layout yet, so its rows are not signed off. The sizing study's chosen design (doc/sizing.md, result table) gives these worst figures over its seven crossings, with the per-finger netlist and the transistor bias (`make sizing` of 2026-12-24, runs build/sizing/runs/lna/circuit/noise):
+
+| row | limit | worst figure | where | state |
+|---|---|---|---|---|
+| s21, least S21 in band | at least 7 dB | -3.18 dB | ss, 85 C, 0.585 V | out of reach, open |
+| s11, greatest S11 in band | at most -8 dB | -10.36 dB | ss, 85 C, 0.585 V | met |
+| nf, greatest NF in band | at most 6 dB | 9.50 dB | ss, 85 C, 0.585 V | out of reach, open |
+| idd, supply current | at most 2.5 mA | 1.089 mA, at the crossing's own 0.715 V | ff, 85 C, 0.715 V | met |
+| mu, least Rollett mu from 0.1 to 20 GHz, 0 to 0.5 nH of gate-loop inductance | above 1 | 1.015 | ss, 0 C, 0.585 V | met |
+| ibody, largest forward body current | at most 2 uA | 0.0235 uA (M2) | ss, 85 C, 0.585 V | met |
+| nf_lowest (stretch), least NF in band | at most 4 dB | 5.12 dB | ss, 0 C, 0.585 V | not met |
+
+The midpoint servo sits 11.4 mV below its target at ss, 85 C, 0.585 V, past the study's own 10 mV flag, which is a listed miss. The same design at 1.1 mA, the largest current whose transistor bias holds at every crossing, reaches -2.75 dB of S21 and 9.22 dB of NF there, and at 1.2 mA the bias no longer holds at one crossing.
+
+S21 and NF are out of reach in this topology at this supply: doc/sizing.md records four attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
+
+### Pending rows
+
+signoff/pending holds every row, cell and fault not yet met or built, each with its reason, and CI prints it. By key:
+
+| key | state |
+|---|---|
+| `miss:case:drain_cap_schematic_extracted` | listed miss: schematic and extracted drain capacitance 9.9% apart against 3% |
+| `miss:case:servo_mid_error_ss_85` | listed miss: mid 11.4 mV from its target against the study's 10 mV flag |
+| `unbuilt:primitive:pair_interdigitated` | not built |
+| `unbuilt:primitive:pair_common_centroid` | not built |
+| `unbuilt:primitive:mirror` | not built |
+| `unbuilt:primitive:rppd_strip` | not built |
+| `unbuilt:primitive:rhigh_strip` | not built |
+| `unbuilt:primitive:cmim_bank` | not built |
+| `unbuilt:cell:lna_cgcs` | not built; the study's sizes are in cells/lna_cgcs/sizes.toml |
+| `unbuilt:row:s21` | out of reach at 0.585 V; best -2.75 dB of four attempts, chosen design -3.18 dB (schematic) |
+| `unbuilt:row:s11` | met at schematic level; not measured on the block |
+| `unbuilt:row:nf` | out of reach with S21; best 9.22 dB of four attempts, chosen design 9.50 dB (schematic) |
+| `unbuilt:row:idd` | met at schematic level; not measured on the block |
+| `unbuilt:row:mu` | met at schematic level; not measured on the block |
+| `unbuilt:row:ibody` | met at schematic level; not measured on the block |
+| `unbuilt:row:s21_mc` | not measured on the block |
+| `unbuilt:row:idd_mc` | not measured on the block |
+| `unbuilt:row:nf_lowest` | stretch, not met at schematic level; not measured on the block |
+| `unbuilt:row:s22` | not measured on the block |
+| `unbuilt:row:s12` | not measured on the block |
+| `unbuilt:row:iip3` | not measured on the block |
+| `unbuilt:row:area` | not measured on the block |
+| `unbuilt:check:layout_symmetry` | not built |
+| `unbuilt:model:inductor` | model built; the largest allowed capacitance of each inductance is not set |
+| `unbuilt:bench:sp` | not built |
+| `unbuilt:bench:yparam` | not built |
+| `unbuilt:bench:noise` | not built |
+| `unbuilt:bench:noise_check` | not built |
+| `unbuilt:bench:op` | not built |
+| `unbuilt:bench:iip3` | not built |
+| `unbuilt:bench:servo` | not built |
+| `unbuilt:bench:mc60` | not run |
+| `unbuilt:bench:crossings` | not run |
+| `unbuilt:fault:cs_quarter_width` | not built, waits for the block |
+| `unbuilt:fault:body_short` | not built, waits for the block |
+| `unbuilt:fault:m1_finger_dropped` | not built, waits for the block |
+| `unbuilt:handover:symbol` | not built |
+| `unbuilt:handover:veriloga_twoport` | not built |
+| `unbuilt:handover:datasheet` | not built |
+| `unbuilt:release2:tia` | next release |
+| `unbuilt:release2:lna_cscs` | next release |
+| `unbuilt:release2:spirals` | next release |
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds `weave` and every cell into build/<cell>/ (spice, gds, lef), and the Python environment that the study and the fault scripts use |
-| `make test` | runs the Rust tests, the study's tests, the own checks' tests and the junction bench's tests, builds every cell, runs the own layout checks (`make checks`) and runs `signoff run signoff/primitives.toml` |
-| `make checks` | runs the six own layout checks on every cell (about half a minute) and writes their findings to build/checks/ |
-| `make sizing` | runs the sizing study (about 25 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
+| `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
+| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction bench's tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
+| `make checks` | the six own layout checks on every cell, with their findings in build/checks/ |
+| `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
+| `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
+| `make sizing` | the whole sizing study with its searches (about 40 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 
-On a fresh machine these commands do all the set-up themselves: the Rust build (`cargo build --release --locked`) and the Python virtual environment in .venv (klayout, pytest, NumPy, SciPy and matplotlib from requirements.txt). The study and its tests need ngspice and the kit under `$PDK_ROOT`. `bash .ci/run` is what CI runs: it installs the Debian packages it needs, runs `make test`, runs `make sizing` and fails if the committed report, plots, sizes or study schematic differ from what it writes, prints the time of each step and prints signoff/pending.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending.
 
-## Sign-off
-
-The project needs the machine's sign-off command `signoff`, with the kit under `$PDK_ROOT` (ihp-sg13g2) and the tools it calls (KLayout, Magic, netgen, ngspice). `signoff run signoff/primitives.toml` runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at the tt, ss and ff corners, and the planted faults, four of which must be caught by the own layout checks (isolation_ring_open and tie_ring_gap by the ring check, dummy_finger_deleted and contact_narrowed by the dummies-and-cuts check). Only a last line of `SIGNOFF PASS` is signed off, and `make test` fails on any other verdict. What is not met or not built yet is listed in signoff/pending, which CI prints.
-
-## Layout
+## Folders
 
 | path | contents |
 |---|---|
-| crates/weave | technology table, geometry, the primitives (one file per kind in src/prim/, with the one ring function in src/prim/ring.rs), cell assembly, placement reader, netlister, GDS and LEF writers, the `weave` command |
-| cells/ | one folder per cell with its placement file |
-| sizing/ | the sizing study (Python, driving ngspice) and its tests in sizing/tests/ |
-| benches/ | ngspice decks |
+| crates/weave | technology table, geometry, the primitives (one file per kind in src/prim/), cell assembly, placement reader, netlister, GDS and LEF writers, the `weave` command |
+| cells/ | one folder per cell with its placement file; cells/lna_cgcs holds the study's sizes |
+| sizing/ | the sizing study (Python, driving ngspice), its check and its tests in sizing/tests/ |
+| benches/ | ngspice decks and the junction bench |
 | models/ | the lumped inductor model that every inductor port takes |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| checks/ | the own layout checks (KLayout Python) and their tests in checks/tests/ |
-| tests/cases/, tests/faults/ | own test inputs (the layout checks' cases are written by the scripts in tests/cases/checks/) and fault scripts |
-| doc/ | primitive documentation, the sizing report and the design review table |
+| checks/ | the own layout checks (KLayout Python) and their tests |
+| tests/cases/, tests/faults/ | own test inputs and fault scripts |
+| doc/ | primitives, own checks, the sizing report and the design review table |
