@@ -110,9 +110,24 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make checks` | the six own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
-| `make sizing` | the whole sizing study with its searches (about 40 minutes on 8 cores), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
+| `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The step times below are from two runs of commit 5bb1e11 on a clean clone with an empty HOME on 2026-12-24: one on all 8 cores, and one pinned to two cores with `taskset -c 0,1 bash .ci/run` while another clone's `make sizing` ran on the other six. The budget is 45 minutes on 8 cores and 100 minutes on two.
+
+| step | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| apt packages | 0 | 0 |
+| python environment | 17 | 18 |
+| rust build | 13 | 38 |
+| make test-rust | 2 | 3 |
+| make test-sizing | 101 | 120 |
+| make test-checks | 20 | 22 |
+| make test-benches | 3 | 3 |
+| make test-docs | 0 | 0 |
+| make checks | 36 | 54 |
+| make sizing-check | 82 | 178 |
+| make signoff | 31 | 34 |
+| whole run | 305 | 470 |
 
 ## Folders
 
