@@ -50,7 +50,8 @@ def split(table, where):
 def attempt_of(committed):
     """The folder of the chosen design's runs, as the result table's run column names it."""
     header, rows = committed["result"]
-    names = {RUN.search(row).group(1) if RUN.search(row) else None for row in rows.values()}
+    found = [RUN.search(row) for row in rows.values()]
+    names = {match.group(1) if match else None for match in found}
     if len(names) != 1 or None in names:
         raise ValueError(f"the result table's runs are not in one folder of sizing/runs/lna/circuit: {sorted(map(str, names))}")
     return names.pop()

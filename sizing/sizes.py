@@ -108,8 +108,8 @@ def parse(content, where):
     if extra:
         raise ValueError(f"{where}: unknown tables {extra}")
     design = parse_design(data, where)
-    written = table(data, "bias", ("replica_ratio", "replica_source_ohm", "mid_fraction", "gate_feed_ohm", "body_feed_ohm"), where)
     derived = tomllib.loads(bias_text(design))["bias"]
+    written = table(data, "bias", tuple(derived), where)
     if written != derived:
         raise ValueError(f"{where}: the [bias] table {written} is not the design's {derived}")
     return design
