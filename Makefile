@@ -49,7 +49,7 @@ sizing-check: venv
 	$(PYTHON) -m sizing.check
 
 # the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
-CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies
+CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies symmetry
 
 checks: cells venv
 	@mkdir -p build/checks

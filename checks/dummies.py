@@ -4,10 +4,12 @@ Sign-off LVS drops shorted dummies, so it passes a row that has lost one; and th
 square contacts only. This check reads the placement file and the GDS:
 
 - A row is an Activ polygon with gates on it (GatPoly over Activ). The stripes of a row are the parts of that
-  overlap, in order along the row. The stripes of the fingers share one poly polygon, the gate strap. Every
-  dummy has a poly polygon of its own. Each mos_array or isolated_nmos of the placement file must have a row
-  with its finger count of strap stripes between its dummy count of lone stripes at each end; no row may be
-  left over.
+  overlap, in order along the row. A stripe is a finger when its poly polygon holds more than one stripe of the
+  row (a gate strap), and a dummy when it is the only one. A mos_array or isolated_nmos has one strap. A pair
+  has two per row, one for each device, on opposite sides of the row, and a mirror one or two. Each mos_array
+  or isolated_nmos of the placement file must have a row with its finger count of finger stripes between its
+  dummy count of lone stripes at each end. Each row of a pair's or mirror's pattern must have such a row with
+  two finger stripes per unit. No row may be left over.
 - Every contact (Cont) is a 0.16 um square and every Via1 a 0.19 um square, exactly.
 
 Usage: python -m checks.dummies CELL...   (reads cells/CELL/place.toml and build/CELL/CELL.gds)
@@ -18,7 +20,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from checks.layout import LAYERS, MOS_KINDS, CheckError, Layout, gds_path, main, read_place
+from checks.layout import LAYERS, MOS_KINDS, PAIRED_KINDS, CheckError, Layout, gds_path, main, pattern_rows, read_place
 
 CUTS = (("Cont", 0.16), ("Via1", 0.19))
 
@@ -26,8 +28,8 @@ Row = namedtuple("Row", "box pattern")
 
 
 def rows(layout):
-    """Each row of the cell: its Activ box and the pattern of its stripes along it, 'g' for a strap stripe and
-    'x' for a lone one (stripes x: a dummy, g: a finger)."""
+    """Each row of the cell: its Activ box and the pattern of its stripes along it, 'g' for a stripe whose poly
+    polygon holds other stripes of the row (a finger) and 'x' for a lone one (a dummy)."""
     layout.require("Activ", "GatPoly")
     activ = layout.region("Activ")
     poly = layout.region("GatPoly")
@@ -48,9 +50,7 @@ def rows(layout):
             if len(touching) != 1:
                 raise CheckError(f"a gate stripe at {stripe.bbox()} lies on {len(touching)} poly polygons")
             owners.append(touching[0])
-        counts = {owner: owners.count(owner) for owner in owners}
-        strap = max(counts, key=lambda owner: (counts[owner], -owner))
-        pattern = "".join("g" if owner == strap and counts[strap] > 1 else "x" for owner in owners)
+        pattern = "".join("g" if owners.count(owner) > 1 else "x" for owner in owners)
         found.append(Row(box, pattern))
     return found
 
@@ -66,16 +66,26 @@ def runs(pattern):
     return ", ".join(f"{count} {letter}" for letter, count in parts)
 
 
-def expected_pattern(primitive):
+def expected_patterns(primitive):
+    """(label, stripe pattern) of each row that a primitive draws."""
+    name = primitive["name"]
+    dummies = primitive.get("dummies", 1)
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise CheckError(f"primitive {name}: dummies {dummies!r} is not a count")
+    if primitive["kind"] in PAIRED_KINDS:
+        pattern = pattern_rows(primitive)
+        labels = [name] if len(pattern) == 1 else [f"{name} row {index}" for index in range(1, len(pattern) + 1)]
+        return [(label, "x" * dummies + "g" * (2 * len(units)) + "x" * dummies) for label, units in zip(labels, pattern)]
     fingers = primitive.get("fingers")
     if fingers is None:
-        raise CheckError(f"primitive {primitive['name']} has no fingers in the placement file")
-    dummies = primitive.get("dummies", 1)
-    return "x" * dummies + "g" * fingers + "x" * dummies
+        raise CheckError(f"primitive {name} has no fingers in the placement file")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CheckError(f"primitive {name}: fingers {fingers!r} is not a count")
+    return [(name, "x" * dummies + "g" * fingers + "x" * dummies)]
 
 
 def check_rows(report, cell, layout, place):
-    wanted = [(p["name"], expected_pattern(p)) for p in place.get("primitive", []) if p["kind"] in MOS_KINDS]
+    wanted = [row for p in place.get("primitive", []) if p["kind"] in MOS_KINDS for row in expected_patterns(p)]
     if not wanted:
         raise CheckError(f"placement file of {cell} names no array")
     found = rows(layout)

@@ -33,7 +33,8 @@ LAYERS = {
 }
 
 # primitive kinds of the placement files and the transistor kinds they draw
-MOS_KINDS = ("mos_array", "isolated_nmos")
+MOS_KINDS = ("mos_array", "isolated_nmos", "pair", "mirror")
+PAIRED_KINDS = ("pair", "mirror")
 
 
 class CheckError(Exception):
@@ -122,6 +123,18 @@ def read_place(cell, root=ROOT):
             if key not in primitive:
                 raise CheckError(f"{path}: a primitive has no {key}")
     return place
+
+
+def pattern_rows(primitive):
+    """The rows of a pair's or mirror's pattern, each a string of A and B units."""
+    pattern = primitive.get("pattern")
+    if (
+        not isinstance(pattern, list)
+        or not pattern
+        or not all(isinstance(row, str) and row and set(row) <= {"A", "B"} for row in pattern)
+    ):
+        raise CheckError(f"primitive {primitive['name']}: pattern {pattern!r} is not a list of rows of A and B units")
+    return pattern
 
 
 def gds_path(cell, build="build"):

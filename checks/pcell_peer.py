@@ -1,27 +1,42 @@
 """PCell peer: each primitive's device, drawn again by the kit's SG13_dev PCell, extracts to the same sizes.
 
-For every mos_array and isolated_nmos of a cell's placement file, checks/pcell_draw.py draws the kit's nmos or
-pmos PCell with the same total width, length and finger count in `klayout -zz` (KLAYOUT_PATH set to the kit's
-klayout folder, parameters as strings such as '16u'); the peer of an isolated_nmos is the nmos PCell inside the
-kit's isolbox PCell. The kit's LVS deck extracts the cell and the peer (run as in checks/kit_lvs.py), and the
-check compares the primitive's fingers (those whose gate is on the primitive's `g` net) with all fingers of
-the peer: finger width, length and finger count within 1%. It also records the body net of each side.
+A mos_array or isolated_nmos of a cell's placement file is one device. A pair or mirror is two, A and B, each
+with two fingers per unit of its letter over all rows of the pattern. For every device, checks/pcell_draw.py
+draws the kit's nmos or pmos PCell with the same total width, length and finger count in `klayout -zz`
+(KLAYOUT_PATH set to the kit's klayout folder, parameters as strings such as '16u'); the peer of an
+isolated_nmos is the nmos PCell inside the kit's isolbox PCell. The kit's LVS deck extracts the cell and the
+peer (run as in checks/kit_lvs.py), and the check compares the device's fingers with all fingers of the peer:
+finger width, length and finger count within 1%. It also records the body net of each side.
+
+The fingers of a device are found by their nets in the extraction:
+
+| primitive | device | gate on | a diffusion on |
+|---|---|---|---|
+| mos_array, isolated_nmos | the array | g | not g (dummies have their gate on a diffusion net) |
+| pair | A | ga | da |
+| pair | B | gb | db |
+| mirror | A, the diode-connected reference | g | g |
+| mirror | B, the output | g | d |
 
 Usage: python -m checks.pcell_peer CELL...   (reads build/CELL/CELL.gds and cells/CELL/place.toml; run
-folders under build/checks/pcell_peer/CELL)
+folders under build/checks/pcell_peer/CELL, one per device: PRIMITIVE, or PRIMITIVE_A and PRIMITIVE_B)
 """
 
 import os
 import shutil
 import subprocess
 import sys
+from collections import Counter, namedtuple
 from pathlib import Path
 
 from checks.kit_lvs import DECK_TIMEOUT_S, extract, fingers, parse
-from checks.layout import MOS_KINDS, ROOT, CheckError, gds_path, kit_root, main, read_place
+from checks.layout import MOS_KINDS, PAIRED_KINDS, ROOT, CheckError, gds_path, kit_root, main, pattern_rows, read_place
 
 TOLERANCE = 0.01
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# drain None: every finger on the gate net whose diffusions are not on it
+Part = namedtuple("Part", "name gate drain fingers")
 
 
 def draw(out, model, finger_width_um, length_um, count, isolated):
@@ -94,15 +109,46 @@ def named(nets, tapped):
     return ", ".join(one(net) for net in nets)
 
 
-def compare(cell_counts, peer_counts, primitive, tapped=None):
-    """Lines of difference between a primitive's fingers and its peer's, and a line of record."""
+def parts(primitive):
+    """The devices of a primitive, each compared with a PCell peer of its own."""
+    name = primitive["name"]
+    nets = primitive["nets"]
+
+    def net(key):
+        if key not in nets:
+            raise CheckError(f"primitive {name} names no {key} net")
+        return nets[key]
+
+    if primitive["kind"] not in PAIRED_KINDS:
+        if "fingers" not in primitive:
+            raise CheckError(f"primitive {name} has no fingers")
+        return [Part(name, net("g"), None, primitive["fingers"])]
+    units = Counter("".join(pattern_rows(primitive)))
+    if primitive["kind"] == "pair":
+        ends = {"A": (net("ga"), net("da")), "B": (net("gb"), net("db"))}
+    else:
+        ends = {"A": (net("g"), net("g")), "B": (net("g"), net("d"))}
+    found = []
+    for letter, (gate, drain) in ends.items():
+        if not units[letter]:
+            raise CheckError(f"primitive {name}: the pattern holds no unit of device {letter}")
+        found.append(Part(f"{name}_{letter}", gate, drain, 2 * units[letter]))
+    return found
+
+
+def selected(counts, part):
+    """The fingers of one device among a cell's extracted fingers."""
+    if part.drain is None:
+        return {key: count for key, count in counts.items() if key.gate == part.gate and part.gate not in key.diffusions}
+    return {key: count for key, count in counts.items() if key.gate == part.gate and part.drain in key.diffusions}
+
+
+def compare(cell_counts, peer_counts, part, tapped=None):
+    """Lines of difference between a device's fingers and its peer's, and a line of record."""
     tapped = tapped or {}
-    gate = primitive["nets"].get("g")
-    if gate is None:
-        raise CheckError(f"primitive {primitive['name']} names no g net")
-    mine = {key: count for key, count in cell_counts.items() if key.gate == gate and gate not in key.diffusions}
-    w, l, count, bodies = sizes(mine, f"primitive {primitive['name']}")
-    peer_w, peer_l, peer_count, peer_bodies = sizes(peer_counts, f"peer of {primitive['name']}")
+    where = f"gate {part.gate}, a diffusion on {part.drain}" if part.drain is not None else f"gate {part.gate}"
+    w, l, count, bodies = sizes(selected(cell_counts, part), f"device {part.name} ({where})")
+    peer_w, peer_l, peer_count, peer_bodies = sizes(peer_counts, f"peer of {part.name}")
     problems = []
     for name, value, peer, unit in (
         ("finger width", w / 1000, peer_w / 1000, " um"),
@@ -110,9 +156,9 @@ def compare(cell_counts, peer_counts, primitive, tapped=None):
         ("finger count", count, peer_count, ""),
     ):
         if not close(value, peer):
-            problems.append(f"{primitive['name']}: {name} {value:g}{unit} against the PCell's {peer:g}{unit} (more than 1% apart)")
+            problems.append(f"{part.name}: {name} {value:g}{unit} against the PCell's {peer:g}{unit} (more than 1% apart)")
     record = (
-        f"{primitive['name']}: {count} x {w / 1000:g} um, l {l / 1000:g} um against the PCell's {peer_count} x "
+        f"{part.name}: {count} x {w / 1000:g} um, l {l / 1000:g} um against the PCell's {peer_count} x "
         f"{peer_w / 1000:g} um, l {peer_l / 1000:g} um; body on {', '.join(bodies)} in the cell and on "
         f"{named(peer_bodies, tapped)} in the peer"
     )
@@ -125,23 +171,26 @@ def check_cell(report, cell, build="build"):
     primitives = [p for p in place.get("primitive", []) if p["kind"] in MOS_KINDS]
     if not primitives:
         raise CheckError(f"placement file of {cell} names no MOS primitive")
-    cell_counts = fingers(parse(extract(gds_path(cell, build), cell, folder / "cell"), cell))
+    devices = []
     for primitive in primitives:
-        for key in ("device", "finger_width", "length", "fingers"):
+        for key in ("device", "finger_width", "length"):
             if key not in primitive:
                 raise CheckError(f"primitive {primitive['name']} has no {key}")
-        peer_gds = folder / primitive["name"] / "peer.gds"
+        devices += [(primitive, part) for part in parts(primitive)]
+    cell_counts = fingers(parse(extract(gds_path(cell, build), cell, folder / "cell"), cell))
+    for primitive, part in devices:
+        peer_gds = folder / part.name / "peer.gds"
         draw(
             peer_gds,
             primitive["device"],
             primitive["finger_width"],
             primitive["length"],
-            primitive["fingers"],
+            part.fingers,
             primitive["kind"] == "isolated_nmos",
         )
         others = []
-        peer_counts = fingers(parse(extract(peer_gds, "peer", folder / primitive["name"] / "deck"), "peer", others))
-        problems, record = compare(cell_counts, peer_counts, primitive, taps(others))
+        peer_counts = fingers(parse(extract(peer_gds, "peer", folder / part.name / "deck"), "peer", others))
+        problems, record = compare(cell_counts, peer_counts, part, taps(others))
         wells = [fields for fields in others if "isolbox" in fields]
         for fields in wells:
             nets = [field.replace("\\", "") for field in fields[1:4]]

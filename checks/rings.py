@@ -3,8 +3,10 @@
 A ring is closed when its shape, after merging, is one polygon with one hole, and the hole holds the devices
 it guards. For each primitive of the placement file:
 
-- mos_array of sg13_lv_nmos: a closed P+ body ring (Activ and pSD outside NWell) around its gates;
-- mos_array of sg13_lv_pmos: a closed N+ body ring (Activ without pSD, inside NWell) around its gates;
+- mos_array, pair or mirror of sg13_lv_nmos: a closed P+ body ring (Activ and pSD outside NWell) around its
+  gates;
+- mos_array, pair or mirror of sg13_lv_pmos: a closed N+ body ring (Activ without pSD, inside NWell) around
+  its gates;
 - isolated_nmos: a closed P+ body ring around its gates; a closed NWell ring whose hole holds that body ring;
   a closed N+ tie ring inside the NWell ring; nBuLay under the whole hole of the NWell ring and inside its
   outer edge; and a closed P+ substrate ring whose hole holds the NWell ring.
@@ -24,6 +26,8 @@ from collections import Counter
 import klayout.db as db
 
 from checks.layout import CheckError, Layout, gds_path, main, read_place
+
+BODY_RING_KINDS = ("mos_array", "pair", "mirror")
 
 
 def closed_rings(region):
@@ -50,9 +54,9 @@ def expected_rings(place):
     for primitive in place.get("primitive", []):
         kind = primitive["kind"]
         device = primitive.get("device", "")
-        if kind == "mos_array" and device == "sg13_lv_nmos":
+        if kind in BODY_RING_KINDS and device == "sg13_lv_nmos":
             counts["P+ body"] += 1
-        elif kind == "mos_array" and device == "sg13_lv_pmos":
+        elif kind in BODY_RING_KINDS and device == "sg13_lv_pmos":
             counts["N+ body"] += 1
         elif kind == "isolated_nmos":
             counts["P+ body"] += 2
@@ -61,7 +65,7 @@ def expected_rings(place):
             counts["P+ body"] += 1
         elif kind == "isolation_ring":
             wells.append({"name": primitive["name"], "nbulay": bool(primitive.get("nbulay", False)), "substrate": False})
-        elif kind == "mos_array":
+        elif kind in BODY_RING_KINDS:
             raise CheckError(f"primitive {primitive['name']}: no ring rule for device {device!r}")
         else:
             raise CheckError(f"primitive {primitive['name']}: no ring rule for kind {kind!r}")

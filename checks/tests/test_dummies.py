@@ -2,13 +2,16 @@ import tomllib
 
 import pytest
 
-from checks.dummies import check_dummies
+from checks.dummies import check_dummies, expected_patterns
 from checks.layout import CheckError, Layout, Report
 
 
 @pytest.fixture(scope="module")
 def cases(written):
     return written("dummies_cases")
+
+
+PAIR = {"name": "m1", "kind": "pair", "nets": {}, "pattern": ["ABAB"], "dummies": 1}
 
 
 def run(folder, name, gds=None):
@@ -62,3 +65,79 @@ def test_placement_naming_another_cell_fails(cases):
 def test_garbled_gds_fails(cases):
     with pytest.raises(CheckError, match="not a readable GDS"):
         Layout(cases / "garbled.gds")
+
+
+def test_dummies_joined_by_poly_read_as_fingers(cases):
+    report = run(cases, "dummies_joined")
+    assert failed_with(report, "the rows hold 6 strap and 0 lone stripes (6 g)"), report.lines
+
+
+@pytest.mark.parametrize("name", ["pair_ok", "pair_two_rows", "mirror_reference_first", "mirror_reference_last", "mirror_two_rows"])
+def test_pair_and_mirror_rows_with_two_straps_pass(cases, name):
+    report = run(cases, name)
+    assert not report.failed, report.lines
+
+
+def test_pair_row_reads_both_straps_as_fingers(cases):
+    report = run(cases, "pair_ok")
+    assert any("m1: a row of 10 stripes, dummies at both ends (1 x, 8 g, 1 x)" in line for line in report.lines), report.lines
+
+
+@pytest.mark.parametrize(
+    "name, holds",
+    [
+        ("pair_left_dummy_missing", "(8 g, 1 x)"),
+        ("pair_right_dummy_missing", "(1 x, 8 g)"),
+        ("pair_extra_dummy", "(2 x, 8 g, 1 x)"),
+        ("pair_finger_detached", "(1 x, 2 g, 1 x, 5 g, 1 x)"),
+    ],
+)
+def test_pair_row_with_a_stripe_wrong_fails(cases, name, holds):
+    report = run(cases, name)
+    assert failed_with(report, "m1: no row with 8 finger stripes between 1 dummy stripe(s) at each end"), report.lines
+    assert failed_with(report, holds), report.lines
+
+
+def test_pattern_of_two_rows_expects_two_rows(cases):
+    report = run(cases, "pair_two_rows")
+    assert sum("m1 row" in line and "ok" in line for line in report.lines) == 2, report.lines
+    report = run(cases, "pair_two_rows_of_one")
+    assert failed_with(report, "m1 row 2: no row with 8 finger stripes"), report.lines
+
+
+def test_row_that_the_pattern_does_not_name_fails(cases):
+    report = run(cases, "pair_one_row_of_two")
+    assert failed_with(report, "a row at (0.000, 0.000) um that no primitive places (1 x, 8 g, 1 x)"), report.lines
+
+
+def test_expected_rows_of_a_pattern():
+    assert expected_patterns(dict(PAIR, pattern=["BBABB", "BBABB"], dummies=2)) == [
+        ("m1 row 1", "xx" + "g" * 10 + "xx"),
+        ("m1 row 2", "xx" + "g" * 10 + "xx"),
+    ]
+    assert expected_patterns(dict(PAIR, kind="mirror", dummies=0)) == [("m1", "g" * 8)]
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        ({"pattern": None}, "is not a list of rows"),
+        ({"pattern": "ABAB"}, "is not a list of rows"),
+        ({"pattern": []}, "is not a list of rows"),
+        ({"pattern": ["ABAB", ""]}, "is not a list of rows"),
+        ({"pattern": ["ABAC"]}, "is not a list of rows"),
+        ({"dummies": -1}, "dummies -1 is not a count"),
+        ({"dummies": "1"}, "dummies '1' is not a count"),
+    ],
+)
+def test_garbled_pattern_or_dummies_fails(change, says):
+    primitive = dict(PAIR, **change)
+    if primitive["pattern"] is None:
+        del primitive["pattern"]
+    with pytest.raises(CheckError, match=says):
+        expected_patterns(primitive)
+
+
+def test_array_without_a_finger_count_fails():
+    with pytest.raises(CheckError, match="fingers 0 is not a count"):
+        expected_patterns({"name": "m1", "kind": "mos_array", "fingers": 0})

@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from checks.layout import CheckError, Layout, Report
-from checks.rings import check_rings
+from checks.rings import check_rings, expected_rings
 
 
 def run(folder, name):
@@ -19,7 +19,19 @@ def cases(written):
     return written("rings_cases")
 
 
-@pytest.mark.parametrize("name", ["nmos_closed", "pmos_closed", "iso_closed", "guarded_closed"])
+@pytest.mark.parametrize(
+    "name",
+    [
+        "nmos_closed",
+        "pmos_closed",
+        "iso_closed",
+        "guarded_closed",
+        "pair_closed",
+        "pair_two_rows_closed",
+        "mirror_closed",
+        "mirror_two_rows_closed",
+    ],
+)
 def test_closed_rings_pass(cases, name):
     report = run(cases, name)
     assert not report.failed, report.lines
@@ -31,6 +43,9 @@ def test_closed_rings_pass(cases, name):
         ("nmos_gap", "P+ body ring not closed"),
         ("nmos_psd_gap", "P+ body ring not closed"),
         ("pmos_gap", "N+ body ring not closed"),
+        ("pair_gap", "P+ body ring not closed"),
+        ("pair_row_outside", "P+ body ring not closed: a gate at (1.800, 5.000) um lies in no closed ring"),
+        ("mirror_gap", "N+ body ring not closed"),
         ("iso_nwell_gap", "NWell isolation ring not closed"),
         ("iso_tie_gap", "its N+ tie ring is not closed"),
         ("iso_body_gap", "the P+ ring inside it is not closed"),
@@ -71,8 +86,43 @@ def test_placement_without_ring_primitive_fails(cases):
     [
         ({"name": "r1", "kind": "rppd_strip", "nets": {}}, "no ring rule for kind 'rppd_strip'"),
         ({"name": "m1", "kind": "mos_array", "device": "nokit_nmos", "nets": {}}, "no ring rule for device 'nokit_nmos'"),
+        ({"name": "m1", "kind": "pair", "device": "nokit_nmos", "nets": {}}, "no ring rule for device 'nokit_nmos'"),
+        ({"name": "m1", "kind": "mirror", "nets": {}}, "no ring rule for device ''"),
     ],
 )
 def test_primitive_without_ring_rule_fails(cases, primitive, says):
     with pytest.raises(CheckError, match=says):
         check_rings(Report("rings"), "nmos_closed", Layout(cases / "nmos_closed.gds"), {"primitive": [primitive]})
+
+
+@pytest.mark.parametrize(
+    "kind, device, ring",
+    [
+        ("pair", "sg13_lv_nmos", "P+ body"),
+        ("pair", "sg13_lv_pmos", "N+ body"),
+        ("mirror", "sg13_lv_nmos", "P+ body"),
+        ("mirror", "sg13_lv_pmos", "N+ body"),
+    ],
+)
+def test_pair_and_mirror_draw_one_body_ring(kind, device, ring):
+    counts, wells = expected_rings({"primitive": [{"name": "m1", "kind": kind, "device": device, "nets": {}}]})
+    assert counts == {ring: 1}
+    assert wells == []
+
+
+def test_body_rings_count_one_per_primitive():
+    place = {
+        "primitive": [
+            {"name": "m1", "kind": "pair", "device": "sg13_lv_nmos", "nets": {}},
+            {"name": "m2", "kind": "mirror", "device": "sg13_lv_pmos", "nets": {}},
+            {"name": "m3", "kind": "mos_array", "device": "sg13_lv_nmos", "nets": {}},
+        ]
+    }
+    assert expected_rings(place) == ({"P+ body": 2, "N+ body": 1}, [])
+
+
+def test_second_pair_needs_a_second_ring(cases):
+    place = {"primitive": [{"name": f"m{k}", "kind": "pair", "device": "sg13_lv_nmos", "nets": {}} for k in (1, 2)]}
+    report = Report("rings")
+    check_rings(report, "pair_two_rows_closed", Layout(cases / "pair_two_rows_closed.gds"), place)
+    assert any("FAIL" in line and "draws 2 around gates, and 1" in line for line in report.lines), report.lines

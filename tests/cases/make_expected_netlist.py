@@ -1,8 +1,11 @@
-"""Writes tests/cases/prim_isonmos.expected.spice, the netlist that weave must write for prim_isonmos.
+"""Writes tests/cases/CELL.expected.spice, the netlist that weave must write for prim_isonmos and for the pair and
+mirror cells.
 
 The lines come from sizing/mos.py (fingers_of), the study's own per-finger netlister, so the Rust test
 crates/weave/tests/cells.rs holds weave's netlister to a second implementation: one instance per finger and
-dummy, each with the as, ad, ps and pd of its share of the drawn diffusion columns.
+dummy, each with the as, ad, ps and pd of its share of the drawn diffusion columns. A row of a pair or mirror is
+written as a mos_array row of its units' fingers, then each finger takes the nets of its unit (two fingers to a
+unit) and the devices are numbered A and B in row order.
 
 Run from the project's root: .venv/bin/python tests/cases/make_expected_netlist.py
 """
@@ -21,3 +24,37 @@ lines.append(".subckt prim_isonmos d g s b ring sub")
 lines += mos.fingers_of("m1", "sg13_lv_nmos", NETS, 2.0, 0.13, 20, 1)
 lines.append(".ends prim_isonmos")
 (ROOT / "tests" / "cases" / "prim_isonmos.expected.spice").write_text("\n".join(lines) + "\n")
+
+# pairs and mirrors: nets of each unit's fingers, by letter
+PAIR = {"A": ("da", "ga"), "B": ("db", "gb")}
+MIRROR = {"A": ("g", "g"), "B": ("d", "g")}
+
+
+def pair_lines(model, width, length, rows, roles):
+    written = []
+    numbers = {"A": 0, "B": 0}
+    for index, row in enumerate(rows, start=1):
+        for line in mos.fingers_of("m1", model, NETS, width, length, 2 * len(row), 1):
+            name, _drain, _gate, source, body, *rest = line.split()
+            kind = name[len("Xm1_"):]
+            if kind.startswith("d"):
+                written.append(" ".join([f"Xm1_r{index}{kind}", source, source, source, body, *rest]))
+                continue
+            letter = row[(int(kind[1:]) - 1) // 2]
+            numbers[letter] += 1
+            drain, gate = roles[letter]
+            written.append(" ".join([f"Xm1_{letter.lower()}{numbers[letter]}", drain, gate, source, body, *rest]))
+    return written
+
+
+CELLS = {
+    "prim_pair_id": ("da db ga gb s b", "sg13_lv_nmos", 2.0, 0.13, ["ABABABAB"], PAIR),
+    "prim_pair_cc": ("da db ga gb s b", "sg13_lv_nmos", 2.0, 0.13, ["ABAB", "BABA"], PAIR),
+    "prim_mirror_p": ("g d s b", "sg13_lv_pmos", 1.0, 1.0, ["BBABB", "BBABB"], MIRROR),
+}
+for cell, (ports, model, width, length, rows, roles) in CELLS.items():
+    lines = [f"* written by tests/cases/make_expected_netlist.py: {cell}, one line per finger and dummy"]
+    lines.append(f".subckt {cell} {ports}")
+    lines += pair_lines(model, width, length, rows, roles)
+    lines.append(f".ends {cell}")
+    (ROOT / "tests" / "cases" / f"{cell}.expected.spice").write_text("\n".join(lines) + "\n")

@@ -6,7 +6,7 @@ use serde::Deserialize;
 use toml::Spanned;
 
 use crate::geom::Orientation;
-use crate::prim::{self, IsolatedNmos, IsolationRing, MosArray, Params, SubstrateRing};
+use crate::prim::{self, Arrangement, IsolatedNmos, IsolationRing, Letter, MosArray, Pair, Params, SubstrateRing};
 use crate::tech::{self, Kit};
 
 /// An error in a placement or sizes file, with where it stands.
@@ -70,6 +70,10 @@ struct RawPrimitive {
     around: Option<Spanned<Vec<String>>>,
     #[serde(default)]
     nbulay: Option<Spanned<bool>>,
+    #[serde(default)]
+    arrangement: Option<Spanned<String>>,
+    #[serde(default)]
+    pattern: Option<Spanned<Vec<String>>>,
     nets: Spanned<BTreeMap<String, Spanned<String>>>,
 }
 
@@ -240,6 +244,13 @@ fn mos_params(
             return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a ring", key, kind)));
         }
     }
+    for (key, given) in
+        [("arrangement", item.arrangement.as_ref().map(|value| value.span().start)), ("pattern", item.pattern.as_ref().map(|value| value.span().start))]
+    {
+        if let Some(span) = given {
+            return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a pair or mirror", key, kind)));
+        }
+    }
     let width = pick(source, label, &item.finger_width, extra.map(|s| &s.finger_width), "finger_width")?;
     let length = pick(source, label, &item.length, extra.map(|s| &s.length), "length")?;
     let fingers = pick(source, label, &item.fingers, extra.map(|s| &s.fingers), "fingers")?;
@@ -275,6 +286,93 @@ fn mos_params(
     Ok(params)
 }
 
+/// The parameters of a pair or mirror: sizes from the placement file or the sizes file, the pattern and
+/// arrangement from the placement file; a size or pattern the primitive refuses is reported where it was given.
+fn pair_params(
+    source: &Source,
+    sizes_source: Option<&Source>,
+    kit: &Kit,
+    item: &RawPrimitive,
+    label: &str,
+    kind: &str,
+    extra: Option<&RawSizes>,
+) -> Result<Params, PlaceError> {
+    let at = item.name.span().start;
+    for (key, given) in [
+        ("around", item.around.as_ref().map(|value| value.span().start)),
+        ("nbulay", item.nbulay.as_ref().map(|value| value.span().start)),
+        ("fingers", item.fingers.as_ref().map(|value| value.span().start)),
+        ("fingers", extra.and_then(|sizes| sizes.fingers.as_ref()).map(|value| value.span().start)),
+    ] {
+        if let Some(span) = given {
+            let file = if key == "fingers" && item.fingers.is_none() { sizes_source.expect("a size from the sizes file") } else { source };
+            let reason = if key == "fingers" {
+                format!("a {} counts its fingers from pattern, two to a unit", kind)
+            } else {
+                format!("{} takes it only for a ring", kind)
+            };
+            return Err(file.error(span, label, format!("unknown key '{}': {}", key, reason)));
+        }
+    }
+    let width = pick(source, label, &item.finger_width, extra.map(|s| &s.finger_width), "finger_width")?;
+    let length = pick(source, label, &item.length, extra.map(|s| &s.length), "length")?;
+    let dummies = pick(source, label, &item.dummies, extra.map(|s| &s.dummies), "dummies")?;
+    let origin_of = |from_sizes: bool| if from_sizes { sizes_source.expect("a size from the sizes file") } else { source };
+
+    let model = item.device.as_ref().map(|device| device.get_ref().clone()).unwrap_or_else(|| "sg13_lv_nmos".into());
+    let device_at = item.device.as_ref().map_or(at, |device| device.span().start);
+    let device = kit.device(&model).ok_or_else(|| source.error(device_at, label, format!("unknown device '{}' in {}", model, kit.name)))?;
+    let (width, width_sized) = width.ok_or_else(|| source.error(at, label, "finger_width is missing"))?;
+    let (length, length_sized) = length.ok_or_else(|| source.error(at, label, "length is missing"))?;
+    let width_nm = to_nm(origin_of(width_sized), &width, label, "finger_width")?;
+    let length_nm = to_nm(origin_of(length_sized), &length, label, "length")?;
+    let (dummy_count, dummies_at, dummies_sized) = match &dummies {
+        Some((value, from_sizes)) => (*value.get_ref(), value.span().start, *from_sizes),
+        None => (1, at, false),
+    };
+
+    let mirror = kind == "mirror";
+    let arrangement = match (&item.arrangement, mirror) {
+        (None, true) => Arrangement::CommonCentroid,
+        (None, false) => return Err(source.error(at, label, "arrangement is missing: interdigitated or common_centroid")),
+        (Some(text), _) => match text.get_ref().as_str() {
+            "interdigitated" if !mirror => Arrangement::Interdigitated,
+            "common_centroid" => Arrangement::CommonCentroid,
+            other => {
+                let allowed = if mirror { "a mirror is common_centroid" } else { "interdigitated or common_centroid" };
+                return Err(source.error(text.span().start, label, format!("unknown arrangement '{}': {}", other, allowed)));
+            }
+        },
+    };
+    let Some(pattern) = &item.pattern else {
+        return Err(source.error(at, label, "pattern is missing: a row of A and B units, or two"));
+    };
+    let mut rows = Vec::new();
+    for row in pattern.get_ref() {
+        let mut letters = Vec::new();
+        for letter in row.chars() {
+            letters.push(match letter {
+                'A' => Letter::A,
+                'B' => Letter::B,
+                other => return Err(source.error(pattern.span().start, label, format!("pattern row '{}' holds '{}': a unit is A or B", row, other))),
+            });
+        }
+        rows.push(letters);
+    }
+    let params = Pair { device, finger_width: width_nm, length: length_nm, dummies: dummy_count, arrangement, rows, mirror };
+    params.check().map_err(|error| {
+        let (file, span) = match error.key {
+            "finger_width" => (origin_of(width_sized), width.span().start),
+            "length" => (origin_of(length_sized), length.span().start),
+            "dummies" => (origin_of(dummies_sized), dummies_at),
+            "pattern" => (source, pattern.span().start),
+            _ => (source, device_at),
+        };
+        file.error(span, label, error.message)
+    })?;
+    Ok(Params::Pair(params))
+}
+
 /// The parameters of a substrate_ring or isolation_ring: the primitives it is drawn around, placed above it.
 fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in_sizes_file: bool, placed: &[Primitive]) -> Result<Params, PlaceError> {
     let sizes = [
@@ -283,6 +381,8 @@ fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in
         ("length", item.length.as_ref().map(|value| value.span().start)),
         ("fingers", item.fingers.as_ref().map(|value| value.span().start)),
         ("dummies", item.dummies.as_ref().map(|value| value.span().start)),
+        ("arrangement", item.arrangement.as_ref().map(|value| value.span().start)),
+        ("pattern", item.pattern.as_ref().map(|value| value.span().start)),
     ];
     if let Some((key, Some(span))) = sizes.iter().find(|(_, span)| span.is_some()) {
         return Err(source.error(*span, label, format!("unknown key '{}': a {} has no sizes", key, kind)));
@@ -354,6 +454,8 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
         let extra = sized.get(item.name.get_ref());
         let params = if kind == "substrate_ring" || kind == "isolation_ring" {
             ring_params(&source, item, &label, kind, extra.is_some(), &primitives)?
+        } else if kind == "pair" || kind == "mirror" {
+            pair_params(&source, sizes_source.as_ref(), kit, item, &label, kind, extra.map(|value| value.get_ref()))?
         } else {
             mos_params(&source, sizes_source.as_ref(), kit, item, &label, kind, extra.map(|value| value.get_ref()))?
         };

@@ -38,11 +38,14 @@ fn body(text: &str) -> Vec<&str> {
 }
 
 #[test]
-fn isolated_body_netlist() {
-    let folder = build("prim_isonmos", "netlist");
-    let written = std::fs::read_to_string(folder.join("prim_isonmos.spice")).unwrap();
-    let expected = std::fs::read_to_string(root().join("tests/cases/prim_isonmos.expected.spice")).unwrap();
-    assert_eq!(body(&written), body(&expected));
+fn netlists_equal_the_second_netlister() {
+    // tests/cases/make_expected_netlist.py writes these from sizing/mos.py
+    for cell in ["prim_isonmos", "prim_pair_id", "prim_pair_cc", "prim_mirror_p"] {
+        let folder = build(cell, "netlist");
+        let written = std::fs::read_to_string(folder.join(format!("{}.spice", cell))).unwrap();
+        let expected = std::fs::read_to_string(root().join(format!("tests/cases/{}.expected.spice", cell))).unwrap();
+        assert_eq!(body(&written), body(&expected), "{}", cell);
+    }
 }
 
 #[test]

@@ -197,3 +197,35 @@ fn array_with_around() {
 fn array_over_a_ring() {
     refused("ring_overlap", "ring_overlap.toml", 22, "primitive m2", "its outline overlaps the outline of guard");
 }
+
+#[test]
+fn pair_and_mirror_patterns_that_build() {
+    built("pair_id_ok");
+    built("pair_cc_ok");
+    built("mirror_ok");
+}
+
+#[test]
+fn pair_with_unequal_units() {
+    refused("pair_unequal", "pair_unequal.toml", 12, "primitive m1", "unequal unit counts: A has 3 units and B 2");
+    refused("pair_cc_unequal", "pair_cc_unequal.toml", 12, "primitive m1", "unequal unit counts: A has 4 units and B 2");
+}
+
+#[test]
+fn common_centroid_pattern_that_is_not_symmetric() {
+    refused("pair_cc_asymmetric", "pair_cc_asymmetric.toml", 12, "primitive m1", "ABBA over BAAB is not symmetric");
+    refused("pair_cc_one_row", "pair_cc_one_row.toml", 12, "primitive m1", "a common-centroid pattern is two rows");
+}
+
+#[test]
+fn interdigitated_pattern_that_does_not_alternate() {
+    refused("pair_id_adjacent", "pair_id_adjacent.toml", 12, "primitive m1", "AABB is not interdigitated");
+}
+
+#[test]
+fn pair_keys_and_sizes_it_refuses() {
+    refused("pair_letter", "pair_letter.toml", 12, "primitive m1", "pattern row 'ABAC' holds 'C'");
+    refused("pair_fingers", "pair_fingers.toml", 14, "primitive m1", "unknown key 'fingers': a pair counts its fingers from pattern");
+    refused("pair_width_odd", "pair_width_odd.toml", 9, "primitive m1", "finger_width 2.005 um is off the 10 nm grid");
+    refused("mirror_interdigitated", "mirror_interdigitated.toml", 13, "primitive m1", "unknown arrangement 'interdigitated': a mirror is common_centroid");
+}

@@ -1,21 +1,27 @@
 """Writes the cases of the ring check (checks/rings.py) into a folder: CASE.gds and CASE.toml for each.
 
 Run by checks/tests/test_rings.py; python tests/cases/checks/rings_cases.py OUTPUT_FOLDER.
-Lengths in um. The device is one gate stripe across a 4 x 2 um Activ; each ring is 0.5 um wide.
+Lengths in um. The device is one gate stripe across a 4 x 2 um Activ; each ring is 0.5 um wide. A pair or
+mirror case has the same device and ring, and its two-row cases a second device 5 um above the first.
 """
 
 from draw import Case, folder_from_argv
 
 PLACE = """# written by tests/cases/checks/rings_cases.py
 cell = "{name}"
-ports = ["d", "g", "s", "b"]
+ports = {ports}
 
 [[primitive]]
 name = "m1"
 kind = "{kind}"
 device = "{device}"
-nets = {{ d = "d", g = "g", s = "s", b = "b" }}
+nets = {nets}
 """
+
+PINS = {
+    "pair": ("da", "db", "ga", "gb", "s", "b"),
+    "mirror": ("g", "d", "s", "b"),
+}
 
 
 def device(case, pmos=False):
@@ -85,7 +91,27 @@ def guarded(case):
     return case
 
 
+def two_rows(case, pmos=False, ring_top=8.5):
+    """Two devices inside one body ring, or with ring_top lowered, the upper one outside it."""
+    device(case, pmos).box("Activ", 0, 5, 4, 7).box("GatPoly", 1.8, 4.7, 1.93, 7.3)
+    case.ring("Activ", -1.5, -1.5, 5.5, ring_top, 0.5).box("Cont", -1.33, 0.92, -1.17, 1.08)
+    if pmos:
+        case.box("pSD", -0.2, 4.8, 4.2, 7.2).box("NWell", -2.5, -2.5, 6.5, 9.5)
+    else:
+        case.ring("pSD", -1.7, -1.7, 5.7, ring_top + 0.2, 0.9)
+    return case
+
+
 def cases():
+    yield "pair_closed", "pair", "sg13_lv_nmos", body_ring(device(Case("pair_closed")))
+    yield "pair_gap", "pair", "sg13_lv_nmos", body_ring(device(Case("pair_gap"))).cut("Activ", -1.6, 0.25, -0.9, 0.75)
+    yield "pair_two_rows_closed", "pair", "sg13_lv_nmos", two_rows(Case("pair_two_rows_closed"))
+    yield "pair_row_outside", "pair", "sg13_lv_nmos", two_rows(Case("pair_row_outside"), ring_top=3.5)
+    yield "mirror_closed", "mirror", "sg13_lv_pmos", body_ring(device(Case("mirror_closed"), True), True)
+    yield "mirror_gap", "mirror", "sg13_lv_pmos", body_ring(device(Case("mirror_gap"), True), True).cut(
+        "Activ", -1.6, 0.25, -0.9, 0.75
+    )
+    yield "mirror_two_rows_closed", "mirror", "sg13_lv_pmos", two_rows(Case("mirror_two_rows_closed"), True)
     yield "nmos_closed", "mos_array", "sg13_lv_nmos", body_ring(device(Case("nmos_closed")))
     # a 0.5 um gap across the left side of the ring, pSD left whole
     yield "nmos_gap", "mos_array", "sg13_lv_nmos", body_ring(device(Case("nmos_gap"))).cut("Activ", -1.6, 0.25, -0.9, 0.75)
@@ -126,7 +152,10 @@ def main():
         if model is None:
             (folder / f"{name}.toml").write_text(kind.format(name=name))
         else:
-            (folder / f"{name}.toml").write_text(PLACE.format(name=name, kind=kind, device=model))
+            pins = PINS.get(kind, ("d", "g", "s", "b"))
+            ports = "[" + ", ".join(f'"{pin}"' for pin in pins) + "]"
+            nets = "{ " + ", ".join(f'{pin} = "{pin}"' for pin in pins) + " }"
+            (folder / f"{name}.toml").write_text(PLACE.format(name=name, kind=kind, device=model, ports=ports, nets=nets))
     (folder / "garbled.gds").write_text("this is not a GDS file\n")
 
 

@@ -4,6 +4,7 @@
 pub mod isolated_nmos;
 pub mod isolation_ring;
 pub mod mos_array;
+pub mod pair;
 pub mod ring;
 pub mod substrate_ring;
 
@@ -14,6 +15,7 @@ use crate::tech::*;
 pub use isolated_nmos::IsolatedNmos;
 pub use isolation_ring::IsolationRing;
 pub use mos_array::MosArray;
+pub use pair::{Arrangement, Letter, Pair};
 pub use substrate_ring::SubstrateRing;
 
 /// A drawn primitive with its outline. A placed primitive is drawn in its own frame with the outline's lower
@@ -55,11 +57,18 @@ pub enum Params {
     IsolatedNmos(IsolatedNmos),
     SubstrateRing(SubstrateRing),
     IsolationRing(IsolationRing),
+    Pair(Pair),
 }
 
 /// The kinds that a placement file names, with their pins.
-pub const KINDS: [(&str, &[&str]); 4] =
-    [("mos_array", &mos_array::PINS), ("isolated_nmos", &isolated_nmos::PINS), ("substrate_ring", &ring::PINS), ("isolation_ring", &ring::PINS)];
+pub const KINDS: [(&str, &[&str]); 6] = [
+    ("mos_array", &mos_array::PINS),
+    ("isolated_nmos", &isolated_nmos::PINS),
+    ("substrate_ring", &ring::PINS),
+    ("isolation_ring", &ring::PINS),
+    ("pair", &pair::PAIR_PINS),
+    ("mirror", &pair::MIRROR_PINS),
+];
 
 pub fn pins_of(kind: &str) -> Option<&'static [&'static str]> {
     KINDS.iter().find(|(name, _)| *name == kind).map(|(_, pins)| *pins)
@@ -72,6 +81,7 @@ impl Params {
             Params::IsolatedNmos(_) => "isolated_nmos",
             Params::SubstrateRing(_) => "substrate_ring",
             Params::IsolationRing(_) => "isolation_ring",
+            Params::Pair(pair) => pair.kind(),
         }
     }
 
@@ -84,6 +94,7 @@ impl Params {
         match self {
             Params::MosArray(array) => array.check(),
             Params::IsolatedNmos(array) => array.check(),
+            Params::Pair(pair) => pair.check(),
             _ => Ok(()),
         }
     }
@@ -102,6 +113,7 @@ impl Params {
         match self {
             Params::MosArray(array) => Some(array.draw()),
             Params::IsolatedNmos(array) => Some(array.draw()),
+            Params::Pair(pair) => Some(pair.draw()),
             _ => None,
         }
     }

@@ -13,7 +13,7 @@ pub const PINS: [&str; 4] = ["d", "g", "s", "b"];
 pub const MIN_CONTACTED_WIDTH: i64 = 350;
 
 /// Width of a source or drain strip: a Via1 and its enclosure by Metal1 on both sides.
-const STRIP: i64 = V1_A.nm + 2 * V1_C.nm;
+pub(crate) const STRIP: i64 = V1_A.nm + 2 * V1_C.nm;
 
 #[derive(Clone, Copy, Debug)]
 pub struct MosArray {
@@ -78,9 +78,9 @@ impl MosArray {
 
 /// The transistor core: fingers, diffusion contacts, drain bus on Metal2, source bus and gate strap on Metal1.
 pub(crate) struct Core {
-    active: Rect,
-    poly: Rect,
-    metal: Rect,
+    pub active: Rect,
+    pub poly: Rect,
+    pub metal: Rect,
 }
 
 pub(crate) fn draw_core(builder: &mut Builder, sizes: &MosArray) -> Core {
@@ -165,26 +165,30 @@ pub(crate) fn draw_core(builder: &mut Builder, sizes: &MosArray) -> Core {
 
 /// Hole of the body ring: clear of the core on every layer that the ring carries.
 pub(crate) fn ring_hole(core: &Core, sizes: &MosArray) -> Rect {
+    hole_around(core, sizes.device.polarity)
+}
+
+pub(crate) fn hole_around(core: &Core, polarity: Polarity) -> Rect {
     let mut hole = core.active.grow(ACT_B.nm.max(PSD_D.nm + PSD_C1.nm)).union(&core.poly.grow(GAT_D.nm)).union(&core.metal.grow(M1_E.nm));
-    if sizes.device.polarity == Polarity::P {
+    if polarity == Polarity::P {
         hole = hole.union(&implant_of(core).grow(PSD_D1.nm.max(CNT_G1.nm - CNT_C.nm)));
     }
     snap_out(hole)
 }
 
-fn implant_of(core: &Core) -> Rect {
+pub(crate) fn implant_of(core: &Core) -> Rect {
     core.active.grow_xy(PSD_C.nm, PSD_I.nm)
 }
 
 /// Width of a diffusion column between two gates: a contact and its space to each gate (Cnt.f).
-const INNER_COLUMN: i64 = 2 * CNT_F.nm + CNT_A.nm;
+pub(crate) const INNER_COLUMN: i64 = 2 * CNT_F.nm + CNT_A.nm;
 /// Width of the diffusion at either end of a row: half a column and the contact's enclosure (Cnt.c).
 const END_COLUMN: i64 = INNER_COLUMN / 2 + CNT_A.nm / 2 + CNT_C.nm;
 
 /// Area (nm2) and perimeter (nm) of one gate's share of diffusion column `index` of a row of `gates`.
 /// An inner column is split between its two gates, and its perimeter share is the finger width plus the
 /// column's two short edges halved; an end column belongs to its one gate with its whole perimeter.
-fn share(index: i64, gates: i64, width: i64) -> (i64, i64) {
+pub(crate) fn share(index: i64, gates: i64, width: i64) -> (i64, i64) {
     if index == 0 || index == gates {
         (width * END_COLUMN, 2 * (width + END_COLUMN))
     } else {

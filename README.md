@@ -60,9 +60,6 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 |---|---|
 | `miss:case:drain_cap_schematic_extracted` | listed miss: schematic and extracted drain capacitance 9.9% apart against 3% |
 | `miss:case:servo_mid_error_ss_85` | listed miss: mid 11.4 mV from its target against the study's 10 mV flag |
-| `unbuilt:primitive:pair_interdigitated` | not built |
-| `unbuilt:primitive:pair_common_centroid` | not built |
-| `unbuilt:primitive:mirror` | not built |
 | `unbuilt:primitive:rppd_strip` | not built |
 | `unbuilt:primitive:rhigh_strip` | not built |
 | `unbuilt:primitive:cmim_bank` | not built |
@@ -80,7 +77,6 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `unbuilt:row:s12` | not measured on the block |
 | `unbuilt:row:iip3` | not measured on the block |
 | `unbuilt:row:area` | not measured on the block |
-| `unbuilt:check:layout_symmetry` | not built |
 | `unbuilt:model:inductor` | model built; the largest allowed capacitance of each inductance is not set |
 | `unbuilt:bench:sp` | not built |
 | `unbuilt:bench:yparam` | not built |

@@ -1,6 +1,6 @@
 # Own layout checks
 
-The specification asks for six layout checks that the sign-off command does not make. They are product code in checks/, in KLayout Python: the `klayout` module of the Python environment (.venv), the kit's LVS deck run_lvs.py, and `klayout -zz` for the kit's PCells. `make checks` runs each one on every cell of the Makefile's cell list and writes its findings to build/checks/CHECK.txt. Any failure fails `make checks`, and so does any input that a check cannot read (a missing or garbled file, a missing layer, a deck run that does not end or writes no netlist). `make test` runs the checks' tests (`make test-checks`, checks/tests/) and then the checks themselves. A single check runs as `.venv/bin/python -m checks.NAME CELL...` from the project's root, with `$PDK_ROOT` set for the two that run the kit deck.
+The specification asks for seven layout checks that the sign-off command does not make. They are product code in checks/, in KLayout Python: the `klayout` module of the Python environment (.venv), the kit's LVS deck run_lvs.py, and `klayout -zz` for the kit's PCells. `make checks` runs each one on every cell of the Makefile's cell list and writes its findings to build/checks/CHECK.txt. Any failure fails `make checks`, and so does any input that a check cannot read (a missing or garbled file, a missing layer, a deck run that does not end or writes no netlist). `make test` runs the checks' tests (`make test-checks`, checks/tests/) and then the checks themselves. A single check runs as `.venv/bin/python -m checks.NAME CELL...` from the project's root, with `$PDK_ROOT` set for the two that run the kit deck.
 
 | check | module | fails on |
 |---|---|---|
@@ -9,19 +9,30 @@ The specification asks for six layout checks that the sign-off command does not 
 | layout script, rings | checks/rings.py | a body, tie or isolation ring that is not closed around its devices, nBuLay that does not cover the isolated well or reaches past the NWell ring, no closed substrate ring around an isolation ring |
 | latch-up ties (LU.b) | checks/latchup.py | N+ active outside a well farther than 20 um from a contacted substrate tie of its own p-region |
 | wide-line spacing | checks/wide_space.py | a space below 0.22 um beside Metal1 wider than 0.3 um, below 0.24 um beside Metal2 to Metal5 wider than 0.39 um (run above 1 um), below 0.6 um where width and run pass 10 um, below 5 um on TopMetal2 (width above 5 um, run above 50 um) |
+| layout script, symmetry | checks/symmetry.py | a pair or mirror whose device fingers or gate and drain wiring do not map as its arrangement requires under a half-turn, or whose devices' centroids are apart |
 | dummies and cuts | checks/dummies.py | an array row whose gate stripes are not its fingers between its dummies at both ends, as the placement file gives them; a contact that is not exactly 0.16 um square or a Via1 that is not exactly 0.19 um square |
 
 ## Kit LVS agreement
 
 The kit's run_lvs.py extracts the cell's GDS in deep mode with `--net_only --no_simplify --top_lvl_pins`. Without simplification every finger is a device of its own, so the comparison needs no finger count from the deck. The check reads every MOS element of both netlists: the deck's M lines, and the own netlist's X lines of sg13_lv_nmos and sg13_lv_pmos, one instance of ng fingers or one instance per finger. Each element becomes fingers, each with model, finger width, length, gate net, body net and the pair of diffusion nets. The two sides must hold the same fingers the same number of times. Widths and lengths are compared in whole nanometres, so they must agree exactly.
 
-Nets are matched by their names. The deck names a net by its label, and weave labels every port. Every net of the five cells is a port. A cell with an unlabelled inner net would fail the check, because the deck names such a net $N; the check will need to match such nets by their connections before a cell has one. Where one net carries two labels, the deck joins them with '|' (`b|sub` for prim_isonmos with its NWell ring and nBuLay deleted, a probe of 2026-12-24), and the check fails on such a net. For each isolated_nmos of the placement file, the own netlist must put every body of the primitive on the primitive's `b` net. Some extracted device must have its body on that net, and no extracted body may carry the `sub` label.
+Nets are matched by their names. The deck names a net by its label, and weave labels every port. Every net of the eight cells is a port. A cell with an unlabelled inner net would fail the check, because the deck names such a net $N; the check will need to match such nets by their connections before a cell has one. Where one net carries two labels, the deck joins them with '|' (`b|sub` for prim_isonmos with its NWell ring and nBuLay deleted, a probe of 2026-12-24), and the check fails on such a net. For each isolated_nmos of the placement file, the own netlist must put every body of the primitive on the primitive's `b` net. Some extracted device must have its body on that net, and no extracted body may carry the `sub` label.
 
-The deck does not write the ports `ring` and `sub` of prim_isonmos, because no device connects to them. The check compares devices, so these ports do not count. On the five cells the extractions agree with the own netlists: 10 fingers each for prim_nmos, prim_pmos and prim_guarded, 22 for prim_isonmos and 72 for prim_nmos_rf140, dummies included (`make checks`, 2026-12-24).
+The deck does not write the ports `ring` and `sub` of prim_isonmos, because no device connects to them. The check compares devices, so these ports do not count. On the eight cells the extractions agree with the own netlists: 10 fingers each for prim_nmos, prim_pmos and prim_guarded, 22 for prim_isonmos, 72 for prim_nmos_rf140, 18 for prim_pair_id, 20 for prim_pair_cc and 24 for prim_mirror_p, dummies included (`make checks`, 2026-12-24).
 
 ## PCell peer
 
-For each mos_array and isolated_nmos primitive, checks/pcell_draw.py draws the kit's nmos or pmos PCell in `klayout -zz`, with KLAYOUT_PATH set to the kit's klayout folder and technology sg13g2. It gives the PCell the primitive's total width, length and finger count as strings, such as w '16u', l '0.13u' and ng '8'. A ptap1 PCell labelled `sub` is placed 3 um beside the device, so that the substrate has a name. The peer of an isolated_nmos is the nmos PCell inside the kit's isolbox PCell, with 3 um of well all round and a ptap1 labelled `b` inside the box. The kit deck extracts the cell and the peer as above. The primitive's fingers are those whose gate is on its `g` net and whose diffusions are not that net, which leaves the dummies out. They must match the peer's fingers in finger width, length and count, each within 1%. The kit's PCell library writes its preprocessed modules under fixed names into the temporary folder and deletes them, so two KLayout runs that start together can race there (a CI run of 2026-12-24 failed on /tmp/ntap1_code_pre.py). Each drawing therefore runs with TMPDIR set to a folder of its own beside the peer's GDS; 16 drawings, 8 at a time, then all passed (a probe).
+For each device of a primitive, checks/pcell_draw.py draws the kit's nmos or pmos PCell in `klayout -zz`, with KLAYOUT_PATH set to the kit's klayout folder and technology sg13g2. It gives the PCell the device's total width, length and finger count as strings, such as w '16u', l '0.13u' and ng '8'. A ptap1 PCell labelled `sub` is placed 3 um beside the device, so that the substrate has a name. The peer of an isolated_nmos is the nmos PCell inside the kit's isolbox PCell, with 3 um of well all round and a ptap1 labelled `b` inside the box. The kit deck extracts the cell and the peer as above. The device's fingers are found in the cell's extraction by their gate and diffusion nets, as given below. They must match the peer's fingers in finger width, length and count, each within 1%. The kit's PCell library writes its preprocessed modules under fixed names into the temporary folder and deletes them, so two KLayout runs that start together can race there (a CI run of 2026-12-24 failed on /tmp/ntap1_code_pre.py). Each drawing therefore runs with TMPDIR set to a folder of its own beside the peer's GDS; 16 drawings, 8 at a time, then all passed (a probe).
+
+A mos_array or isolated_nmos is one device. A pair or mirror is two devices, A and B, and each has two fingers for every unit of its letter over all rows of the pattern. Each device has a peer and a run folder of its own (PRIMITIVE_A and PRIMITIVE_B under build/checks/pcell_peer/CELL).
+
+| primitive | device | gate on | a diffusion on |
+|---|---|---|---|
+| mos_array, isolated_nmos | the array | `g` | any net but `g` |
+| pair | A | `ga` | `da` |
+| pair | B | `gb` | `db` |
+| mirror | A, the diode-connected reference | `g` | `g` |
+| mirror | B, the output | `g` | `d` |
 
 Result (`make checks`, 2026-12-24; the body nets as the kit deck extracts them):
 
@@ -33,6 +44,15 @@ Result (`make checks`, 2026-12-24; the body nets as the kit deck extracts them):
 | prim_nmos_rf140 | 70 x 2 um, l 0.13 um | 70 x 2 um, l 0.13 um | `b` | the substrate net, tied to `sub` |
 | prim_guarded | 8 x 2 um, l 0.13 um | 8 x 2 um, l 0.13 um | `vss`, the label on the body ring and the substrate ring | the substrate net, tied to `sub` |
 
+The matched-device cells pass as well (the module run on the three cells as built at 18:28 on 2026-12-24):
+
+| cell | device | cell's fingers | PCell's fingers | body in the cell | body in the peer |
+|---|---|---|---|---|---|
+| prim_pair_id | m1_A, m1_B | 8 x 2 um, l 0.13 um each | 8 x 2 um, l 0.13 um each | `b` | the substrate net, tied to `sub` |
+| prim_pair_cc | m1_A, m1_B | 8 x 2 um, l 0.13 um each | 8 x 2 um, l 0.13 um each | `b` | the substrate net, tied to `sub` |
+| prim_mirror_p | m1_A | 4 x 1 um, l 1 um | 4 x 1 um, l 1 um | `b` | the PCell's NWell, unlabelled |
+| prim_mirror_p | m1_B | 16 x 1 um, l 1 um | 16 x 1 um, l 1 um | `b` | the PCell's NWell, unlabelled |
+
 So the kit deck ties the body of its nmos PCell to the substrate when the device stands alone. Inside the isolbox PCell it gives the body a net of its own and extracts an isolbox device across the three regions. The deck extracts a ptap1 PCell as a device (R ptap1) between its Metal1 net and the region below, not as a wire. prim_isonmos draws no isolbox marker, so its extraction holds no isolbox device, and its body is the labelled net `b` itself (doc/primitives.md, The isolbox marker).
 
 ## Rings
@@ -40,11 +60,13 @@ So the kit deck ties the body of its nmos PCell to the substrate when the device
 The check reads the placement file to know which rings the cell must have. It then proves them on the GDS, after merging each layer:
 
 - P+ tie is Activ and pSD outside NWell. N+ tie is Activ without pSD inside NWell. The gates are GatPoly over Activ.
-- mos_array of sg13_lv_nmos: every gate outside NWell lies in the one hole of a closed P+ tie polygon.
-- mos_array of sg13_lv_pmos: every gate inside NWell lies in the one hole of a closed N+ tie polygon.
+- mos_array, pair or mirror of sg13_lv_nmos: every gate outside NWell lies in the one hole of a closed P+ tie polygon.
+- mos_array, pair or mirror of sg13_lv_pmos: every gate inside NWell lies in the one hole of a closed N+ tie polygon.
 - isolated_nmos: an NWell polygon with one hole holds the gates. Inside that hole, a closed P+ body ring holds the gates. A closed N+ tie ring lies within the NWell ring, with its hole around the NWell ring's hole. nBuLay covers the whole hole and, where it touches the hole, lies inside the ring's outer edge. A closed P+ substrate ring holds the whole NWell ring in its hole.
 
 A gap cut only in pSD also opens a P+ ring, because the Activ there becomes N+ (case nmos_psd_gap). On the five cells every ring is closed. For prim_isonmos the NWell ring starts at (0.73, 0.73) um, and nBuLay covers 99.26 um2 of its outline. For prim_guarded the NWell guard ring starts at (0.9, 0.9) um, around the substrate ring and the body ring (`make checks`, 2026-12-24). The guard rings substrate_ring and isolation_ring count as one more P+ ring and one more NWell ring. An isolation_ring needs a closed P+ ring and a closed N+ tie inside it, and with `nbulay = true` also the nBuLay of an isolated_nmos.
+
+A pair or mirror draws one body ring around all its rows, so a two-row cell needs one closed ring whose hole holds the gates of both rows. The P+ body rings of prim_pair_id and prim_pair_cc and the N+ body ring of prim_mirror_p are closed (the module run on the three cells as built at 18:28 on 2026-12-24).
 
 The faults isolation_ring_open and tie_ring_gap of signoff/primitives.toml plant, through tests/faults/ring_gap.py, the two ring gaps of the random fault draw that passed DRC and LVS:
 
@@ -63,19 +85,33 @@ In every NMOS cell (prim_guarded included) the worst distance is 1.760 um (`make
 
 The wide part of a layer is what an opening by half the rule's width leaves (exact for Manhattan shapes, which are all that weave draws). A line of exactly that width vanishes, and one a grid step wider stays. Every space below the rule's limit between facing edges of the layer is found with projection metrics, so the run of a space is the length over which its two edges face each other. A space counts when the part of its edges that bounds a wide part is longer than the rule's run. The check reports each space that breaks a rule, and the least of them for each rule and cell. The five cells have one wide part each on Metal1 (over 0.3 um) and on Metal2 (over 0.39 um), and none past 10 um. None of them has a space below a limit (`make checks`, 2026-12-24).
 
+## Symmetry
+
+The symmetry check reads the GDS and its port labels, never the generator's netlist. It traces nets from the layout: diffusion (Activ not under GatPoly) and GatPoly through Cont to Metal1, and up through each via to TopMetal2, and it names a net by the label on it. Which primitives are pairs or mirrors, their pattern and the labels of their nets come from the placement file. A gate finger is a GatPoly-over-Activ polygon. It belongs to device A of a pair when its gate is on `ga` and one of its sides on `da`, and to B likewise; in a mirror both gates are on `g`, and the reference A has a side on `g` and the output B a side on `d`. A dummy has its gate on the source. A finger on a device's gate that fits neither device fails, and so does a device without fingers or with a finger count other than its pattern's. The wiring of a device is every shape of its gate net and its drain net on GatPoly, Cont and the metals and vias, and that of a mirror's output includes the common gate.
+
+| arrangement | fingers | wiring |
+|---|---|---|
+| interdigitated | A reflected about the vertical line through the centre of all device fingers equals B exactly, and so does A turned by half a turn about that centre | A turned by half a turn equals B's wiring or A's own |
+| common_centroid, mirror | the area-weighted centroids of A and B are equal (compared by cross-multiplying database units), twice the centroid lies on the 5 nm grid, and each device turned by half a turn about it equals itself | each device turned by half a turn equals its own wiring or its partner's |
+
+The wiring is held to the half-turn in both arrangements. Under the reflection about the row's vertical axis, a wire that joins A's fingers across the axis would meet its own image, which would be B's, so no wiring of two interleaved nets is symmetric that way. The comparisons are exact on the database grid, so one shape moved by 5 nm fails. On the new cells every finger and every wiring shape maps: prim_pair_id maps its 8 fingers of A onto the 8 of B about x = 5.44 um, prim_pair_cc holds both centroids at (4.395, 5.39) um, and prim_mirror_p holds its 4 reference and 16 output fingers at (10.635, 4.8) um (`make checks`, 2026-12-24). Cells without a pair or mirror give one line saying so.
+
+The check compares whole nets, so it will need to be limited to a primitive's own area once a pair's nets run to other devices of a larger cell. It does not compare sources, bodies or dummies, and it takes a cut as connecting whatever it overlaps, without its enclosure.
+
 ## Dummies and cuts
 
-Sign-off LVS drops shorted dummies, so it passes a row that has lost one. The kit's DRC decks apply Cnt.a to square contacts only. This check reads the placement file and the GDS. A row is an Activ polygon with gates on it (GatPoly over Activ), and its stripes are read in order along it. A stripe belongs to the gate strap when its poly polygon holds more than one stripe of the row. A lone stripe is a dummy, because weave gives every dummy a poly polygon of its own. Each mos_array and isolated_nmos must have a row whose pattern is its dummy count of lone stripes, then its finger count of strap stripes, then its dummy count of lone stripes again. No row may be left over. Every Cont shape must be a 0.16 um square and every Via1 a 0.19 um square, exactly. On the five cells every row matches and every cut is square: 132 contacts and 20 Via1 cuts for prim_nmos and prim_pmos, 296 and 20 for prim_guarded, 512 and 50 for prim_isonmos, and 752 and 175 for prim_nmos_rf140 (`make checks`, 2026-12-24).
+Sign-off LVS drops shorted dummies, so it passes a row that has lost one. The kit's DRC decks apply Cnt.a to square contacts only. This check reads the placement file and the GDS. A row is an Activ polygon with gates on it (GatPoly over Activ), and its stripes are read in order along it. A stripe is a finger when its poly polygon holds more than one stripe of the row, so it reads the single strap of a mos_array and the two straps of a pair, one on each side of the row, alike. A lone stripe is a dummy, because weave gives every dummy a poly polygon of its own. Each mos_array and isolated_nmos must have a row whose pattern is its dummy count of lone stripes, then its finger count of finger stripes, then its dummy count of lone stripes again. Each row of a pair's or mirror's pattern must have such a row, with two finger stripes for every unit of that row. No row may be left over. Two dummies joined by poly therefore read as fingers and fail the row. Every Cont shape must be a 0.16 um square and every Via1 a 0.19 um square, exactly. On the five cells every row matches and every cut is square: 132 contacts and 20 Via1 cuts for prim_nmos and prim_pmos, 296 and 20 for prim_guarded, 512 and 50 for prim_isonmos, and 752 and 175 for prim_nmos_rf140 (`make checks`, 2026-12-24). The matched-device cells match as well, with one row of 16 fingers for prim_pair_id, two rows of 8 for prim_pair_cc and two rows of 10 for prim_mirror_p. They hold 224 contacts and 95 Via1 cuts, 256 and 110, and 248 and 114 (the module run on the three cells as built at 18:28 on 2026-12-24).
 
 The faults dummy_finger_deleted and contact_narrowed of signoff/primitives.toml plant the other two survivors of the random fault draw (seed 20261223). tests/faults/dummy_deleted.py deletes the gate stripe of prim_pmos's left dummy, and leaves its pad and contact (draw 1). tests/faults/contact_narrowed.py narrows one contact of prim_isonmos's body ring to 0.105 x 0.16 um (draw 14). Both are caught by this check.
 
 ## Tests
 
-checks/tests/ holds the tests, 102 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py and dummies_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
+checks/tests/ holds the tests, 193 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py, dummies_cases.py and symmetry_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
 
-- Rings: a closed and an opened ring of each kind, a guarded NMOS (body ring, substrate ring, NWell guard ring without nBuLay) closed and with a gap in its substrate ring, its NWell or its N+ tie, a gap in pSD only, an isolated NMOS with a gap in the NWell ring (the draw's gap), in its N+ tie, in its body ring and in its substrate ring, nBuLay short of the hole and beyond the outer edge, no substrate ring, a GDS without nBuLay or without NWell, an empty cell, a garbled and a missing file, a placement file with no primitive, and primitives for which the check has no ring rule (an unknown kind or device).
+- Rings: a closed and an opened ring of each kind, a guarded NMOS (body ring, substrate ring, NWell guard ring without nBuLay) closed and with a gap in its substrate ring, its NWell or its N+ tie, a gap in pSD only, an isolated NMOS with a gap in the NWell ring (the draw's gap), in its N+ tie, in its body ring and in its substrate ring, nBuLay short of the hole and beyond the outer edge, no substrate ring, a GDS without nBuLay or without NWell, an empty cell, a garbled and a missing file, a placement file with no primitive, and primitives for which the check has no ring rule (an unknown kind or device, a pair of an unknown device and a mirror without one). A pair and a mirror each pass with a closed ring around one row and around two rows, and fail with a gap in the ring or with the second row outside it. Placement files give one body ring of the right polarity for a pair or a mirror of either device, and one per primitive, so two pairs in one ring fail.
 - Latch-up: a tie at 19.99 um (passes) and at 20.01 um (fails, reported as 20.010 um), two N+ areas at 15 and 18 um in both orders (worst 18 um), the diagonal case, an uncontacted tie, a tie across an isolation ring (fails) and inside it (4 um), the same ring without nBuLay (the outer tie counts, 9 um), N+ only in NWell, a GDS without Activ, a garbled and a missing file.
 - Wide spacing: 0.215 um (fails) and 0.225 um (passes) beside a 0.31 um Metal1 line, a line of exactly 0.3 um, a run of exactly 1 um (passes) and of 1.005 um (fails), 0.235 and 0.245 um beside a 0.40 um Metal2 line, a 0.39 um line, Metal5, 0.59 and 0.61 um beside a 10.01 um line over 10.01 um on Metal1 and Metal3, a line of exactly 10 um, 4.99 and 5.01 um on TopMetal2 over 50.01 um and a run of exactly 50 um, a notch inside one polygon, two spaces of 0.20 and 0.21 um in both orders (least 0.200 um), a GDS without Metal1, a garbled and a missing file.
 - Agreement: the built netlist and a per-finger netlist with as, ad, ps and pd agree with the extraction of the built prim_isonmos. A netlist with one finger fewer fails, and so do one with the body tied to the substrate, one with a third dummy, one with l 0.14 um and one with 2.005 um fingers. An extraction whose body carries the label `sub` fails, and so do a line that cannot be read, an extraction cut short, a missing subcircuit, a missing GDS, a deck run that exits with an error, one that writes no netlist, one that does not end and an unset PDK_ROOT.
-- Dummies and cuts: a clean row of 4 fingers with a dummy at each end, a row with the left dummy, the right dummy or a finger missing, a contact of 0.16 um (passes), of 0.155 um and of 0.16 x 0.165 um, a Via1 of 0.2 um, an empty cell, a placement file that names a cell the GDS does not hold, and a garbled file.
-- PCell peer: widths 0.95% apart pass and 1.05% apart fail, in both orders, and so does a length 1.5% apart. Finger counts of 7 and 8 fail in both orders. A gate net with no finger fails, and so do an unknown model and an isolated PMOS. A drawn PCell extracts to its 8 fingers of 2 um at 0.13 um.
+- Dummies and cuts: a clean row of 4 fingers with a dummy at each end, a row with the left dummy, the right dummy or a finger missing, a contact of 0.16 um (passes), of 0.155 um and of 0.16 x 0.165 um, a Via1 of 0.2 um, an empty cell, a placement file that names a cell the GDS does not hold, and a garbled file. Two dummies joined by poly fail. A pair row of 4 units with its two straps passes, and so do two pair rows and mirror rows with the reference's strap first or last. A pair row fails with its left or right dummy missing, with an extra dummy and with a finger cut off its strap. A pattern of two rows fails on a GDS of one row, and a pattern of one row fails on a GDS of two. A missing, empty or garbled pattern, a negative or non-numeric dummy count and a finger count of 0 fail.
+- PCell peer: widths 0.95% apart pass and 1.05% apart fail, in both orders, and so does a length 1.5% apart. Finger counts of 7 and 8 fail in both orders. A gate net with no finger fails, and so do an unknown model and an isolated PMOS. A pair is two devices of 8 fingers for the pattern ABAB, BABA, and a mirror of BBABB, BBABB a reference of 4 and an output of 16. Each device is compared with its own fingers only, a finger short on either device fails that device alone, and a mos_array leaves out a finger with `g` on a diffusion that a mirror takes as its reference. A pair device or a mirror reference with no finger fails, and so do a pattern without one of the letters, a garbled pattern, a missing net and an array without a finger count. A drawn PCell extracts to its 8 fingers of 2 um at 0.13 um.
+- Symmetry: an interdigitated pair (as drawn, with its labels swapped and turned by a quarter turn), a common-centroid pair (as drawn, with its labels swapped and moved by 5 nm) and a mirror pass. A finger moved by 5 nm across the row or along its length, a Via1 of A's drain moved by 5 nm, centroids 5 nm apart, one unit swapped, two fingers moved in opposite directions (centroid kept) and a whole cell moved by 1 nm off the grid fail, each with the labels swapped as well, with the same verdict. A missing GDS, a garbled GDS, labels that name no device net, a label on no shape, two device labels on one net, a missing net key and a bad arrangement or pattern fail with an error. A cell without a pair passes with a line saying so.

@@ -44,6 +44,34 @@ C = 0.967 fF/um2 x 72.82 um2 / (1 + 0.2 / 0.731)^0.344 + 0.436 fF/um x 35.08 um 
 
 With the 1.7 fF of wiring that is 80.6 fF, and the bench gives 80.60 fF at tt on the extracted netlist.
 
+## pair and mirror
+
+A `pair` holds two devices A and B of one kind, equal in finger width, length and unit count. A unit is two fingers about a drain of their own, so no drain column is shared by the two devices, while the source columns between units are shared and carry the common source (pin `s`). The placement file gives the units as letters in `pattern`, one string per row, and names the arrangement:
+
+| arrangement | pattern | rows | symmetry of the drawn pair |
+|---|---|---|---|
+| interdigitated | A and B units alternate (ABABABAB) | one | a half-turn about the row's centre maps A onto B |
+| common_centroid | the second row is the first read backwards (ABAB over BABA) | two | a half-turn about the array's centre maps each device onto itself |
+
+Each row is drawn with device A's gate strap and drain bus above it and device B's below. The strap is poly with a contact over every finger of its device, under a Metal1 gate bar that runs over every finger of the row (pins `ga`, `gb`). The drain strips of each device rise on Metal2 across the gate bar to a Metal2 bus beyond it (pins `da`, `db`). Every source strip carries a Metal2 pad and Via2 cuts to a Metal3 bus over the row. The lower side is drawn as the upper side of the row read backwards and then turned by half a turn, so the wiring of A and of B have the same lengths, cuts and neighbours. A second row is the first turned about the middle of its lower bus, so both rows' inner buses fall on one another. The inner gate bars are joined by a Metal1 link at the centre, the outer gate bars and drain buses by Metal1 and Metal2 bars at the left and right, and the two source buses by Metal3 straps at both ends.
+
+The wiring of an interleaved pair cannot be symmetric under the reflection about the row's vertical axis. Any wire that joins A's fingers across that axis would meet its own reflection, which would belong to B. The half-turn fixes only one point, and it maps each finger exactly as the reflection does, because every finger is symmetric about the row's long axis. The pattern rules therefore allow only alternating rows for an interdigitated pair and a row with its half-turn for a common-centroid pattern. ABBA over BAAB, which has its centroids together, is refused, because its half-turn maps A onto B. ABAB over BABA also cancels a quadratic gradient along the rows, which ABBA over ABBA does not.
+
+A `mirror` is drawn in the same rows, with A as the diode-connected reference and B as the output, both with their gates on `g`. All gates are strapped on the outer side of each row, and the reference drains rise onto a Metal2 bar over the gate bar with Via1 cuts along it, which is the diode connection. The output drains meet on the inner Metal2 bus (pin `d`). The reference needs a unit in each row to lie at the common centre, so a 1:N mirror has 2 reference units and 2N output units.
+
+Dummies at both ends of each row are tied to the source. The left dummy of each side is contacted on a poly pad above the row, on a Metal1 plate that joins the two end source columns, and the right one is contacted below. The pad lies 0.14 um from the diffusion (Cnt.e) and the gate bar lies 0.22 um above the plate (M1.e, because the plate runs more than 1 um along the bar for 1 um gates). A dummy gate keeps its full length up to the top of its pad, since a pad narrower than a long gate would leave an end cap shorter than 0.18 um (Gat.c). The body ring is that of mos_array, drawn around all rows.
+
+The finger width and length must lie on a 10 nm grid, so that every row of cuts is centred exactly and the half-turn maps each cut onto another. The netlist has one line per finger and dummy, named by device and number (Xm1_a1, Xm1_b1, Xm1_r1dl), with the junction shares of mos_array.
+
+| parameter | key | range |
+|---|---|---|
+| device | `device` | sg13_lv_nmos, sg13_lv_pmos |
+| finger width | `finger_width` | 0.35 to 10 um, on a 10 nm grid |
+| length | `length` | 0.13 to 10 um, on a 10 nm grid |
+| arrangement | `arrangement` | interdigitated, common_centroid (a pair only; a mirror is common_centroid) |
+| units | `pattern` | letters A and B, one string per row; at most 100 fingers per device |
+| dummies | `dummies` | 1 to 4 at each end, 1 by default |
+
 ## Rings
 
 One ring function (crates/weave/src/prim/ring.rs) draws every ring: the body rings of mos_array and isolated_nmos, the NWell ring and the substrate ring of isolated_nmos, and the two guard rings below. It draws three types:
@@ -68,8 +96,11 @@ The guard rings are primitives that the placement file draws around other primit
 | prim_isonmos | isolated_nmos | sg13_lv_nmos, 20 x 2 um, l 0.13 um, 1 dummy a side | 20 | 17.3 x 8.86 um |
 | prim_nmos_rf140 | mos_array | sg13_lv_nmos, 70 x 2 um, l 0.13 um, 1 dummy a side | 70 | 38.44 x 4.5 um |
 | prim_guarded | mos_array in a substrate_ring in an isolation_ring without nBuLay | sg13_lv_nmos, 8 x 2 um, l 0.13 um, 1 dummy a side | 8 | 11.46 x 9.14 um |
+| prim_pair_id | pair, interdigitated ABABABAB | sg13_lv_nmos, 2 um, l 0.13 um, 1 dummy a side | 8 + 8 | 10.88 x 6.3 um |
+| prim_pair_cc | pair, common_centroid ABAB over BABA | sg13_lv_nmos, 2 um, l 0.13 um, 1 dummy a side | 8 + 8 | 8.79 x 10.78 um |
+| prim_mirror_p | mirror 1:4, BBABB over BBABB | sg13_lv_pmos, 1 um, l 1 um, 1 dummy a side | 4 + 16 | 21.27 x 9.6 um |
 
-The ports of the mos_array cells are `d g s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
+The ports of the mos_array cells are `d g s b`, those of the pairs `da db ga gb s b`, those of prim_mirror_p `g d s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
 
 ## Forward body bias of prim_isonmos
 
