@@ -15,7 +15,7 @@ Both need ngspice, KLayout, Magic and netgen, the kit under `$PDK_ROOT` (ihp-sg1
 
 ### Cells
 
-Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
+Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, the match bench over 20 mismatch samples at tt, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
 
 | cell | what it holds | DRC, LVS | area (um2) |
 |---|---|---|---|
@@ -24,6 +24,9 @@ Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the k
 | prim_nmos_rf140 | mos_array, 70 x 2 um sg13_lv_nmos at l 0.13 um | clean, 72 devices | 159.34 |
 | prim_isonmos | isolated_nmos, 20 x 2 um sg13_lv_nmos at l 0.13 um in an isolated p-well with its own body, ring and substrate pins | clean, 22 devices | 145.01 |
 | prim_guarded | mos_array of 8 x 2 um sg13_lv_nmos inside a substrate_ring and an isolation_ring on the supply | clean, 10 devices | 76.09 |
+| prim_pair_id | pair, interdigitated ABABABAB, 2 x 8 fingers of 2 um sg13_lv_nmos at l 0.13 um | clean, 18 devices | 63.15 |
+| prim_pair_cc | pair, common-centroid ABAB over BABA, 2 x 8 fingers of 2 um sg13_lv_nmos at l 0.13 um | clean, 20 devices | 88.60 |
+| prim_mirror_p | mirror 1:4, BBABB over BBABB, units of 2 fingers of 1 um sg13_lv_pmos at l 1 um, reference 4 and output 16 fingers | clean, 24 devices | 151.87 |
 | lna_cgcs | not built: the study's design is in cells/lna_cgcs/sizes.toml | | |
 
 | row of signoff/primitives.toml | limit | worst figure on the extracted netlist | state |
@@ -31,8 +34,12 @@ Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the k
 | iso_ibody, body current of prim_isonmos at 0.45 V forward bias | at most 2 uA | 0.0336 uA (ff, 85 C, 0.585 V) | met |
 | iso_vth_shift, threshold drop from 0 to 0.3 V forward bias | at least 30 mV | 43.9 mV (ff) | met |
 | iso_well_cap, body to ring capacitance at 1 GHz | at least 40 fF | 77.2 fF (ff) | met |
+| pair_cc_sigma, sigma of prim_pair_cc's vgs difference over 20 mismatch samples | 2.0 to 6.0 mV | 4.44 mV (tt) | met |
+| mirror_p_sigma, sigma of prim_mirror_p's ratio error over 20 mismatch samples | 0.52 to 1.56 % | 1.26 % (tt) | met |
+| pair_cc_offset (stretch), the replica's share of M1's current budget | at most 0.21 mV | 4.44 mV (tt) | missed, listed miss |
+| mirror_p_ratio (stretch), the ibias mirror's share of M1's current budget | at most 0.33 % | 1.26 % (tt) | missed, listed miss |
 
-The six planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
+The seven planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed, pair_finger_moved) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
 
 ### The block's rows at schematic level
 
@@ -60,6 +67,10 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 |---|---|
 | `miss:case:drain_cap_schematic_extracted` | listed miss: schematic and extracted drain capacitance 9.9% apart against 3% |
 | `miss:case:servo_mid_error_ss_85` | listed miss: mid 11.4 mV from its target against the study's 10 mV flag |
+| `miss:case:pair_cc_offset` | listed miss: pair sigma 4.44 mV against the replica's 0.21 mV share |
+| `miss:case:mirror_p_ratio` | listed miss: mirror sigma 1.26% against its 0.33% share |
+| `miss:case:match_sigma_estimate` | listed miss: two 20-sample sigmas outside 20% of the Pelgrom estimate |
+| `miss:case:mirror_p_headroom` | listed miss: the mirror's reference needs 0.617 V at ss, 85 C, above 0.585 V |
 | `unbuilt:primitive:rppd_strip` | not built |
 | `unbuilt:primitive:rhigh_strip` | not built |
 | `unbuilt:primitive:cmim_bank` | not built |
@@ -103,7 +114,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 |---|---|
 | `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
 | `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction bench's tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
-| `make checks` | the six own layout checks on every cell, with their findings in build/checks/ |
+| `make checks` | the seven own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
 | `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |

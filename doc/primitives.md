@@ -142,3 +142,81 @@ Source of prim_isonmos at 1 GHz (the same bias, ring at 0.65 V, substrate at 0 V
 | extracted | 58.98 fF | 20.9 um2, 138.8 um |
 
 Magic gives every finger its share of the source diffusion. It also puts 11.56 um2 and 79.5 um on one shorted dummy, and writes the other dummy with as=0 and ps=0, for which the kit's model adds 0.68 um2 and 4.68 um. The extracted source net so carries 20.9 um2 of junction against the 9.72 um2 drawn, and 138.8 um of perimeter against 61.72 um. This adds 13.2 fF on the source net at 1 GHz (48.54 against 35.37 fF with pre_layout=0 on both), beside 10.4 fF of wiring. The sum is 16.2 fF over the schematic's 42.79 fF. M1's source will be the block's input node, so the block's S11 and NF after extraction will carry this excess. The layout is not changed for it. When the block exists and this moves a figure of its specification, it becomes a 'tool:' row.
+
+## Matching
+
+The match bench (benches/match.sp) measures the mismatch of prim_pair_cc and prim_mirror_p at the bias that each stands for in the block. The pair stands for M1 and its replica. Each of its devices carries 80 uA, which is M1's current density (200 um at about 1.0 mA, 5 uA/um), and both drains are held at 0.3 V, near M1's drain-source voltage at tt. Each gate is driven from its own drain voltage by a loop whose output is bent smoothly into the rails, as in the sizing study, because an unbounded ideal loop settled at a gate of -3000 V in a probe. The mirror takes 10 uA out of its reference, and its output drain is held at the reference's gate by a voltage follower. Source and body of the mirror are on vdd, because it will feed ibias from the block's supply.
+
+| figure | meaning |
+|---|---|
+| dvgs_mv | vgs of A less vgs of B at equal currents (mV) |
+| ratio_err_pct | output current over four times the 10 uA reference, less one (%) |
+
+Before it prints, the bench holds every gate to the block's gate budget (0.05 V to vdd - 0.05 V) and every drain to the rails. A node outside them ends the run with an error and no figure.
+
+At tt, 27 C and 0.65 V the reference needs 0.579 V from source to gate, so its gate sits at 0.071 V, 21 mV inside the budget. The mirror does not fit at 0.585 V. At tt the gate would sit at 6 mV, and at ss, 85 C the reference needs 0.617 V, more than the supply. The pair's gates need 0.530 V there with the body at 0 V, 5 mV inside the budget. Of the three corners of signoff/primitives.toml the bench therefore passes its own check at tt and ff and stops at ss. The mismatch rows are judged at tt only. A mirror that feeds ibias at 0.585 V needs a lower current density than 2.5 uA per finger of 1 um x 1 um, and prim_mirror_p has not been resized for it. This is the listed miss miss:case:mirror_p_headroom, and benches/tests/test_match.py runs the bench at ss, 85 C, 0.585 V as a strict expected failure while the row stands.
+
+### Mismatch model of the kit
+
+The kit switches mismatch on through the mismatch sections of its MOS corner library (for example `.lib cornerMOSlv.lib mos_tt_mismatch`). Every instance of sg13_lv_nmos or sg13_lv_pmos then draws its own threshold shift and current factor, each with a sigma that scales with the inverse square root of the instance's gate area, and its own width and length offsets, which do not scale with area. weave writes every finger as an instance, so a device of n fingers averages n draws.
+
+| term | sg13_lv_nmos | sg13_lv_pmos | sigma of one instance |
+|---|---|---|---|
+| threshold, A_VT | 3.9 mV um | 2.2 mV um | A_VT / sqrt(W L) |
+| current factor, A_beta | 0.5 % um | 0.33 % um | A_beta / sqrt(W L) |
+| width | 4 nm | 4 nm | absolute |
+| length | 2 nm | 2 nm | absolute |
+
+The SG13G2 Process Specification (Rev. 1.2) defines how a MOS matching coefficient is measured (Attachment A, condition A.am), but its NMOS and PMOS tables (sections 2.1 and 2.2) give no value, so the model's coefficients are the only source.
+
+### Estimate
+
+For a device of n fingers of W x L, the threshold term is A_VT / sqrt(n W L) and the current-factor term A_beta / sqrt(n W L). The width and length terms are taken through the bench itself. Every finger of one device is moved by one sigma (4 nm in width or 2 nm in length) on the nominal models, and the change of the figure is divided by sqrt(n).
+
+For the pair, the current-factor term is referred to the gate through gm/ID, which is 15.8 /V at the bench's bias, and the difference of two equal devices is sqrt(2) times the sigma of one. The threshold term alone is sqrt(2) x 3.9 mV um / sqrt(2.08 um2) = 3.82 mV. A 2 nm longer gate on every finger of A lowers its vgs by 2.35 mV, because the threshold of the 0.13 um device falls as the gate lengthens, so the length term is the second largest.
+
+For the mirror, the threshold term is referred to the current through gm/ID of the reference, which is 8.09 /V at 2.5 uA per finger. The reference (4 fingers, 4 um2) and the output (16 fingers, 16 um2) each add their own variance, so the threshold term is 8.09 /V x 2.2 mV um x sqrt(1/4 + 1/16) /um = 0.995 %.
+
+| term | dvgs_mv (mV) | ratio_err_pct (%) |
+|---|---|---|
+| threshold | 3.82 | 0.995 |
+| current factor | 0.31 | 0.184 |
+| width | 0.08 | 0.201 |
+| length | 1.18 | 0.098 |
+| estimate (root sum of squares) | 4.01 | 1.04 |
+
+The estimate comes from the nominal tt models at 27 C and 0.65 V. benches/tests/test_match.py repeats its runs and holds both sums to this table.
+
+### Bench against estimate
+
+Each figure below is the sigma of one `signoff sim signoff/primitives.toml match --samples N` run (with `--schematic` for the schematic netlists) of 2026-12-24, at tt, 27 C and 0.65 V, with the kit's mos_tt_mismatch models and seeds 1 to N. The extracted 20-sample figures are also those of `make signoff` that day.
+
+| figure | netlist | estimate | bench sigma | samples | against the estimate |
+|---|---|---|---|---|---|
+| dvgs_mv | schematic | 4.01 mV | 2.72 mV | 20 | -32% |
+| dvgs_mv | extracted | 4.01 mV | 4.44 mV | 20 | +11% |
+| dvgs_mv | schematic | 4.01 mV | 3.88 mV | 300 | -3.2% |
+| dvgs_mv | extracted | 4.01 mV | 3.78 mV | 300 | -5.7% |
+| ratio_err_pct | schematic | 1.04 % | 0.972 % | 20 | -6.5% |
+| ratio_err_pct | extracted | 1.04 % | 1.26 % | 20 | +21% |
+| ratio_err_pct | schematic | 1.04 % | 1.010 % | 300 | -2.9% |
+| ratio_err_pct | extracted | 1.04 % | 1.041 % | 300 | +0.1% |
+
+The bench's sigma must agree with the estimate within 20%. A sigma of 20 samples has a standard error of about 16% (1 / sqrt(2 x 19)), so that tolerance is little more than one standard error. Two of the four 20-sample figures miss it, the pair on the schematic (32% low) and the mirror on the extracted netlist (21% high), each within about two standard errors. Every 300-sample figure agrees within 6%, so the estimate holds and the two misses are draws of the fixed seeds. The two misses stand in signoff/pending as miss:case:match_sigma_estimate. The extracted netlist keeps one instance per finger, so it draws the same mismatch terms, but its devices are numbered otherwise and take other draws from the same seeds.
+
+The rows judge the sigma about the mean, so they would not see an offset that the layout adds to either figure. Without mismatch, the extracted netlist gives dvgs_mv = 0 and ratio_err_pct = -0.0004% (`signoff sim match --samples 0 --corner tt`, run on a copy of signoff/primitives.toml that held the bench).
+
+### Limits
+
+Four own rows of signoff/primitives.toml judge the 20-sample sigmas on the extracted netlists at tt.
+
+| row | figure | limit | sigma (make signoff, 2026-12-24) | state |
+|---|---|---|---|---|
+| pair_cc_sigma | dvgs_mv | 2.0 to 6.0 mV | 4.44 mV | met |
+| mirror_p_sigma | ratio_err_pct | 0.52 to 1.56 % | 1.26 % | met |
+| pair_cc_offset | dvgs_mv | at most 0.21 mV | 4.44 mV | missed, stretch |
+| mirror_p_ratio | ratio_err_pct | at most 0.33 % | 1.26 % | missed, stretch |
+
+The first two hold each sigma within 50% of the estimate, three standard errors of a 20-sample sigma, so a bench that lost its mismatch models or a layout that matches far worse than its gate area fails sign-off.
+
+The last two carry the block's bias budget. M1's current must stay within 5% at every combination, and the sizing study's bias table already shows 3.6% of systematic error at ss, 0 C, 0.585 V. That leaves 1.4% for mismatch at 3 sigma. The mirror that feeds ibias and the replica of M1 take equal shares in quadrature, 0.33% each at 1 sigma, which is 0.21 mV at the replica's gm/ID of 15.8 /V. Source degeneration is left out, which errs on the safe side, and the offsets of the bias amplifiers are not yet in the split. Against these shares the pair's estimate is 19 times too large and the mirror's 3 times. The pair would need about 360 times its gate area, which no replica of a 0.13 um device can have. The replica of the sizing study is a single finger of M1, whose estimate against M1 is about 8 mV, or 13% of M1's current at 1 sigma. M1's current therefore cannot be held within 5% over mismatch with the present bias. The two rows are written as stretch rows, so that sign-off prints them without failing the primitives, and each stands in signoff/pending as a listed miss (miss:case:pair_cc_offset, miss:case:mirror_p_ratio) until the bias cell is resized.
