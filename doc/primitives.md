@@ -204,7 +204,7 @@ Each figure below is the sigma of one `signoff sim signoff/primitives.toml match
 
 The bench's sigma must agree with the estimate within 20%. A sigma of 20 samples has a standard error of about 16% (1 / sqrt(2 x 19)), so that tolerance is little more than one standard error. Two of the four 20-sample figures miss it, the pair on the schematic (32% low) and the mirror on the extracted netlist (21% high), each within about two standard errors. Every 300-sample figure agrees within 6%, so the estimate holds and the two misses are draws of the fixed seeds. The two misses stand in signoff/pending as miss:case:match_sigma_estimate. The extracted netlist keeps one instance per finger, so it draws the same mismatch terms, but its devices are numbered otherwise and take other draws from the same seeds.
 
-The rows judge the sigma about the mean, so they would not see an offset that the layout adds to either figure. Without mismatch, the extracted netlist gives dvgs_mv = 0 and ratio_err_pct = -0.0004% (`signoff sim match --samples 0 --corner tt`, run on a copy of signoff/primitives.toml that held the bench).
+The rows judge the sigma about the mean, so they would not see an offset that the layout adds to either figure. Without mismatch, the extracted netlist gives dvgs_mv = 0 and ratio_err_pct = -0.0004% (`signoff sim signoff/primitives.toml match --samples 0 --corner tt`, 2026-12-24).
 
 ### Limits
 
