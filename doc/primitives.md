@@ -46,7 +46,7 @@ With the 1.7 fF of wiring that is 80.6 fF, and the bench gives 80.60 fF at tt on
 
 ## pair and mirror
 
-A `pair` holds two devices A and B of one kind, equal in finger width, length and unit count. A unit is two fingers about a drain of their own, so no drain column is shared by the two devices, while the source columns between units are shared and carry the common source (pin `s`). The placement file gives the units as letters in `pattern`, one string per row, and names the arrangement:
+A `pair` holds two devices A and B of one kind, equal in finger width, length and unit count. A unit is two fingers about a drain of their own, so no drain column is shared by the two devices, while the source columns between units are shared and carry the common source (pin `s`). A pair with separate sources, which would need a break in the diffusion between units of A and B, is not drawn yet. The placement file gives the units as letters in `pattern`, one string per row, and names the arrangement:
 
 | arrangement | pattern | rows | symmetry of the drawn pair |
 |---|---|---|---|
