@@ -61,7 +61,7 @@ checks: cells venv
 test-checks: cells venv
 	$(PYTHON) -m pytest -q checks/tests
 
-# the junction bench compares the cells' netlists with the ones sign-off extracts
+# the junction bench compares the cells' netlists with the ones sign-off extracts; the match bench's tests hold its figures and estimates
 test-benches: cells venv
 	$(PYTHON) -m pytest -q benches/tests
 

@@ -113,7 +113,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | command | what it does |
 |---|---|
 | `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
-| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction bench's tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
+| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction and match benches' tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
 | `make checks` | the seven own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
@@ -143,7 +143,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | crates/weave | technology table, geometry, the primitives (one file per kind in src/prim/), cell assembly, placement reader, netlister, GDS and LEF writers, the `weave` command |
 | cells/ | one folder per cell with its placement file; cells/lna_cgcs holds the study's sizes |
 | sizing/ | the sizing study (Python, driving ngspice), its check and its tests in sizing/tests/ |
-| benches/ | ngspice decks and the junction bench |
+| benches/ | ngspice decks (fbb, match) and the junction bench |
 | models/ | the lumped inductor model that every inductor port takes |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the own layout checks (KLayout Python) and their tests |
