@@ -24,30 +24,43 @@ pub struct MosArray {
     pub dummies: i64,
 }
 
+/// A size within the kit's range for it; the error names the placement key.
+pub(crate) fn in_kit_range(key: &'static str, value: i64, range: (i64, i64)) -> Result<(), SizeError> {
+    if value < range.0 || value > range.1 {
+        Err(SizeError::new(key, format!("{} {} um is outside the kit's range {} to {} um", key, um(value), um(range.0), um(range.1))))
+    } else {
+        Ok(())
+    }
+}
+
+/// A finger wide enough for a contact and a Via1.
+pub(crate) fn contacted(finger_width: i64) -> Result<(), SizeError> {
+    if finger_width < MIN_CONTACTED_WIDTH {
+        return Err(SizeError::new(
+            "finger_width",
+            format!("finger_width {} um is below the {} um that a contacted finger with a Via1 needs", um(finger_width), um(MIN_CONTACTED_WIDTH)),
+        ));
+    }
+    Ok(())
+}
+
+/// Bottom and top of the Metal1 strips over a row of fingers of this width.
+pub(crate) fn strip_span(finger_width: i64) -> (i64, i64) {
+    (CNT_C.nm - M1_C1.nm, finger_width - CNT_C.nm + M1_C1.nm)
+}
+
 impl MosArray {
     /// The sizes that this primitive can draw: the kit's ranges, a contacted finger, 0 to 4 dummies a side and
     /// an even finger count where dummies are drawn. Each error names the placement key that gave the value.
     pub fn check(&self) -> Result<(), SizeError> {
         let device = self.device;
-        let in_range = |key: &'static str, value: i64, range: (i64, i64)| {
-            if value < range.0 || value > range.1 {
-                Err(SizeError::new(key, format!("{} {} um is outside the kit's range {} to {} um", key, um(value), um(range.0), um(range.1))))
-            } else {
-                Ok(())
-            }
-        };
-        in_range("finger_width", self.finger_width, device.finger_width)?;
-        in_range("length", self.length, device.length)?;
+        in_kit_range("finger_width", self.finger_width, device.finger_width)?;
+        in_kit_range("length", self.length, device.length)?;
         let (least, most) = (device.fingers.0 as i64, device.fingers.1 as i64);
         if self.fingers < least || self.fingers > most {
             return Err(SizeError::new("fingers", format!("fingers {} is outside the kit's range {} to {}", self.fingers, least, most)));
         }
-        if self.finger_width < MIN_CONTACTED_WIDTH {
-            return Err(SizeError::new(
-                "finger_width",
-                format!("finger_width {} um is below the {} um that a contacted finger with a Via1 needs", um(self.finger_width), um(MIN_CONTACTED_WIDTH)),
-            ));
-        }
+        contacted(self.finger_width)?;
         if !(0..=4).contains(&self.dummies) {
             return Err(SizeError::new("dummies", format!("dummies {} is outside 0 to 4 a side", self.dummies)));
         }
@@ -97,7 +110,7 @@ pub(crate) fn draw_core(builder: &mut Builder, sizes: &MosArray) -> Core {
     builder.add(ACTIV, active, None);
 
     // strap and pad rows
-    let strip_y = (CNT_C.nm - M1_C1.nm, width - CNT_C.nm + M1_C1.nm);
+    let strip_y = strip_span(width);
     let gate_cut_y = strip_y.1 + M1_B.nm + M1_C1.nm;
     let source_top = strip_y.0 - M1_B.nm;
     let pad_cut_y = source_top - M1_C1.nm - CNT_A.nm;
@@ -196,6 +209,24 @@ pub(crate) fn share(index: i64, gates: i64, width: i64) -> (i64, i64) {
     }
 }
 
+/// One finger or dummy with the area and perimeter of its drain and source shares.
+pub(crate) fn finger(model: &'static str, suffix: String, terminals: [&str; 4], width: i64, length: i64, drain: (i64, i64), source: (i64, i64)) -> Element {
+    Element {
+        suffix,
+        model,
+        terminals: terminals.map(String::from).to_vec(),
+        params: vec![
+            ("w", Value::Length(width)),
+            ("l", Value::Length(length)),
+            ("ng", Value::Count(1)),
+            ("as", Value::Area(source.0)),
+            ("ad", Value::Area(drain.0)),
+            ("ps", Value::Length(source.1)),
+            ("pd", Value::Length(drain.1)),
+        ],
+    }
+}
+
 /// One element per finger and per dummy, each with the as, ad, ps and pd of its drawn diffusion.
 pub(crate) fn elements(sizes: &MosArray) -> Vec<Element> {
     let gates = sizes.fingers + 2 * sizes.dummies;
@@ -216,20 +247,7 @@ pub(crate) fn elements(sizes: &MosArray) -> Vec<Element> {
         } else {
             (format!("_f{}", gate - first + 1), ["d", "g", "s", "b"], right, left)
         };
-        list.push(Element {
-            suffix,
-            model: sizes.device.model,
-            terminals: terminals.map(String::from).to_vec(),
-            params: vec![
-                ("w", Value::Length(sizes.finger_width)),
-                ("l", Value::Length(sizes.length)),
-                ("ng", Value::Count(1)),
-                ("as", Value::Area(source.0)),
-                ("ad", Value::Area(drain.0)),
-                ("ps", Value::Length(source.1)),
-                ("pd", Value::Length(drain.1)),
-            ],
-        });
+        list.push(finger(sizes.device.model, suffix, terminals, sizes.finger_width, sizes.length, drain, source));
     }
     list
 }

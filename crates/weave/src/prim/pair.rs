@@ -5,11 +5,10 @@
 //! by half a turn maps the wiring of A onto that of B. Two rows are one row and its half-turn, with the inner
 //! sides meeting in the middle; the outer sides are joined by bars at the left and right.
 
-use super::mos_array::{hole_around, implant_of, share, Core, INNER_COLUMN, MIN_CONTACTED_WIDTH, STRIP};
+use super::mos_array::{contacted, finger, hole_around, implant_of, in_kit_range, share, strip_span, Core, INNER_COLUMN, STRIP};
 use super::ring::{ring, RingKind};
 use super::{finish, Builder, Drawn, Element, SizeError};
 use crate::geom::{bounds, Pin, Rect, Shape};
-use crate::netlist::Value;
 use crate::tech::*;
 
 pub const PAIR_PINS: [&str; 6] = ["da", "db", "ga", "gb", "s", "b"];
@@ -72,21 +71,9 @@ impl Pair {
 
     pub fn check(&self) -> Result<(), SizeError> {
         let device = self.device;
-        let in_range = |key: &'static str, value: i64, range: (i64, i64)| {
-            if value < range.0 || value > range.1 {
-                Err(SizeError::new(key, format!("{} {} um is outside the kit's range {} to {} um", key, um(value), um(range.0), um(range.1))))
-            } else {
-                Ok(())
-            }
-        };
-        in_range("finger_width", self.finger_width, device.finger_width)?;
-        in_range("length", self.length, device.length)?;
-        if self.finger_width < MIN_CONTACTED_WIDTH {
-            return Err(SizeError::new(
-                "finger_width",
-                format!("finger_width {} um is below the {} um that a contacted finger with a Via1 needs", um(self.finger_width), um(MIN_CONTACTED_WIDTH)),
-            ));
-        }
+        in_kit_range("finger_width", self.finger_width, device.finger_width)?;
+        in_kit_range("length", self.length, device.length)?;
+        contacted(self.finger_width)?;
         // every cut is centred exactly only on a 10 nm grid, and the half-turn must map each one onto another
         for (key, value) in [("finger_width", self.finger_width), ("length", self.length)] {
             if value % (2 * GRID) != 0 {
@@ -185,19 +172,15 @@ impl Pair {
     }
 
     pub fn draw(&self) -> Drawn {
-        let mut builder = Builder::new();
-        let row = self.draw_row(&self.rows[0]);
+        let mut builder = self.draw_row(&self.rows[0]);
         let width = self.column(self.gates());
         let heights = self.heights();
-        builder.shapes.extend(row.shapes.iter().cloned());
-        builder.pins.extend(row.pins.iter().cloned());
         if self.rows.len() == 2 {
             // the second row is the first turned about the middle of the inner bus, so both rows' inner buses
             // fall on one another
             let twice_y = 2 * self.finger_width - (heights.bus.0 + heights.bus.1);
-            let turn = |rect: &Rect| Rect::new(width - rect.x1, twice_y - rect.y1, width - rect.x0, twice_y - rect.y0);
-            builder.shapes.extend(row.shapes.iter().map(|shape| Shape { layer: shape.layer, rect: turn(&shape.rect), net: shape.net.clone() }));
-            builder.pins.extend(row.pins.iter().map(|pin| Pin { name: pin.name.clone(), layer: pin.layer, rect: turn(&pin.rect) }));
+            let row = Builder { shapes: builder.shapes.clone(), pins: builder.pins.clone() };
+            add_turned(&mut builder, row, width, twice_y);
             self.join_rows(&mut builder, width, twice_y);
         }
 
@@ -240,7 +223,7 @@ impl Pair {
         builder.add(ACTIV, Rect::new(-CNT_A.nm / 2 - CNT_C.nm, 0, width + CNT_A.nm / 2 + CNT_C.nm, w), None);
 
         // diffusion columns; sources go up to Metal3 over the row
-        let strip_y = (CNT_C.nm - M1_C1.nm, w - CNT_C.nm + M1_C1.nm);
+        let strip_y = strip_span(w);
         let (_, _, _, via2_end) = via_rules(2);
         for index in 0..=gates {
             let x = self.column(index);
@@ -268,13 +251,7 @@ impl Pair {
         let mut lower = Builder::new();
         let backwards: Vec<Letter> = row.iter().rev().copied().collect();
         self.draw_side(&mut lower, &backwards, &self.roles(false));
-        let turn = |rect: &Rect| Rect::new(width - rect.x1, w - rect.y1, width - rect.x0, w - rect.y0);
-        for shape in lower.shapes {
-            builder.shapes.push(Shape { layer: shape.layer, rect: turn(&shape.rect), net: shape.net });
-        }
-        for pin in lower.pins {
-            builder.pins.push(Pin { name: pin.name, layer: pin.layer, rect: turn(&pin.rect) });
-        }
+        add_turned(&mut builder, lower, width, w);
         builder
     }
 
@@ -309,7 +286,8 @@ impl Pair {
             builder.add(GATPOLY, cut.grow(CNT_D.nm), None);
             builder.add(CONT, cut, None);
         }
-        let plate = Rect::new(-STRIP / 2, CNT_C.nm - M1_C1.nm, self.column(self.dummies) + STRIP / 2, heights.tie_top);
+        let (strip_bottom, _) = strip_span(self.finger_width);
+        let plate = Rect::new(-STRIP / 2, strip_bottom, self.column(self.dummies) + STRIP / 2, heights.tie_top);
         builder.metal(METAL1, plate, "s");
 
         // strap of this side's fingers; the bar runs over every finger of the row
@@ -326,15 +304,14 @@ impl Pair {
                 cuts.push(cut);
             }
         }
+        let bar = bounds(&every).expect("a row has fingers").grow(M1_C1.nm);
         if !cuts.is_empty() {
             builder.add(GATPOLY, bounds(&cuts).expect("a strap has cuts").grow(CNT_D.nm), None);
-            let bar = bounds(&every).expect("a row has fingers").grow(M1_C1.nm);
             builder.metal(METAL1, bar, side.gate);
             builder.pin(side.gate, METAL1, bar);
         }
 
         // drain stubs on Metal2 to the bus, or for a diode onto the gate bar
-        let strip_bottom = CNT_C.nm - M1_C1.nm;
         let top = if side.diode { heights.bar.1 } else { heights.bus.1 };
         let mut stubs = Vec::new();
         for index in 0..=gates {
@@ -347,7 +324,6 @@ impl Pair {
         }
         let span = bounds(&stubs).expect("a device has a drain in every row");
         let bus = if side.diode {
-            let bar = bounds(&every).expect("a row has fingers").grow(M1_C1.nm);
             builder.cuts(VIA1, bar, V1_A.nm, V1_B.nm, V1_C1.nm);
             bar
         } else {
@@ -372,7 +348,8 @@ impl Pair {
         }
 
         // sources of both rows joined on Metal3 at both ends
-        let (upper_source, lower_source) = ((CNT_C.nm - M1_C1.nm, w - CNT_C.nm + M1_C1.nm), (twice_y - w + CNT_C.nm - M1_C1.nm, twice_y - CNT_C.nm + M1_C1.nm));
+        let upper_source = strip_span(w);
+        let lower_source = (twice_y - upper_source.1, twice_y - upper_source.0);
         for x in [(-STRIP / 2, -STRIP / 2 + SOURCE_STRAP), (width + STRIP / 2 - SOURCE_STRAP, width + STRIP / 2)] {
             builder.metal(METAL3, Rect::new(x.0, lower_source.0, x.1, upper_source.1), "s");
         }
@@ -436,23 +413,21 @@ impl Pair {
                         }
                     }
                 };
-                list.push(Element {
-                    suffix,
-                    model: self.device.model,
-                    terminals: terminals.map(String::from).to_vec(),
-                    params: vec![
-                        ("w", Value::Length(self.finger_width)),
-                        ("l", Value::Length(self.length)),
-                        ("ng", Value::Count(1)),
-                        ("as", Value::Area(source.0)),
-                        ("ad", Value::Area(drain.0)),
-                        ("ps", Value::Length(source.1)),
-                        ("pd", Value::Length(drain.1)),
-                    ],
-                });
+                list.push(finger(self.device.model, suffix, terminals, self.finger_width, self.length, drain, source));
             }
         }
         list
+    }
+}
+
+/// Appends the shapes and pins of `from` turned by half a turn about (x_sum / 2, y_sum / 2).
+fn add_turned(builder: &mut Builder, from: Builder, x_sum: i64, y_sum: i64) {
+    let turn = |rect: &Rect| Rect::new(x_sum - rect.x1, y_sum - rect.y1, x_sum - rect.x0, y_sum - rect.y0);
+    for shape in from.shapes {
+        builder.shapes.push(Shape { layer: shape.layer, rect: turn(&shape.rect), net: shape.net });
+    }
+    for pin in from.pins {
+        builder.pins.push(Pin { name: pin.name, layer: pin.layer, rect: turn(&pin.rect) });
     }
 }
 
