@@ -35,6 +35,8 @@ LAYERS = {
 # primitive kinds of the placement files and the transistor kinds they draw
 MOS_KINDS = ("mos_array", "isolated_nmos", "pair", "mirror")
 PAIRED_KINDS = ("pair", "mirror")
+# net keys of the gate and drain of each device of a pair or mirror
+DEVICE_NETS = {"pair": {"A": ("ga", "da"), "B": ("gb", "db")}, "mirror": {"A": ("g", "g"), "B": ("g", "d")}}
 
 
 class CheckError(Exception):
@@ -135,6 +137,12 @@ def pattern_rows(primitive):
     ):
         raise CheckError(f"primitive {primitive['name']}: pattern {pattern!r} is not a list of rows of A and B units")
     return pattern
+
+
+def device_fingers(primitive):
+    """Fingers of A and of B of a pair or mirror, two to a unit over all rows."""
+    rows = pattern_rows(primitive)
+    return {letter: 2 * sum(row.count(letter) for row in rows) for letter in "AB"}
 
 
 def gds_path(cell, build="build"):

@@ -26,11 +26,11 @@ import os
 import shutil
 import subprocess
 import sys
-from collections import Counter, namedtuple
+from collections import namedtuple
 from pathlib import Path
 
 from checks.kit_lvs import DECK_TIMEOUT_S, extract, fingers, parse
-from checks.layout import MOS_KINDS, PAIRED_KINDS, ROOT, CheckError, gds_path, kit_root, main, pattern_rows, read_place
+from checks.layout import DEVICE_NETS, MOS_KINDS, PAIRED_KINDS, ROOT, CheckError, device_fingers, gds_path, kit_root, main, read_place
 
 TOLERANCE = 0.01
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -123,16 +123,13 @@ def parts(primitive):
         if "fingers" not in primitive:
             raise CheckError(f"primitive {name} has no fingers")
         return [Part(name, net("g"), None, primitive["fingers"])]
-    units = Counter("".join(pattern_rows(primitive)))
-    if primitive["kind"] == "pair":
-        ends = {"A": (net("ga"), net("da")), "B": (net("gb"), net("db"))}
-    else:
-        ends = {"A": (net("g"), net("g")), "B": (net("g"), net("d"))}
+    counts = device_fingers(primitive)
+    ends = {letter: (net(gate), net(drain)) for letter, (gate, drain) in DEVICE_NETS[primitive["kind"]].items()}
     found = []
     for letter, (gate, drain) in ends.items():
-        if not units[letter]:
+        if not counts[letter]:
             raise CheckError(f"primitive {name}: the pattern holds no unit of device {letter}")
-        found.append(Part(f"{name}_{letter}", gate, drain, 2 * units[letter]))
+        found.append(Part(f"{name}_{letter}", gate, drain, counts[letter]))
     return found
 
 

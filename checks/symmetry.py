@@ -27,7 +27,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from checks.layout import PAIRED_KINDS, CheckError, Layout, gds_path, main, pattern_rows, read_place
+from checks.layout import DEVICE_NETS, PAIRED_KINDS, CheckError, Layout, device_fingers, gds_path, main, read_place
 
 # the kit's conducting layers, bottom up; Activ stands for diffusion, Activ outside GatPoly
 CONDUCTORS = {
@@ -233,9 +233,9 @@ class Nets:
 
 def device_nets(primitive):
     """The net keys of a pair or a mirror, and for A and B their gate key, drain key and wiring keys."""
-    if primitive["kind"] == "pair":
-        return PAIR_NETS, {"A": ("ga", "da", ("ga", "da")), "B": ("gb", "db", ("gb", "db"))}
-    return MIRROR_NETS, {"A": ("g", "g", ("g",)), "B": ("g", "d", ("g", "d"))}
+    keys = PAIR_NETS if primitive["kind"] == "pair" else MIRROR_NETS
+    ends = DEVICE_NETS[primitive["kind"]]
+    return keys, {letter: (gate, drain, tuple(dict.fromkeys((gate, drain)))) for letter, (gate, drain) in ends.items()}
 
 
 def devices(nets, primitive):
@@ -265,11 +265,6 @@ def devices(nets, primitive):
             loose.append(finger)
     wiring = {letter: nets.wiring({found[net] for net in rule[2]}) for letter, rule in rules.items()}
     return fingers, wiring, loose
-
-
-def expected_fingers(primitive):
-    rows = pattern_rows(primitive)
-    return {letter: 2 * sum(row.count(letter) for row in rows) for letter in "AB"}
 
 
 def arrangement_of(primitive):
@@ -362,7 +357,7 @@ class Checker:
         self.nets = nets
         self.name = primitive["name"]
         self.arrangement = arrangement_of(primitive)
-        self.expected = expected_fingers(primitive)
+        self.expected = device_fingers(primitive)
         self.fingers, self.wiring, self.loose = devices(nets, primitive)
         self.labels = primitive["nets"]
         self.failed = False
