@@ -1,4 +1,5 @@
 import math
+import tomllib
 import re
 from pathlib import Path
 
@@ -159,3 +160,11 @@ def test_bottom_plate_costs_transmission_in_a_series_capacitor():
     print(f"\n10.6 GHz, {made.units} x {made.side_um:g} um: S21 {s21['s21_bank']:.3f} dB with the bottom plate, "
           f"{s21['s21_ideal']:.3f} dB ideal, loss {loss:.3f} dB, {folder}")
     assert loss > 0.1
+
+
+def test_the_bank_cell_draws_the_study_units():
+    place = tomllib.loads((Path(__file__).resolve().parents[2] / "cells" / "prim_cmim_2p" / "place.toml").read_text())
+    (primitive,) = place["primitive"]
+    bank = mim.bank("c1", "top", "bottom", "sub", 2e-12, max_side_um=18.5)
+    assert primitive["rows"] * primitive["columns"] == bank.units
+    assert primitive["width"] == primitive["length"] == pytest.approx(bank.side_um, abs=1e-9)

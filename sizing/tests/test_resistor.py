@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -61,3 +62,31 @@ def test_operating_point_of_each_strip_at_tt():
     values = spice.printed(text, names)
     for index, (_, ohms, _, _, _) in enumerate(CASES):
         assert values[f"r{index}"] == pytest.approx(ohms, rel=0.01)
+
+
+CELLS = Path(__file__).resolve().parents[2] / "cells"
+
+
+def strip_of(cell):
+    place = tomllib.loads((CELLS / cell / "place.toml").read_text())
+    (primitive,) = place["primitive"]
+    return primitive
+
+
+@pytest.mark.parametrize(
+    "cell, kind, ohms",
+    [
+        # the body feed's value is the study's own
+        ("prim_rhigh_10k", "rhigh", "body_feed_ohm"),
+        ("prim_rppd_1k", "rppd", 1000.0),
+    ],
+)
+def test_the_strip_cells_draw_the_study_length(cell, kind, ohms):
+    if isinstance(ohms, str):
+        ohms = tomllib.loads((CELLS / "lna_cgcs" / "sizes.toml").read_text())["bias"][ohms]
+    strip = strip_of(cell)
+    assert strip["kind"] == f"{kind}_strip"
+    count = strip.get("strips", 1)
+    share = ohms / count if strip.get("connection", "series") == "series" else ohms * count
+    assert strip["width"] == resistor.width(kind, share, 1.0)
+    assert strip["length"] == pytest.approx(resistor.length(kind, share, strip["width"]), abs=1e-9)

@@ -76,7 +76,13 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
         for element in &drawn.devices {
             instances.push(netlist::Instance {
                 name: format!("X{}{}", primitive.name, element.suffix),
-                nets: element.terminals.iter().map(|pin| primitive.nets[pin].clone()).collect(),
+                // a terminal that starts with '_' is a net of the primitive's own, such as the node between two
+                // series strips, and is named after the primitive
+                nets: element
+                    .terminals
+                    .iter()
+                    .map(|pin| if pin.starts_with('_') { format!("{}{}", primitive.name, pin) } else { primitive.nets[pin].clone() })
+                    .collect(),
                 model: element.model.to_string(),
                 params: element.params.clone(),
             });
@@ -177,7 +183,7 @@ fn stack(shapes: &mut Vec<Shape>, from: Layer, to: Layer, area: Rect, net: &str)
         let metal = &METALS[current as usize - 1];
         let cut_layer = metal.via_up.expect("a metal below another has a via up");
         let (size, space, _, endcap) = tech::via_rules(current);
-        let (_, endcap_above) = tech::via_cover_above();
+        let (_, endcap_above) = tech::via_cover_above(current);
         let margin = endcap.nm.max(endcap_above.nm);
         let inner = area.grow(-margin);
         if inner.width() < size.nm || inner.height() < size.nm {

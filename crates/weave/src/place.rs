@@ -74,7 +74,52 @@ struct RawPrimitive {
     arrangement: Option<Spanned<String>>,
     #[serde(default)]
     pattern: Option<Spanned<Vec<String>>>,
+    #[serde(default)]
+    width: Option<Spanned<f64>>,
+    #[serde(default)]
+    strips: Option<Spanned<i64>>,
+    #[serde(default)]
+    connection: Option<Spanned<String>>,
+    #[serde(default)]
+    rows: Option<Spanned<i64>>,
+    #[serde(default)]
+    columns: Option<Spanned<i64>>,
     nets: Spanned<BTreeMap<String, Spanned<String>>>,
+}
+
+impl RawPrimitive {
+    /// The passive keys that this entry gives, with where each stands.
+    fn passive_keys(&self) -> [(&'static str, Option<usize>); 5] {
+        [
+            ("width", self.width.as_ref().map(|value| value.span().start)),
+            ("strips", self.strips.as_ref().map(|value| value.span().start)),
+            ("connection", self.connection.as_ref().map(|value| value.span().start)),
+            ("rows", self.rows.as_ref().map(|value| value.span().start)),
+            ("columns", self.columns.as_ref().map(|value| value.span().start)),
+        ]
+    }
+
+    /// The MOS keys that this entry gives, with where each stands.
+    fn mos_keys(&self) -> [(&'static str, Option<usize>); 8] {
+        [
+            ("device", self.device.as_ref().map(|value| value.span().start)),
+            ("finger_width", self.finger_width.as_ref().map(|value| value.span().start)),
+            ("fingers", self.fingers.as_ref().map(|value| value.span().start)),
+            ("arrangement", self.arrangement.as_ref().map(|value| value.span().start)),
+            ("pattern", self.pattern.as_ref().map(|value| value.span().start)),
+            ("around", self.around.as_ref().map(|value| value.span().start)),
+            ("nbulay", self.nbulay.as_ref().map(|value| value.span().start)),
+            ("dummies", self.dummies.as_ref().map(|value| value.span().start)),
+        ]
+    }
+}
+
+/// The first of `keys` that an entry gives, as an error that says which kinds take it.
+fn refuse_keys(source: &Source, label: &str, keys: &[(&'static str, Option<usize>)], reason: &str) -> Result<(), PlaceError> {
+    match keys.iter().find_map(|(key, at)| at.map(|at| (key, at))) {
+        Some((key, at)) => Err(source.error(at, label, format!("unknown key '{}': {}", key, reason))),
+        None => Ok(()),
+    }
 }
 
 #[derive(Deserialize, Clone)]
@@ -239,6 +284,7 @@ fn mos_params(
     extra: Option<&RawSizes>,
 ) -> Result<Params, PlaceError> {
     let at = item.name.span().start;
+    refuse_keys(source, label, &item.passive_keys(), &format!("{} takes it only for a resistor strip or a MIM bank", kind))?;
     for (key, given) in [("around", item.around.as_ref().map(|value| value.span().start)), ("nbulay", item.nbulay.as_ref().map(|value| value.span().start))] {
         if let Some(span) = given {
             return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a ring", key, kind)));
@@ -298,6 +344,7 @@ fn pair_params(
     extra: Option<&RawSizes>,
 ) -> Result<Params, PlaceError> {
     let at = item.name.span().start;
+    refuse_keys(source, label, &item.passive_keys(), &format!("a {} takes it only for a resistor strip or a MIM bank", kind))?;
     for (key, given) in [
         ("around", item.around.as_ref().map(|value| value.span().start)),
         ("nbulay", item.nbulay.as_ref().map(|value| value.span().start)),
@@ -373,6 +420,83 @@ fn pair_params(
     Ok(Params::Pair(params))
 }
 
+/// A whole number of the placement file, or its default where it is not given.
+fn count(value: &Option<Spanned<i64>>, default: i64) -> (i64, Option<usize>) {
+    value.as_ref().map_or((default, None), |value| (*value.get_ref(), Some(value.span().start)))
+}
+
+/// The parameters of a rppd_strip, rhigh_strip or cmim_bank, all from the placement file; a size the primitive
+/// refuses is reported where it was given.
+fn passive_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in_sizes_file: bool) -> Result<Params, PlaceError> {
+    let at = item.name.span().start;
+    if in_sizes_file {
+        return Err(source.error(at, label, format!("a {} takes its sizes from the placement file, but the sizes file gives some", kind)));
+    }
+    let bank = kind == "cmim_bank";
+    let mos = item.mos_keys();
+    let (allowed_dummies, refused): (bool, Vec<_>) =
+        if bank { (false, mos.to_vec()) } else { (true, mos.iter().filter(|(key, _)| *key != "dummies").copied().collect()) };
+    let what = if bank { "a MIM bank" } else { "a resistor strip" };
+    if !allowed_dummies {
+        if let Some(value) = &item.dummies {
+            return Err(source.error(value.span().start, label, "unknown key 'dummies': a cmim_bank draws no dummy units yet"));
+        }
+    }
+    refuse_keys(source, label, &refused, &format!("{} has no such key", what))?;
+    let own: &[&str] = if bank { &["strips", "connection"] } else { &["rows", "columns"] };
+    let stray: Vec<_> = item.passive_keys().into_iter().filter(|(key, _)| own.contains(key)).collect();
+    refuse_keys(source, label, &stray, &format!("{} has no such key", what))?;
+
+    let width = item.width.as_ref().ok_or_else(|| source.error(at, label, "width is missing"))?;
+    let length = item.length.as_ref().ok_or_else(|| source.error(at, label, "length is missing"))?;
+    let width_nm = to_nm(source, width, label, "width")?;
+    let length_nm = to_nm(source, length, label, "length")?;
+    let where_is = |given: Option<usize>| given.unwrap_or(at);
+    let params = if bank {
+        let (rows, rows_at) = count(&item.rows, 0);
+        let (columns, columns_at) = count(&item.columns, 0);
+        if rows_at.is_none() || columns_at.is_none() {
+            return Err(source.error(at, label, if rows_at.is_none() { "rows is missing" } else { "columns is missing" }));
+        }
+        let bank = prim::MimBank { width: width_nm, length: length_nm, rows, columns };
+        bank.check().map_err(|error| {
+            let span = match error.key {
+                "width" => width.span().start,
+                "length" => length.span().start,
+                "rows" => where_is(rows_at),
+                _ => where_is(columns_at),
+            };
+            source.error(span, label, error.message)
+        })?;
+        Params::MimBank(bank)
+    } else {
+        let (strips, strips_at) = count(&item.strips, 1);
+        let (dummies, dummies_at) = count(&item.dummies, 0);
+        let connection = match &item.connection {
+            None if strips > 1 => return Err(source.error(at, label, "connection is missing: series or parallel")),
+            None => prim::Connection::Series,
+            Some(text) => match text.get_ref().as_str() {
+                "series" => prim::Connection::Series,
+                "parallel" => prim::Connection::Parallel,
+                other => return Err(source.error(text.span().start, label, format!("unknown connection '{}': series or parallel", other))),
+            },
+        };
+        let table = if kind == "rppd_strip" { &prim::RPPD } else { &prim::RHIGH };
+        let strip = prim::Strip { table, width: width_nm, length: length_nm, strips, connection, dummies };
+        strip.check().map_err(|error| {
+            let span = match error.key {
+                "width" => width.span().start,
+                "length" => length.span().start,
+                "strips" => where_is(strips_at),
+                _ => where_is(dummies_at),
+            };
+            source.error(span, label, error.message)
+        })?;
+        Params::Strip(strip)
+    };
+    Ok(params)
+}
+
 /// The parameters of a substrate_ring or isolation_ring: the primitives it is drawn around, placed above it.
 fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in_sizes_file: bool, placed: &[Primitive]) -> Result<Params, PlaceError> {
     let sizes = [
@@ -384,7 +508,7 @@ fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in
         ("arrangement", item.arrangement.as_ref().map(|value| value.span().start)),
         ("pattern", item.pattern.as_ref().map(|value| value.span().start)),
     ];
-    if let Some((key, Some(span))) = sizes.iter().find(|(_, span)| span.is_some()) {
+    if let Some((key, Some(span))) = sizes.iter().chain(item.passive_keys().iter()).find(|(_, span)| span.is_some()) {
         return Err(source.error(*span, label, format!("unknown key '{}': a {} has no sizes", key, kind)));
     }
     if in_sizes_file {
@@ -454,6 +578,8 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
         let extra = sized.get(item.name.get_ref());
         let params = if kind == "substrate_ring" || kind == "isolation_ring" {
             ring_params(&source, item, &label, kind, extra.is_some(), &primitives)?
+        } else if matches!(kind, "rppd_strip" | "rhigh_strip" | "cmim_bank") {
+            passive_params(&source, item, &label, kind, extra.is_some())?
         } else if kind == "pair" || kind == "mirror" {
             pair_params(&source, sizes_source.as_ref(), kit, item, &label, kind, extra.map(|value| value.get_ref()))?
         } else {

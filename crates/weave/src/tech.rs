@@ -30,6 +30,18 @@ pub const VIA3: Layer = layer("Via3", 49, 0);
 pub const METAL4: Layer = layer("Metal4", 50, 0);
 pub const VIA4: Layer = layer("Via4", 66, 0);
 pub const METAL5: Layer = layer("Metal5", 67, 0);
+pub const TOPVIA1: Layer = layer("TopVia1", 125, 0);
+pub const TOPMETAL1: Layer = layer("TopMetal1", 126, 0);
+
+// layers of the poly resistors and the MIM capacitor, as the kit's PCells draw them
+pub const NSD: Layer = layer("nSD", 7, 0);
+pub const SALBLOCK: Layer = layer("SalBlock", 28, 0);
+pub const MIM: Layer = layer("MIM", 36, 0);
+pub const PWELL_BLOCK: Layer = layer("PWell.block", 46, 21);
+pub const HEATRES: Layer = layer("HeatRes", 52, 0);
+pub const EXTBLOCK: Layer = layer("EXTBlock", 111, 0);
+pub const POLYRES: Layer = layer("PolyRes", 128, 0);
+pub const VMIM: Layer = layer("Vmim", 129, 0);
 
 /// Text purpose of a metal: the layer that names nets.
 pub const TEXT_DATATYPE: i16 = 25;
@@ -105,6 +117,14 @@ pub const MN_E: Rule = rule("Mn.e", 240);
 pub const VN_A: Rule = rule("Vn.a", 190);
 pub const VN_B: Rule = rule("Vn.b", 220);
 
+// top metal and its via (TopVia1 joins Metal5 to TopMetal1)
+pub const TM1_A: Rule = rule("TM1.a", 1640);
+pub const TM1_B: Rule = rule("TM1.b", 1640);
+pub const TV1_A: Rule = rule("TV1.a", 420);
+pub const TV1_B: Rule = rule("TV1.b", 420);
+pub const TV1_C: Rule = rule("TV1.c", 100);
+pub const TV1_D: Rule = rule("TV1.d", 420);
+
 // implants
 pub const PSD_A: Rule = rule("pSD.a", 310);
 pub const PSD_B: Rule = rule("pSD.b", 310);
@@ -149,12 +169,14 @@ pub const SOURCE_BUS: Rule = rule("mos_array source bus", 500);
 pub const LU_B: Rule = rule("LU.b", 20000);
 pub const LU_D1: Rule = rule("LU.d1", 6000);
 
-pub const METALS: [Metal; 5] = [
+pub const METALS: [Metal; 6] = [
     Metal { layer: METAL1, level: 1, width: M1_A, space: M1_B, wide_space: M1_E, via_up: Some(VIA1) },
     Metal { layer: METAL2, level: 2, width: MN_A, space: MN_B, wide_space: MN_E, via_up: Some(VIA2) },
     Metal { layer: METAL3, level: 3, width: MN_A, space: MN_B, wide_space: MN_E, via_up: Some(VIA3) },
     Metal { layer: METAL4, level: 4, width: MN_A, space: MN_B, wide_space: MN_E, via_up: Some(VIA4) },
-    Metal { layer: METAL5, level: 5, width: MN_A, space: MN_B, wide_space: MN_E, via_up: None },
+    Metal { layer: METAL5, level: 5, width: MN_A, space: MN_B, wide_space: MN_E, via_up: Some(TOPVIA1) },
+    // TopMetal1 has no wide-line space of its own in the kit's rules; its plain space stands for it
+    Metal { layer: TOPMETAL1, level: 6, width: TM1_A, space: TM1_B, wide_space: TM1_B, via_up: None },
 ];
 
 pub fn metal(name: &str) -> Option<&'static Metal> {
@@ -167,16 +189,20 @@ pub fn metal_of(layer: Layer) -> Option<&'static Metal> {
 
 /// Size, space and enclosures of the cut above a metal level.
 pub fn via_rules(level: u8) -> (Rule, Rule, Rule, Rule) {
-    if level == 1 {
-        (V1_A, V1_B, V1_C, V1_C1)
-    } else {
-        (VN_A, VN_B, rule("Vn.c", 5), rule("Vn.c1", 50))
+    match level {
+        1 => (V1_A, V1_B, V1_C, V1_C1),
+        5 => (TV1_A, TV1_B, TV1_C, TV1_C),
+        _ => (VN_A, VN_B, rule("Vn.c", 5), rule("Vn.c1", 50)),
     }
 }
 
-/// Enclosure of a cut from below by the metal above it.
-pub fn via_cover_above() -> (Rule, Rule) {
-    (rule("Mn.c", 5), MN_C1)
+/// Enclosure of a cut from below by the metal above it: TopMetal1 over TopVia1, Mn over the other cuts.
+pub fn via_cover_above(level: u8) -> (Rule, Rule) {
+    if level == 5 {
+        (TV1_D, TV1_D)
+    } else {
+        (rule("Mn.c", 5), MN_C1)
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

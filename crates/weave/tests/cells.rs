@@ -39,8 +39,8 @@ fn body(text: &str) -> Vec<&str> {
 
 #[test]
 fn netlists_equal_the_second_netlister() {
-    // tests/cases/make_expected_netlist.py writes these from sizing/mos.py
-    for cell in ["prim_isonmos", "prim_pair_id", "prim_pair_cc", "prim_mirror_p"] {
+    // tests/cases/make_expected_netlist.py writes these from sizing/mos.py, sizing/resistor.py and sizing/mim.py
+    for cell in ["prim_isonmos", "prim_pair_id", "prim_pair_cc", "prim_mirror_p", "prim_rhigh_10k", "prim_rppd_1k", "prim_cmim_2p"] {
         let folder = build(cell, "netlist");
         let written = std::fs::read_to_string(folder.join(format!("{}.spice", cell))).unwrap();
         let expected = std::fs::read_to_string(root().join(format!("tests/cases/{}.expected.spice", cell))).unwrap();

@@ -229,3 +229,43 @@ fn pair_keys_and_sizes_it_refuses() {
     refused("pair_width_odd", "pair_width_odd.toml", 9, "primitive m1", "finger_width 2.005 um is off the 10 nm grid");
     refused("mirror_interdigitated", "mirror_interdigitated.toml", 13, "primitive m1", "unknown arrangement 'interdigitated': a mirror is common_centroid");
 }
+
+#[test]
+fn strips_and_banks_at_the_kit_limits_build() {
+    for case in ["rppd_ok", "rhigh_ok", "bank_ok"] {
+        let folder = built(case);
+        assert!(folder.join(format!("case_{}.gds", case)).exists(), "{}", case);
+    }
+}
+
+#[test]
+fn strip_narrower_than_the_kit() {
+    refused("rppd_narrow", "rppd_narrow.toml", 8, "primitive r1", "width 0.495 um is below the kit's minimum rppd_minW (0.5 um)");
+    refused("rhigh_narrow", "rhigh_narrow.toml", 8, "primitive r1", "width 0.495 um is below the kit's minimum rhigh_minW (0.5 um)");
+    refused("rhigh_short", "rhigh_short.toml", 9, "primitive r1", "length 0.955 um is below the kit's minimum rhigh_minL (0.96 um)");
+}
+
+#[test]
+fn strip_length_off_the_grid() {
+    refused("rppd_off_grid", "rppd_off_grid.toml", 9, "primitive r1", "length 3.5025 um is off the 5 nm grid");
+}
+
+#[test]
+fn strip_keys_it_refuses() {
+    refused("rppd_no_connection", "rppd_no_connection.toml", 6, "primitive r1", "connection is missing: series or parallel");
+    refused("rppd_fingers", "rppd_fingers.toml", 13, "primitive r1", "unknown key 'fingers': a resistor strip has no such key");
+}
+
+#[test]
+fn bank_with_no_units() {
+    refused("bank_no_rows", "bank_no_rows.toml", 10, "primitive c1", "rows 0 leaves the bank with no unit");
+    refused("bank_no_columns", "bank_no_columns.toml", 11, "primitive c1", "columns 0 leaves the bank with no unit");
+}
+
+#[test]
+fn bank_unit_outside_the_kit() {
+    refused("bank_small", "bank_small.toml", 8, "primitive c1", "width 6.995 um is below the kit's smallest MIM unit, rfcmim_minLW (7 um)");
+    refused("bank_large", "bank_large.toml", 8, "primitive c1", "above the kit's largest MIM area, 5625 um2");
+    refused("bank_off_grid", "bank_off_grid.toml", 8, "primitive c1", "width 10.0025 um is off the 5 nm grid");
+    refused("bank_dummies", "bank_dummies.toml", 12, "primitive c1", "unknown key 'dummies': a cmim_bank draws no dummy units yet");
+}

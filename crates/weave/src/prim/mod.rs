@@ -3,9 +3,11 @@
 
 pub mod isolated_nmos;
 pub mod isolation_ring;
+pub mod mim_bank;
 pub mod mos_array;
 pub mod pair;
 pub mod ring;
+pub mod strip;
 pub mod substrate_ring;
 
 use crate::geom::{bounds, Pin, Rect, Shape};
@@ -14,8 +16,10 @@ use crate::tech::*;
 
 pub use isolated_nmos::IsolatedNmos;
 pub use isolation_ring::IsolationRing;
+pub use mim_bank::MimBank;
 pub use mos_array::MosArray;
 pub use pair::{Arrangement, Letter, Pair};
+pub use strip::{Connection, Strip, RHIGH, RPPD};
 pub use substrate_ring::SubstrateRing;
 
 /// A drawn primitive with its outline. A placed primitive is drawn in its own frame with the outline's lower
@@ -58,16 +62,21 @@ pub enum Params {
     SubstrateRing(SubstrateRing),
     IsolationRing(IsolationRing),
     Pair(Pair),
+    Strip(Strip),
+    MimBank(MimBank),
 }
 
 /// The kinds that a placement file names, with their pins.
-pub const KINDS: [(&str, &[&str]); 6] = [
+pub const KINDS: [(&str, &[&str]); 9] = [
     ("mos_array", &mos_array::PINS),
     ("isolated_nmos", &isolated_nmos::PINS),
     ("substrate_ring", &ring::PINS),
     ("isolation_ring", &ring::PINS),
     ("pair", &pair::PAIR_PINS),
     ("mirror", &pair::MIRROR_PINS),
+    ("rppd_strip", &strip::PINS),
+    ("rhigh_strip", &strip::PINS),
+    ("cmim_bank", &mim_bank::PINS),
 ];
 
 pub fn pins_of(kind: &str) -> Option<&'static [&'static str]> {
@@ -82,6 +91,8 @@ impl Params {
             Params::SubstrateRing(_) => "substrate_ring",
             Params::IsolationRing(_) => "isolation_ring",
             Params::Pair(pair) => pair.kind(),
+            Params::Strip(strip) => strip.kind(),
+            Params::MimBank(_) => "cmim_bank",
         }
     }
 
@@ -95,6 +106,8 @@ impl Params {
             Params::MosArray(array) => array.check(),
             Params::IsolatedNmos(array) => array.check(),
             Params::Pair(pair) => pair.check(),
+            Params::Strip(strip) => strip.check(),
+            Params::MimBank(bank) => bank.check(),
             _ => Ok(()),
         }
     }
@@ -114,6 +127,8 @@ impl Params {
             Params::MosArray(array) => Some(array.draw()),
             Params::IsolatedNmos(array) => Some(array.draw()),
             Params::Pair(pair) => Some(pair.draw()),
+            Params::Strip(strip) => Some(strip.draw()),
+            Params::MimBank(bank) => Some(bank.draw()),
             _ => None,
         }
     }
@@ -172,6 +187,25 @@ impl Builder {
             self.add(layer, cut, None);
         }
         count as usize
+    }
+
+    /// Squares of `size`, `space` apart, in rows and columns centred in `rect`, at least `margin` inside it.
+    pub fn cut_array(&mut self, layer: Layer, rect: Rect, size: i64, space: i64, margin: i64) -> usize {
+        let inner = rect.grow(-margin);
+        if inner.width() < size || inner.height() < size {
+            return 0;
+        }
+        let pitch = size + space;
+        let (columns, rows) = ((inner.width() - size) / pitch + 1, (inner.height() - size) / pitch + 1);
+        let x0 = inner.x0 + (inner.width() - (columns * pitch - space)) / 2 / GRID * GRID;
+        let y0 = inner.y0 + (inner.height() - (rows * pitch - space)) / 2 / GRID * GRID;
+        for column in 0..columns {
+            for row in 0..rows {
+                let (x, y) = (x0 + column * pitch, y0 + row * pitch);
+                self.add(layer, Rect::new(x, y, x + size, y + size), None);
+            }
+        }
+        (columns * rows) as usize
     }
 
     pub fn ring_layer(&mut self, layer: Layer, outer: Rect, width: i64) {
