@@ -4,15 +4,22 @@ The deck is the kit's run_lvs.py in deep mode, run with --net_only (extraction w
 --no_simplify (so that every finger stays a device of its own) and --top_lvl_pins. Every MOS device on each
 side becomes fingers, each with its model, width, length, gate net, body net and the pair of diffusion nets;
 the two sides must hold the same fingers the same number of times, so W, L and the finger count of every device
-agree exactly, and a device on one side only fails. Nets are matched by name: the deck names a net by its
-label, joining two labels of one net with '|', and weave labels every port. Every net of the cells built so
-far is a port; a net without a label gets a name such as $5 from the deck and then fails to match.
+agree exactly, and a device on one side only fails. A resistor (rppd, rhigh) or MIM unit (cap_rfcmim, which the
+deck names rfcmim) is one device with its model, w, l, bends or feed width, the nets of its two ends and its
+substrate net, and is held to the same exact agreement. Nets are matched by name: the deck names a net by its
+label, joining two labels of one net with '|', and weave labels every port. A net of the own netlist that is
+no port (the middle of two strips in series) has no label, so the deck names it $N: such nets are matched to
+the extraction's unlabelled nets by the devices on them, one to one.
+
+The deck drops every device whose terminals all lie on one net (a dummy strip with both heads and its
+substrate on sub) before it writes its netlist, whatever the options, so such devices are left out on both
+sides and named in a note; checks/dummies.py holds the dummy strips in the layout.
 
 For each isolated_nmos of the placement file the body must be its own net: the extracted body of its devices
 is the net labelled with its `b` and holds no label of its `sub`.
 
-The check fails on a deck run that does not end, exits with an error or writes no netlist, and on any line of
-either netlist that it cannot read.
+The check fails on a deck run that does not end, exits with an error or writes no netlist, on a device that
+the deck's log says it could not extract, and on any line of either netlist that it cannot read.
 
 Usage: python -m checks.kit_lvs CELL...   (reads build/CELL/CELL.gds, build/CELL/CELL.spice and
 cells/CELL/place.toml; the deck's run folder is build/checks/kit_lvs/CELL)
@@ -28,6 +35,15 @@ from pathlib import Path
 from checks.layout import CheckError, gds_path, kit_root, main, read_place
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# kit models of the passive devices, with the element letters that may carry each
+PASSIVE_MODELS = {"rppd": "RX", "rhigh": "RX", "cap_rfcmim": "CX"}
+RESISTOR_MODELS = ("rppd", "rhigh")
+# the deck's device names that differ from the kit's model names
+DECK_NAMES = {"rfcmim": "cap_rfcmim"}
+# what the deck's extractors log when a device marker holds a device they cannot build
+COMPLAINTS = ("No. of ports exist", "don't touch device marker", "doesn't exist, please recheck", "are invalid")
+# a bound on the ways to pair the own netlist's unlabelled nets with the extraction's
+MATCH_TRIES = 10000
 # a hang guard only: the deck takes about 4 s on a primitive
 DECK_TIMEOUT_S = 900
 
@@ -36,6 +52,8 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?
 
 Device = namedtuple("Device", "name model nets params")
 Finger = namedtuple("Finger", "model w l gate body diffusions")
+# ends in order (top, bottom) for a MIM unit, sorted for a resistor; extra holds (name, value) pairs
+Unit = namedtuple("Unit", "model w l ends sub extra")
 
 
 def run_deck():
@@ -78,6 +96,19 @@ def extract(gds, topcell, run_dir):
     return netlist.read_text()
 
 
+def complaints(gds, run_dir):
+    """Lines of the deck's log, after their time stamp, in which an extractor says it left a device out."""
+    log = Path(run_dir) / f"{Path(gds).stem}.log"
+    if not log.is_file():
+        raise CheckError(f"the kit deck wrote no log {log}")
+    found = []
+    for line in log.read_text(errors="replace").splitlines():
+        text = line.split(") : ", 1)[-1].strip()
+        if any(mark in text for mark in COMPLAINTS):
+            found.append(text)
+    return found
+
+
 def number(text):
     """A SPICE value such as 2u, 0.13u or 1e-20."""
     match = NUMBER.match(text)
@@ -105,7 +136,8 @@ def logical_lines(text):
 
 
 def parse(text, cell, others=None):
-    """The devices of subcircuit cell in a SPICE netlist: MOS lines of the deck (M) and instances of kit models (X).
+    """The devices of subcircuit cell in a SPICE netlist: MOS (M), resistor (R) and capacitor (C) lines of the
+    deck and instances of kit models (X).
 
     Any other element fails, unless a list is given as others: then its fields are added to that list.
     """
@@ -129,7 +161,7 @@ def parse(text, cell, others=None):
             continue
         if head in (".end", ".global") or not inside:
             continue
-        if others is not None and not is_mos(fields):
+        if others is not None and model_of(fields) is None:
             others.append(fields)
             continue
         devices.append(device(fields, line_number))
@@ -140,22 +172,48 @@ def parse(text, cell, others=None):
     return devices
 
 
-def is_mos(fields):
-    return fields[0][0].upper() in "MX" and any(field in MOS_MODELS for field in fields[1:])
+def holds(text, cell):
+    """True when a netlist opens subcircuit cell."""
+    return any(line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell] for _, line in logical_lines(text))
+
+
+def ports(text, cell):
+    """The port names of subcircuit cell."""
+    for _, line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            return [field.replace("\\", "") for field in fields[2:] if "=" not in field]
+    raise CheckError(f"subcircuit {cell} is missing")
+
+
+def model_of(fields):
+    """The kit model of an element the check reads, or None."""
+    positional = [field for field in fields[1:] if "=" not in field]
+    if not positional:
+        return None
+    model = DECK_NAMES.get(positional[-1].lower(), positional[-1])
+    return model if model in MOS_MODELS or model in PASSIVE_MODELS else None
 
 
 def device(fields, line_number):
-    """One MOS element: M name d g s b model params, or X name d g s b model params."""
+    """One element: M or X name d g s b model params for a MOS, R, C or X name a b sub model params for a
+    resistor or MIM unit."""
     name = fields[0]
-    if name[0].upper() not in "MX":
-        raise CheckError(f"line {line_number}: {name}: the agreement check reads MOS devices only")
     positional = [field for field in fields[1:] if "=" not in field]
     named = [field for field in fields[1:] if "=" in field]
-    if len(positional) != 5 or fields[1 : 1 + len(positional)] != positional:
-        raise CheckError(f"line {line_number}: {name}: expected four nets and a model before the parameters")
-    model = positional[4]
-    if model not in MOS_MODELS:
-        raise CheckError(f"line {line_number}: {name}: model {model} is not one the agreement check reads")
+    model = model_of(fields)
+    if model is None and name[0].upper() not in "MX":
+        raise CheckError(f"line {line_number}: {name}: the agreement check reads MOS, resistor and MIM devices only")
+    if model in PASSIVE_MODELS:
+        letters, terminals, count = PASSIVE_MODELS[model], 3, "three"
+    else:
+        letters, terminals, count = "MX", 4, "four"
+    if len(positional) != terminals + 1 or fields[1 : 1 + len(positional)] != positional:
+        raise CheckError(f"line {line_number}: {name}: expected {count} nets and a model before the parameters")
+    if model is None:
+        raise CheckError(f"line {line_number}: {name}: model {positional[-1]} is not one the agreement check reads")
+    if name[0].upper() not in letters:
+        raise CheckError(f"line {line_number}: {name}: a {model} is no {name[0]} element")
     params = {}
     for field in named:
         key, _, value = field.partition("=")
@@ -165,7 +223,7 @@ def device(fields, line_number):
     for key in ("w", "l"):
         if key not in params:
             raise CheckError(f"line {line_number}: {name}: no {key}")
-    nets = tuple(net.replace("\\", "") for net in positional[:4])
+    nets = tuple(net.replace("\\", "") for net in positional[:terminals])
     return Device(name, model, nets, params)
 
 
@@ -180,6 +238,8 @@ def fingers(devices):
     """Counts of fingers: each device of ng fingers and multiplier m gives ng * m fingers of width w / ng."""
     counts = Counter()
     for item in devices:
+        if item.model not in MOS_MODELS:
+            continue
         ng = round(number(item.params.get("ng", item.params.get("nf", "1"))))
         m = round(number(item.params.get("m", "1")))
         if ng < 1 or m < 1:
@@ -193,25 +253,144 @@ def fingers(devices):
     return counts
 
 
-def describe(finger):
-    diffusions = "/".join(finger.diffusions)
+def units(devices):
+    """Counts of resistors and MIM units, each device of multiplier m counting m times."""
+    counts = Counter()
+    for item in devices:
+        if item.model not in PASSIVE_MODELS:
+            continue
+        m = round(number(item.params.get("m", "1")))
+        if m < 1:
+            raise CheckError(f"{item.name}: m {m} must be at least 1")
+        first, second, substrate = item.nets
+        if item.model in RESISTOR_MODELS:
+            ends = tuple(sorted((first, second)))
+            extra = (("b", round(number(item.params.get("b", "0")))),)
+        else:
+            if "wfeed" not in item.params:
+                raise CheckError(f"{item.name}: no wfeed")
+            ends = (first, second)
+            extra = (("wfeed", nanometres(item.params["wfeed"])),)
+        key = Unit(item.model, nanometres(item.params["w"]), nanometres(item.params["l"]), ends, substrate, extra)
+        counts[key] += m
+    return counts
+
+
+def keys(devices):
+    return fingers(devices) + units(devices)
+
+
+def describe(key):
+    if isinstance(key, Unit):
+        if key.model in RESISTOR_MODELS:
+            ends = "ends " + "/".join(key.ends)
+        else:
+            ends = f"top {key.ends[0]}, bottom {key.ends[1]}"
+        extra = ", ".join(f"{name} {value / 1000:g} um" if name == "wfeed" else f"{name} {value}" for name, value in key.extra)
+        return f"{key.model} w {key.w / 1000:g} um l {key.l / 1000:g} um, {ends}, substrate {key.sub}, {extra}"
+    diffusions = "/".join(key.diffusions)
     return (
-        f"{finger.model} w {finger.w / 1000:g} um l {finger.l / 1000:g} um, gate {finger.gate}, body {finger.body}, "
+        f"{key.model} w {key.w / 1000:g} um l {key.l / 1000:g} um, gate {key.gate}, body {key.body}, "
         f"diffusions {diffusions}"
     )
 
 
-def compare(own_text, extracted_text, cell, place):
-    """Differences between the own netlist and the deck's extraction, as lines; none when they agree."""
+def shorted(devices):
+    """The devices whose terminals all lie on one net, which the deck purges, and the others."""
+    gone = [item for item in devices if len(set(item.nets)) == 1]
+    return gone, [item for item in devices if len(set(item.nets)) > 1]
+
+
+def renamed(devices, mapping):
+    return [item._replace(nets=tuple(mapping.get(net, net) for net in item.nets)) for item in devices]
+
+
+def blind(counts):
+    """Keys with their sizes dropped, so that only models and nets are left."""
+    found = Counter()
+    for key, number in counts.items():
+        found[key._replace(w=0, l=0, extra=()) if isinstance(key, Unit) else key._replace(w=0, l=0)] += number
+    return found
+
+
+def signature(devices, net, hidden, loose):
+    """The devices on a net, as keys with the net named * and the nets of hidden named ?."""
+    names = {other: "?" for other in hidden}
+    names[net] = "*"
+    found = keys(renamed([item for item in devices if net in item.nets], names))
+    return blind(found) if loose else found
+
+
+def match_unlabelled(own, extracted, port_names, loose=False):
+    """A map from each own net that is no port to an unlabelled net of the extraction ($N), chosen so that both
+    sides hold the same devices, or with loose, the same devices but for their sizes. Returns the map and
+    whether it was found; when none is, the first map that pairs nets of like devices, or an empty one."""
+    inner = sorted({net for item in own for net in item.nets if net not in port_names})
+    if not inner:
+        return {}, True
+    free = sorted({net for item in extracted for net in item.nets if net.startswith("$")})
+    own_signs = {net: signature(own, net, inner, loose) for net in inner}
+    free_signs = {net: signature(extracted, net, free, loose) for net in free}
+    candidates = {net: [other for other in free if free_signs[other] == own_signs[net]] for net in inner}
+    order = sorted(inner, key=lambda net: len(candidates[net]))
+    wanted = blind(keys(extracted)) if loose else keys(extracted)
+    first = None
+    tries = 0
+
+    def search(index, mapping):
+        nonlocal first, tries
+        if index == len(order):
+            tries += 1
+            if tries > MATCH_TRIES:
+                raise CheckError(f"more than {MATCH_TRIES} ways to pair the own netlist's unlabelled nets with the extraction's")
+            if first is None:
+                first = dict(mapping)
+            held = keys(renamed(own, mapping))
+            return dict(mapping) if (blind(held) if loose else held) == wanted else None
+        net = order[index]
+        for other in candidates[net]:
+            if other in mapping.values():
+                continue
+            mapping[net] = other
+            found = search(index + 1, mapping)
+            del mapping[net]
+            if found is not None:
+                return found
+        return None
+
+    found = search(0, {})
+    if found is not None:
+        return found, True
+    return first or {}, False
+
+
+def compare(own_text, extracted_text, cell, place, notes=None):
+    """Differences between the own netlist and the deck's extraction, as lines; none when they agree.
+
+    With a list as notes, lines of record are added to it: the devices left out and the nets paired by their
+    devices.
+    """
     own = parse(own_text, cell)
     extracted = parse(extracted_text, cell)
+    own_gone, own = shorted(own)
+    extracted_gone, extracted = shorted(extracted)
+    port_names = ports(own_text, cell)
+    mapping, paired = match_unlabelled(own, extracted, port_names)
+    if not paired:
+        # devices that differ in size only still pair their nets, so that the lines below name them
+        mapping, paired = match_unlabelled(own, extracted, port_names, loose=True)
     problems = []
-    own_fingers = fingers(own)
-    extracted_fingers = fingers(extracted)
-    for key in sorted(set(own_fingers) | set(extracted_fingers)):
-        mine, theirs = own_fingers[key], extracted_fingers[key]
+    if not paired:
+        inner = sorted({net for item in own for net in item.nets if net not in port_names})
+        problems.append(f"the own netlist's unlabelled net(s) {', '.join(inner)} pair with no unlabelled nets of the extraction")
+    own = renamed(own, mapping)
+    own_keys = keys(own)
+    extracted_keys = keys(extracted)
+    for key in sorted(set(own_keys) | set(extracted_keys), key=lambda key: (type(key).__name__, key)):
+        mine, theirs = own_keys[key], extracted_keys[key]
         if mine != theirs:
-            problems.append(f"{mine} finger(s) in the own netlist and {theirs} in the extraction: {describe(key)}")
+            what = "finger(s)" if isinstance(key, Finger) else "device(s)"
+            problems.append(f"{mine} {what} in the own netlist and {theirs} in the extraction: {describe(key)}")
     joined = sorted({net for item in extracted for net in item.nets if "|" in net})
     for net in joined:
         problems.append(f"the extraction joins the labels {', '.join(net.split('|'))} into one net")
@@ -222,19 +401,46 @@ def compare(own_text, extracted_text, cell, place):
         if body is None or substrate is None:
             raise CheckError(f"isolated_nmos {primitive['name']} names no b or sub net")
         prefix = f"X{primitive['name']}"
-        mine = [item for item in own if item.name == prefix or item.name.startswith(prefix + "_")]
+        mine = [item for item in own + own_gone if item.name == prefix or item.name.startswith(prefix + "_")]
         if not mine:
             problems.append(f"the own netlist has no device of isolated_nmos {primitive['name']}")
         for item in mine:
             if item.nets[3] != body:
                 problems.append(f"the own netlist puts the body of {item.name} on {item.nets[3]}, not on its own net {body}")
-        bodies = {item.nets[3] for item in extracted}
+        bodies = {item.nets[3] for item in extracted if item.model in MOS_MODELS}
         if body not in bodies:
             problems.append(f"no extracted device has its body on {body}, the isolated body of {primitive['name']}")
         for net in sorted(bodies):
             if substrate in net.split("|"):
                 problems.append(f"an extracted body is on {net}, the substrate net {substrate} of {primitive['name']}")
+    if notes is not None:
+        for side, gone in (("own netlist", own_gone), ("extraction", extracted_gone)):
+            if gone:
+                names = ", ".join(f"{item.name} ({item.model} on {item.nets[0]})" for item in gone)
+                notes.append(
+                    f"left out of the {side}, because the deck purges a device whose terminals all lie on one net: {names}"
+                )
+        for net, other in sorted(mapping.items()):
+            notes.append(f"the own net {net}, no port, is the extraction's unlabelled {other}")
     return problems
+
+
+def agreed(devices):
+    """The line of a cell whose extraction agrees: what it holds and what agrees."""
+    counts = keys(devices)
+    parts = []
+    held = ["model", "W", "L"]
+    total = sum(count for key, count in counts.items() if isinstance(key, Finger))
+    if total:
+        parts.append(f"{total} extracted fingers")
+    for model in PASSIVE_MODELS:
+        total = sum(count for key, count in counts.items() if isinstance(key, Unit) and key.model == model)
+        if total:
+            parts.append(f"{total} extracted {model} devices")
+            extra = "bends" if model in RESISTOR_MODELS else "feed width"
+            if extra not in held:
+                held.append(extra)
+    return f"{' and '.join(parts)} agree with the own netlist in {', '.join(held)}, nets and count"
 
 
 def check_cell(report, cell, build="build"):
@@ -242,14 +448,23 @@ def check_cell(report, cell, build="build"):
     own_path = Path(build) / cell / f"{cell}.spice"
     if not own_path.is_file():
         raise CheckError(f"{own_path}: no such file")
-    extracted = extract(gds_path(cell, build), cell, Path(build) / "checks" / "kit_lvs" / cell)
-    problems = compare(own_path.read_text(), extracted, cell, place)
+    gds = gds_path(cell, build)
+    run_dir = Path(build) / "checks" / "kit_lvs" / cell
+    extracted = extract(gds, cell, run_dir)
+    for line in complaints(gds, run_dir):
+        report.fail(cell, f"the kit deck left a device out and logged: {line}")
+    if not holds(extracted, cell):
+        report.fail(cell, f"the deck's netlist holds no subcircuit {cell}: it extracted no device, and it drops a circuit without one")
+        return
+    notes = []
+    problems = compare(own_path.read_text(), extracted, cell, place, notes)
     for problem in problems:
         report.fail(cell, problem)
-    if not problems:
-        counts = fingers(parse(extracted, cell))
-        total = sum(counts.values())
-        report.ok(cell, f"{total} extracted fingers agree with the own netlist in model, W, L, nets and count")
+    if not problems and not report.failed:
+        _, devices = shorted(parse(extracted, cell))
+        report.ok(cell, agreed(devices))
+    for note in notes:
+        report.note(cell, note)
 
 
 if __name__ == "__main__":

@@ -22,13 +22,19 @@ LAYERS = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
+    "MIM": (36, 0),
     "PWell.block": (46, 21),
     "Metal4": (50, 0),
+    "HeatRes": (52, 0),
     "Metal5": (67, 0),
+    "EXTBlock": (111, 0),
     "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
     "TopMetal2": (134, 0),
 }
 
@@ -37,6 +43,9 @@ MOS_KINDS = ("mos_array", "isolated_nmos", "pair", "mirror")
 PAIRED_KINDS = ("pair", "mirror")
 # net keys of the gate and drain of each device of a pair or mirror
 DEVICE_NETS = {"pair": {"A": ("ga", "da"), "B": ("gb", "db")}, "mirror": {"A": ("g", "g"), "B": ("g", "d")}}
+# resistor strip kinds and the kit model of each strip
+STRIP_MODELS = {"rppd_strip": "rppd", "rhigh_strip": "rhigh"}
+BANK_KIND = "cmim_bank"
 
 
 class CheckError(Exception):
@@ -143,6 +152,32 @@ def device_fingers(primitive):
     """Fingers of A and of B of a pair or mirror, two to a unit over all rows."""
     rows = pattern_rows(primitive)
     return {letter: 2 * sum(row.count(letter) for row in rows) for letter in "AB"}
+
+
+def count(primitive, key, least=1):
+    """A whole-number key of a primitive, at least least."""
+    value = primitive.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CheckError(f"primitive {primitive['name']}: {key} {value!r} is not a count of at least {least}")
+    return value
+
+
+def size(primitive):
+    """(width, length) in um of a strip or of a bank's unit."""
+    found = []
+    for key in ("width", "length"):
+        value = primitive.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CheckError(f"primitive {primitive['name']}: {key} {value!r} is not a length in um")
+        found.append(float(value))
+    return tuple(found)
+
+
+def net_of(primitive, key):
+    nets = primitive["nets"]
+    if not isinstance(nets, dict) or not isinstance(nets.get(key), str):
+        raise CheckError(f"primitive {primitive['name']} names no {key} net")
+    return nets[key]
 
 
 def gds_path(cell, build="build"):

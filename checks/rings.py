@@ -13,9 +13,15 @@ it guards. For each primitive of the placement file:
 - substrate_ring: one more closed P+ ring around the gates.
 - isolation_ring: a closed NWell ring around the gates with a closed P+ ring inside it and a closed N+ tie ring
   in it, and with nbulay = true the nBuLay of an isolated_nmos.
+- rppd_strip or rhigh_strip: a closed P+ tie ring around its resistor bodies (PolyRes), on its `sub` net.
+- cmim_bank: a closed P+ tie ring around each of its MIM units, on its `sub` net. The units share a tie grid, one
+  merged shape with a hole for each unit, and no hole may hold two units, because the kit's LVS deck reads one
+  rfcmim device from each PWell block with its substrate ring.
 
 The P+ rings around gates must number at least those drawn, and the NWell rings that hold gates at least
 those drawn; the NWell rings are taken, smallest first, for the primitives in the order of the placement file.
+The same holds for the tie rings around resistor bodies and around MIM units, and the net of each such ring is
+traced from its Activ through Cont to the Metal1 label of a `sub` net of those primitives.
 
 Usage: python -m checks.rings CELL...   (reads cells/CELL/place.toml and build/CELL/CELL.gds)
 """
@@ -25,9 +31,12 @@ from collections import Counter
 
 import klayout.db as db
 
-from checks.layout import CheckError, Layout, gds_path, main, read_place
+from checks.layout import BANK_KIND, STRIP_MODELS, CheckError, Layout, gds_path, main, net_of, read_place
+from checks.symmetry import Nets
 
 BODY_RING_KINDS = ("mos_array", "pair", "mirror")
+# the tie rings of the passive kinds: the count key, the layer they guard and what its shapes are
+PASSIVE_RINGS = (("P+ strip tie", "PolyRes", "the resistor bodies"), ("P+ bank tie", "MIM", "the MIM units"))
 
 
 def closed_rings(region):
@@ -40,6 +49,15 @@ def closed_rings(region):
         hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
         rings.append((db.Region(polygon), hole, hull))
     return rings
+
+
+def holes(region):
+    """Every hole of every merged polygon of a region, each as (polygon, hole) regions."""
+    found = []
+    for polygon in region.each():
+        for index in range(polygon.holes()):
+            found.append((db.Region(polygon), db.Region(db.Polygon(list(polygon.each_point_hole(index))))))
+    return found
 
 
 def inside(inner, outer):
@@ -65,6 +83,10 @@ def expected_rings(place):
             counts["P+ body"] += 1
         elif kind == "isolation_ring":
             wells.append({"name": primitive["name"], "nbulay": bool(primitive.get("nbulay", False)), "substrate": False})
+        elif kind in STRIP_MODELS:
+            counts["P+ strip tie"] += 1
+        elif kind == BANK_KIND:
+            counts["P+ bank tie"] += 1
         elif kind in BODY_RING_KINDS:
             raise CheckError(f"primitive {primitive['name']}: no ring rule for device {device!r}")
         else:
@@ -77,6 +99,11 @@ def check_rings(report, cell, layout, place):
     expected, wells = expected_rings(place)
     if not expected and not wells:
         raise CheckError(f"placement file of {cell} names no primitive with rings")
+    passive = any(expected[key] for key, _, _ in PASSIVE_RINGS)
+    if passive:
+        check_passive_rings(report, cell, layout, place, expected)
+    if not (expected["P+ body"] or expected["N+ body"] or wells):
+        return
     layout.require("Activ", "GatPoly", "Cont")
     if expected["P+ body"]:
         layout.require("pSD")
@@ -175,6 +202,79 @@ def check_rings(report, cell, layout, place):
             else:
                 report.ok(cell, f"{where}: closed P+ substrate ring around it")
     report.ok(cell, f"NWell rings closed: {len(found)} with one hole around gates, for {len(wells)} drawn")
+
+
+def check_passive_rings(report, cell, layout, place, expected):
+    """The tie rings around resistor bodies and MIM units, each closed and on a sub net of its primitives."""
+    layout.require("Activ", "Cont", "pSD")
+    pplus = (layout.region("Activ") & layout.region("pSD")) - layout.region("NWell")
+    rings = closed_rings(pplus)
+    nets = Nets(layout)
+    for key, layer, what in PASSIVE_RINGS:
+        need = expected[key]
+        if not need:
+            continue
+        layout.require(layer)
+        guarded = layout.region(layer)
+        label = f"P+ tie ring around {what} ({layer})"
+        guarding = [ring for ring in rings if not (guarded & ring[1]).is_empty()]
+        if layer == "MIM":
+            guarding = []
+            shared = False
+            for polygon, hole in holes(pplus):
+                units = (guarded & hole).count()
+                if units > 1:
+                    box = hole.bbox()
+                    report.fail(
+                        cell,
+                        f"{label} not closed around each unit: the hole at ({layout.um(box.left):.3f}, "
+                        f"{layout.um(box.bottom):.3f}) um holds {units} MIM units, and each needs a ring of its own",
+                    )
+                    shared = True
+                elif units == 1:
+                    guarding.append((polygon, hole, hole))
+            if shared:
+                continue
+        loose = guarded - sum((ring[1] for ring in guarding), db.Region())
+        if len(guarding) < need:
+            report.fail(
+                cell,
+                f"{label} not closed: the placement file draws {need}, and {len(guarding)} tie shape(s) have one hole "
+                f"that holds {what}",
+            )
+            continue
+        if not loose.is_empty():
+            box = loose.bbox()
+            report.fail(
+                cell,
+                f"{label} not closed: {layer} at ({layout.um(box.left):.3f}, {layout.um(box.bottom):.3f}) um lies in no "
+                "closed ring (the tie's shape has no single hole around it)",
+            )
+            continue
+        kinds = tuple(STRIP_MODELS) if layer == "PolyRes" else (BANK_KIND,)
+        names = sorted({net_of(primitive, "sub") for primitive in place.get("primitive", []) if primitive["kind"] in kinds})
+        allowed = {nets.net(name): name for name in names}
+        wrong = False
+        for ring, _, hull in guarding:
+            roots = set()
+            for polygon in ring.each():
+                roots |= {nets.root[nets.nodes["Activ"][number]] for number in nets.near("Activ", polygon, touching=False)}
+            strays = [root for root in roots if root not in allowed]
+            if strays:
+                wrong = True
+                box = hull.bbox()
+                found = ", ".join("|".join(nets.names(root)) or "an unlabelled net" for root in strays)
+                report.fail(
+                    cell,
+                    f"{label} at ({layout.um(box.left):.3f}, {layout.um(box.bottom):.3f}) um is on {found}, not on "
+                    f"{' or '.join(names)}",
+                )
+        if not wrong:
+            report.ok(
+                cell,
+                f"{label} closed: every {layer} shape lies in the one hole of a closed tie ring (rings holding them: "
+                f"{len(guarding)}), on net {' or '.join(names)}",
+            )
 
 
 def check_cell(report, cell, build="build"):

@@ -7,6 +7,9 @@
 | M1.f, Mn.f | Metal1 to Metal5 | 10 um | 10 um | 0.6 um |
 | TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
 
+The kit has no wide-line rule for TopMetal1 (its one space rule, TM1.b, holds for every line), so the check
+does not look at TopMetal1 and says so for a cell that has it.
+
 The wide part of a layer is what an opening by half the width leaves (shrink, then grow back): a line of exactly
 the width vanishes, one a grid step wider stays. Every space below the limit between facing edges of the layer
 is found with projection metrics, so the run is the length over which the two edges face each other; a space
@@ -88,6 +91,12 @@ def check_wide_space(report, cell, layout):
             report.note(cell, f"{rule.name}: least space {layout.um(worst.space):.3f} um (limit {rule.space:g} um)")
         else:
             report.ok(cell, f"{rule.name}: {lines} wide part(s) on {', '.join(present)}, no space below {rule.space:g} um over a run above {rule.run:g} um")
+    check_unruled(report, cell, layout)
+
+
+def check_unruled(report, cell, layout):
+    if layout.has("TopMetal1"):
+        report.ok(cell, "TopMetal1: the kit has no wide-line spacing rule for it (TM1.b holds for every line), so it is not looked at")
 
 
 def check_cell(report, cell, build="build"):

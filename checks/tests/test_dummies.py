@@ -1,5 +1,6 @@
 import tomllib
 
+import klayout.db as db
 import pytest
 
 from checks.dummies import check_dummies, expected_patterns
@@ -141,3 +142,89 @@ def test_garbled_pattern_or_dummies_fails(change, says):
 def test_array_without_a_finger_count_fails():
     with pytest.raises(CheckError, match="fingers 0 is not a count"):
         expected_patterns({"name": "m1", "kind": "mos_array", "fingers": 0})
+
+
+@pytest.fixture(scope="module")
+def strips(written):
+    return written("strip_cases")
+
+
+@pytest.mark.parametrize("name", ["strip_ok", "strip_rppd_ok", "strip_turned"])
+def test_strip_row_with_tied_dummies_passes(strips, name):
+    report = run(strips, name)
+    assert not report.failed, report.lines
+    assert any(
+        "r1: a row of 4 PolyRes bodies of 1 x 3 um, 1 dummy strip(s) at each side of 2 strips, every dummy head on sub" in line
+        for line in report.lines
+    ), report.lines
+
+
+def test_head_contacts_are_left_to_the_peer_check(strips):
+    report = run(strips, "strip_ok")
+    assert any("8 Cont shapes on the heads of resistor bodies" in line for line in report.lines), report.lines
+    assert any("ok: 4 Cont shapes, each a 0.16 um square" in line for line in report.lines), report.lines
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("strip_dummy_head_on_p", "r1: dummy 1 on the left at (0.000, 0.000) um: its top head at (0.000, 3.000) um is on p, not on sub"),
+        ("strip_dummy_head_floating", "r1: dummy 1 on the right at (5.700, 0.000) um: its bottom head at (5.700, -0.430) um is on an unlabelled net"),
+        ("strip_dummy_missing", "r1: no row of 4 PolyRes bodies of 1 x 3 um (1 dummy strip(s) at each side of 2 strips); the rows of that size hold 3"),
+        ("strip_on_sub", "r1: the strip at (1.900, 0.000) um has both heads on sub, so it is a dummy in the place of one of its 2 strips"),
+        ("strip_body_outside", "a PolyRes body at (12.000, 0.000) um that no strip primitive places"),
+    ],
+)
+def test_strip_row_fault_fails(strips, name, says):
+    assert failed_with(run(strips, name), says)
+
+
+def test_bank_has_no_dummies(strips):
+    report = run(strips, "bank_ok")
+    assert not report.failed, report.lines
+    assert any("ok: c1: a cmim_bank has no dummies" in line for line in report.lines), report.lines
+
+
+def test_contact_bar_off_a_resistor_head_fails(strips, tmp_path):
+    layout = Layout(strips / "strip_ok.gds", "strip_ok")
+    layout.top.shapes(layout.layout.layer(6, 0)).insert(db.Box(20000, 0, 20860, 160))
+    with open(strips / "strip_ok.toml", "rb") as file:
+        place = tomllib.load(file)
+    report = Report("dummies")
+    check_dummies(report, "strip_ok", layout, place)
+    assert failed_with(report, "Cont at (20.000, 0.000) um is 0.860 x 0.160 um, not a 0.16 um square"), report.lines
+
+
+def test_strip_without_polyres_fails(strips):
+    with pytest.raises(CheckError, match="no shapes on PolyRes"):
+        run(strips, "strip_no_polyres")
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        ({"dummies": -1}, "dummies -1 is not a count of at least 0"),
+        ({"strips": 0}, "strips 0 is not a count of at least 1"),
+        ({"width": "1u"}, "width '1u' is not a length in um"),
+        ({"nets": {"p": "p", "m": "m"}}, "names no sub net"),
+    ],
+)
+def test_garbled_strip_primitive_fails(strips, change, says):
+    with open(strips / "strip_ok.toml", "rb") as file:
+        place = tomllib.load(file)
+    place["primitive"][0].update(change)
+    with pytest.raises(CheckError, match=says):
+        check_dummies(Report("dummies"), "strip_ok", Layout(strips / "strip_ok.gds", "strip_ok"), place)
+
+
+def test_body_with_one_head_fails(strips):
+    layout = Layout(strips / "strip_ok.gds", "strip_ok")
+    shapes = layout.top.shapes(layout.layout.layer(5, 0))
+    kept = db.Region(shapes) - db.Region(db.Box(1900, -430, 2900, 0))
+    shapes.clear()
+    shapes.insert(kept)
+    with open(strips / "strip_ok.toml", "rb") as file:
+        place = tomllib.load(file)
+    report = Report("dummies")
+    check_dummies(report, "strip_ok", layout, place)
+    assert failed_with(report, "r1: the PolyRes body at (1.900, 0.000) um has 1 heads, not 2"), report.lines

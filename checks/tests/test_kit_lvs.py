@@ -1,7 +1,7 @@
 import pytest
 
 from checks import kit_lvs
-from checks.kit_lvs import compare, extract, fingers, number, parse
+from checks.kit_lvs import complaints, compare, extract, fingers, holds, number, parse
 from checks.layout import ROOT, CheckError, read_place
 
 CASES = ROOT / "tests" / "cases" / "checks" / "kit_lvs"
@@ -122,3 +122,122 @@ def test_unset_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CheckError, match="PDK_ROOT is not set"):
         kit_lvs.run_deck()
+
+
+def built(cell):
+    return (ROOT / "build" / cell / f"{cell}.spice").read_text()
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+@pytest.fixture(scope="module")
+def strips_extracted(tmp_path_factory):
+    """The kit deck's extractions of the built prim_rhigh_10k and prim_rppd_1k (make cells builds them)."""
+    folder = tmp_path_factory.mktemp("strips")
+    return {
+        cell: extract(ROOT / "build" / cell / f"{cell}.gds", cell, folder / cell) for cell in ("prim_rhigh_10k", "prim_rppd_1k")
+    }
+
+
+@pytest.mark.parametrize("cell", ["prim_rhigh_10k", "prim_rppd_1k"])
+def test_built_strips_agree_without_their_dummies(strips_extracted, cell):
+    notes = []
+    assert compare(built(cell), strips_extracted[cell], cell, read_place(cell), notes) == []
+    assert any("left out of the own netlist, because the deck purges" in note and "Xr1_dl1" in note and "Xr1_dr1" in note for note in notes)
+
+
+def test_series_middle_net_pairs_with_the_unlabelled_net(strips_extracted):
+    notes = []
+    compare(built("prim_rhigh_10k"), strips_extracted["prim_rhigh_10k"], "prim_rhigh_10k", read_place("prim_rhigh_10k"), notes)
+    assert any(note.startswith("the own net r1_n1, no port, is the extraction's unlabelled $") for note in notes), notes
+
+
+def test_device_lines_in_either_order_agree(strips_extracted):
+    lines = strips_extracted["prim_rhigh_10k"].splitlines()
+    devices = [line for line in lines if line.startswith("R$")]
+    assert len(devices) == 2
+    swapped = []
+    for line in lines:
+        if line == devices[0]:
+            swapped += devices[::-1]
+        elif line not in devices:
+            swapped.append(line)
+    assert compare(built("prim_rhigh_10k"), "\n".join(swapped), "prim_rhigh_10k", read_place("prim_rhigh_10k")) == []
+
+
+def test_deck_cannot_see_dummies(strips_extracted):
+    # the deck purges a device with every terminal on one net, so an own netlist without its dummies agrees too;
+    # checks/dummies.py holds the dummy strips
+    assert compare(case("prim_rhigh_10k_no_dummies.spice"), strips_extracted["prim_rhigh_10k"], "prim_rhigh_10k", read_place("prim_rhigh_10k")) == []
+
+
+@pytest.mark.parametrize(
+    "cell, name, says",
+    [
+        ("prim_rhigh_10k", "length", "1 device(s) in the own netlist and 0 in the extraction: rhigh w 1 um l 3.28 um, ends $"),
+        ("prim_rhigh_10k", "parallel", "2 device(s) in the own netlist and 0 in the extraction: rhigh w 1 um l 3.275 um, ends m/p"),
+        ("prim_rhigh_10k", "split", "the own netlist's unlabelled net(s) r1_n1, r1_n2 pair with no unlabelled nets of the extraction"),
+        ("prim_rhigh_10k", "sub_on_m", "1 device(s) in the own netlist and 0 in the extraction: rhigh w 1 um l 3.275 um, ends p/"),
+        ("prim_rppd_1k", "bends", "1 device(s) in the own netlist and 0 in the extraction: rppd w 1 um l 7.51 um, ends m/p, substrate sub, b 1"),
+    ],
+)
+def test_strip_differences_fail(strips_extracted, cell, name, says):
+    problems = compare(case(f"{cell}_{name}.spice"), strips_extracted[cell], cell, read_place(cell))
+    assert any(says in p for p in problems), problems
+
+
+def test_strip_without_substrate_net_fails(strips_extracted):
+    with pytest.raises(CheckError, match="Xr1_s1: expected three nets and a model before the parameters"):
+        compare(case("prim_rppd_1k_garbled.spice"), strips_extracted["prim_rppd_1k"], "prim_rppd_1k", read_place("prim_rppd_1k"))
+
+
+def test_mim_units_agree_under_the_deck_name():
+    notes = []
+    assert compare(built("prim_cmim_2p"), case("prim_cmim_2p_extracted.cir"), "prim_cmim_2p", read_place("prim_cmim_2p"), notes) == []
+    assert notes == []
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        (("wfeed=2u", "wfeed=2.5u"), "4 device(s) in the own netlist and 0 in the extraction: cap_rfcmim w 18.205 um l 18.205 um, top top, bottom bottom, substrate sub, wfeed 2 um"),
+        (("top bottom sub rfcmim", "bottom top sub rfcmim"), "4 device(s) in the own netlist and 0 in the extraction: cap_rfcmim w 18.205 um l 18.205 um, top top"),
+        (("m=1 wfeed", "m=2 wfeed"), "4 device(s) in the own netlist and 8 in the extraction"),
+    ],
+)
+def test_mim_differences_fail(change, says):
+    extracted = case("prim_cmim_2p_extracted.cir").replace(*change)
+    problems = compare(built("prim_cmim_2p"), extracted, "prim_cmim_2p", read_place("prim_cmim_2p"))
+    assert any(says in p for p in problems), problems
+
+
+def test_mim_without_feed_width_fails():
+    own = built("prim_cmim_2p").replace(" wfeed=2u", "")
+    with pytest.raises(CheckError, match="Xc1_u1: no wfeed"):
+        compare(own, case("prim_cmim_2p_extracted.cir"), "prim_cmim_2p", read_place("prim_cmim_2p"))
+
+
+def test_element_letter_must_fit_the_model():
+    own = built("prim_rppd_1k").replace("Xr1_s1", "Mr1_s1")
+    with pytest.raises(CheckError, match="Mr1_s1: a rppd is no M element"):
+        parse(own, "prim_rppd_1k")
+
+
+def test_deck_complaint_is_read_from_its_log(tmp_path):
+    (tmp_path / "prim_cmim_2p.log").write_text(case("prim_cmim_2p_deck_log.txt"))
+    assert complaints(tmp_path / "prim_cmim_2p.gds", tmp_path) == ["No. of ports exist for rfcmim topmetal is 4, should be 1"]
+    with pytest.raises(CheckError, match="wrote no log"):
+        complaints(tmp_path / "prim_rppd_1k.gds", tmp_path)
+
+
+def test_netlist_without_the_cell_holds_nothing():
+    assert not holds("* Extracted by KLayout with SG13G2 LVS runset\n", "prim_cmim_2p")
+    assert holds(case("prim_cmim_2p_extracted.cir"), "prim_cmim_2p")
+
+
+def test_pairing_of_unlabelled_nets_is_bounded(strips_extracted, monkeypatch):
+    monkeypatch.setattr(kit_lvs, "MATCH_TRIES", 0)
+    with pytest.raises(CheckError, match="more than 0 ways to pair"):
+        compare(built("prim_rhigh_10k"), strips_extracted["prim_rhigh_10k"], "prim_rhigh_10k", read_place("prim_rhigh_10k"))

@@ -79,3 +79,12 @@ def test_missing_activ_fails(cases):
     with pytest.raises(CheckError, match="no shapes on Activ"):
         run(cases, "no_activ")
 
+
+
+@pytest.mark.parametrize("name", ["strip_ok", "bank_ok"])
+def test_resistor_strips_and_mim_units_hold_no_nplus_active(written, name):
+    # nSD over the rhigh heads and bodies lies on poly, not on Activ, so the only Activ is the P+ ring
+    folder = written("strip_cases")
+    report = run(folder, name)
+    assert not report.failed, report.lines
+    assert any("ok: LU.b: no N+ active outside a well" in line for line in report.lines), report.lines

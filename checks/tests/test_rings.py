@@ -84,7 +84,7 @@ def test_placement_without_ring_primitive_fails(cases):
 @pytest.mark.parametrize(
     "primitive, says",
     [
-        ({"name": "r1", "kind": "rppd_strip", "nets": {}}, "no ring rule for kind 'rppd_strip'"),
+        ({"name": "r1", "kind": "nokit_strip", "nets": {}}, "no ring rule for kind 'nokit_strip'"),
         ({"name": "m1", "kind": "mos_array", "device": "nokit_nmos", "nets": {}}, "no ring rule for device 'nokit_nmos'"),
         ({"name": "m1", "kind": "pair", "device": "nokit_nmos", "nets": {}}, "no ring rule for device 'nokit_nmos'"),
         ({"name": "m1", "kind": "mirror", "nets": {}}, "no ring rule for device ''"),
@@ -126,3 +126,62 @@ def test_second_pair_needs_a_second_ring(cases):
     report = Report("rings")
     check_rings(report, "pair_two_rows_closed", Layout(cases / "pair_two_rows_closed.gds"), place)
     assert any("FAIL" in line and "draws 2 around gates, and 1" in line for line in report.lines), report.lines
+
+
+@pytest.fixture(scope="module")
+def strips(written):
+    return written("strip_cases")
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("strip_ok", "P+ tie ring around the resistor bodies (PolyRes) closed: every PolyRes shape lies in the one hole"),
+        ("strip_rppd_ok", "(rings holding them: 1), on net sub"),
+        ("strip_turned", "P+ tie ring around the resistor bodies (PolyRes) closed"),
+        ("bank_ok", "P+ tie ring around the MIM units (MIM) closed: every MIM shape lies in the one hole of a closed tie ring (rings holding them: 4)"),
+    ],
+)
+def test_closed_passive_rings_pass(strips, name, says):
+    report = run(strips, name)
+    assert not report.failed, report.lines
+    assert any(says in line for line in report.lines), report.lines
+
+
+@pytest.mark.parametrize(
+    "name, says",
+    [
+        ("strip_ring_gap", "P+ tie ring around the resistor bodies (PolyRes) not closed: the placement file draws 1, and 0"),
+        ("strip_ring_psd_gap", "P+ tie ring around the resistor bodies (PolyRes) not closed"),
+        ("strip_body_outside", "not closed: PolyRes at (12.000, 0.000) um lies in no closed ring"),
+        ("strip_ring_off_net", "P+ tie ring around the resistor bodies (PolyRes) at (-0.850, -1.260) um is on vss, not on sub"),
+        ("bank_ring_gap", "P+ tie ring around the MIM units (MIM) not closed"),
+        ("bank_shared_hole", "holds 4 MIM units, and each needs a ring of its own"),
+    ],
+)
+def test_opened_passive_rings_fail(strips, name, says):
+    report = run(strips, name)
+    assert report.failed
+    assert any("FAIL" in line and says in line for line in report.lines), report.lines
+
+
+def test_strip_without_polyres_fails(strips):
+    with pytest.raises(CheckError, match="no shapes on PolyRes"):
+        run(strips, "strip_no_polyres")
+
+
+def test_strip_and_bank_draw_one_tie_ring_each():
+    place = {"primitive": [{"name": "r1", "kind": "rhigh_strip", "nets": {}}, {"name": "c1", "kind": "cmim_bank", "nets": {}}]}
+    assert expected_rings(place) == ({"P+ strip tie": 1, "P+ bank tie": 1}, [])
+
+
+def test_strip_ring_without_sub_label_fails(strips):
+    place = run_place(strips, "strip_ok")
+    place["primitive"][0]["nets"]["sub"] = "nosuch"
+    with pytest.raises(CheckError, match="no label nosuch"):
+        check_rings(Report("rings"), "strip_ok", Layout(strips / "strip_ok.gds", "strip_ok"), place)
+
+
+def run_place(folder, name):
+    with (folder / f"{name}.toml").open("rb") as file:
+        return tomllib.load(file)

@@ -127,3 +127,10 @@ def test_cell_without_pair_passes(cases):
     report = run(cases, "array_only")
     assert not report.failed
     assert report.lines == ["symmetry: array_only: ok: no pair or mirror in the placement file, nothing to hold symmetric"]
+
+
+@pytest.mark.parametrize("name", ["strip_ok", "bank_ok"])
+def test_passive_cells_have_nothing_to_hold_symmetric(written, name):
+    report = run(written("strip_cases"), name)
+    assert not report.failed, report.lines
+    assert any("ok: no pair or mirror in the placement file, nothing to hold symmetric" in line for line in report.lines)

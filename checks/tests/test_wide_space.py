@@ -28,6 +28,7 @@ def failures(report, rule):
         ("m5_space_0p235", "Mn.e"),
         ("m1_wide10_0p59", "M1.f"),
         ("m3_wide10_0p59", "Mn.f"),
+        ("m5_wide10_0p59", "Mn.f"),
         ("tm2_space_4p99", "TM2.bR"),
         ("m1_notch", "M1.e"),
     ],
@@ -47,6 +48,7 @@ def test_just_past_fails(cases, name, rule):
         "m2_space_0p245",
         "m2_width_0p39",
         "m1_wide10_0p61",
+        "m5_wide10_0p61",
         "m1_width10_0p59",
         "tm2_space_5p01",
         "tm2_run_50",
@@ -73,3 +75,10 @@ def test_missing_metal1_fails(cases):
     with pytest.raises(CheckError, match="no shapes on Metal1"):
         run(cases, "no_metal1")
 
+
+
+def test_topmetal1_is_said_to_be_unchecked(cases):
+    report = run(cases, "tm1_space_0p5")
+    assert not report.failed, report.lines
+    assert any("ok: TopMetal1: the kit has no wide-line spacing rule for it" in line for line in report.lines), report.lines
+    assert not any("TopMetal1" in line for line in run(cases, "m5_wide10_0p61").lines)

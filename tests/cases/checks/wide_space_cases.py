@@ -31,6 +31,10 @@ def cases():
     yield pair("m1_wide10_0p61", "Metal1", 10.01, 0.61, 10.01, neighbour=1)
     yield pair("m1_width10_0p59", "Metal1", 10.0, 0.59, 10.01, neighbour=1)
     yield pair("m3_wide10_0p59", "Metal3", 10.01, 0.59, 10.01, neighbour=1)
+    yield pair("m5_wide10_0p59", "Metal5", 10.01, 0.59, 10.01, neighbour=1)
+    yield pair("m5_wide10_0p61", "Metal5", 10.01, 0.61, 10.01, neighbour=1)
+    # TopMetal1 has no wide-line rule: two wide lines 0.5 um apart over 20 um are not looked at
+    yield pair("tm1_space_0p5", "TopMetal1", 10.01, 0.5, 20, neighbour=2)
     yield pair("tm2_space_4p99", "TopMetal2", 5.01, 4.99, 50.01, neighbour=2)
     yield pair("tm2_space_5p01", "TopMetal2", 5.01, 5.01, 50.01, neighbour=2)
     yield pair("tm2_run_50", "TopMetal2", 5.01, 4.99, 50.0, neighbour=2)

@@ -7,7 +7,7 @@
 //! cap_rfcmim per unit, top plate first, with its substrate pin on the ring's net, so that the bottom plate's
 //! path to the substrate (the model's Cox, Csub and Rsub) is simulated.
 
-use super::ring::{ring, RingKind};
+use super::ring::{ring, RingKind, TIE};
 use super::{finish, Builder, Drawn, Element, SizeError};
 use crate::geom::{bounds, Rect};
 use crate::netlist::Value;
@@ -26,8 +26,8 @@ pub const MAX_UNITS: i64 = 256;
 const M5_OVER_MIM: i64 = 600;
 /// MIM beyond the TopMetal1 of its top plate (MIM.d, the PCell's via_over)
 const MIM_OVER_TM1: i64 = 360;
-/// Space between neighbouring units' MIM: the TopMetal1 plates MIM.d inside them stay TM1.b apart, rounded up
-pub const UNIT_SPACE: Rule = Rule { name: "TM1.b - 2 x MIM.d", nm: 1000 };
+/// Space between neighbouring units' MIM: each unit's tie ring 3.6 um away, with one tie line between two units
+pub const UNIT_SPACE: Rule = Rule { name: "2 x 3.6 um + tie", nm: 2 * RING_HOLE_OVER_MIM + TIE };
 /// Width of the TopMetal1 straps and feeds: the model's wfeed, as the study writes it
 pub const FEED: i64 = 2000;
 /// PWell block beyond the units, and the tie ring's hole, as the rfcmim PCell draws them
@@ -82,35 +82,57 @@ impl MimBank {
             for column in 0..self.columns {
                 let mim = self.unit(row, column);
                 builder.add(MIM, mim, None);
+                builder.add(PWELL_BLOCK, mim.grow(PWELL_BLOCK_OVER_MIM), None);
                 let plate = mim.grow(-MIM_OVER_TM1);
                 builder.metal(TOPMETAL1, plate, "top");
                 builder.cut_array(VMIM, plate, size.nm, space.nm, tm1_over_via.nm);
-                // straps to the next unit along the row and across the rows, centred on the unit
+                let bottom = mim.grow(M5_OVER_MIM);
+                builder.metal(METAL5, bottom, "bottom");
+
+                // straps to the next unit along the row, and from the first column across the rows; the top
+                // plate's run a quarter of the unit above the centre line and the bottom plate's a quarter below,
+                // so that the two plates' straps never overlap
                 let (cx, cy) = on_grid_centre(mim);
+                let (top_y, bottom_y) = (snap_down(cy + self.width / 4), snap_down(cy - self.width / 4));
+                let (top_x, bottom_x) = (snap_down(cx + self.length / 4), snap_down(cx - self.length / 4));
                 if column + 1 < self.columns {
-                    let next = self.unit(row, column + 1).grow(-MIM_OVER_TM1);
-                    builder.metal(TOPMETAL1, Rect::new(plate.x1, cy - FEED / 2, next.x0, cy + FEED / 2), "top");
+                    let next = self.unit(row, column + 1);
+                    builder.metal(TOPMETAL1, Rect::new(plate.x1, top_y - FEED / 2, next.x0 + MIM_OVER_TM1, top_y + FEED / 2), "top");
+                    builder.metal(METAL5, Rect::new(bottom.x1, bottom_y - FEED / 2, next.x0 - M5_OVER_MIM, bottom_y + FEED / 2), "bottom");
                 }
-                if row + 1 < self.rows {
-                    let next = self.unit(row + 1, column).grow(-MIM_OVER_TM1);
-                    builder.metal(TOPMETAL1, Rect::new(cx - FEED / 2, plate.y1, cx + FEED / 2, next.y0), "top");
+                if row + 1 < self.rows && column == 0 {
+                    let next = self.unit(row + 1, column);
+                    builder.metal(TOPMETAL1, Rect::new(top_x - FEED / 2, plate.y1, top_x + FEED / 2, next.y0 + MIM_OVER_TM1), "top");
+                    builder.metal(METAL5, Rect::new(bottom_x - FEED / 2, bottom.y1, bottom_x + FEED / 2, next.y0 - M5_OVER_MIM), "bottom");
                 }
             }
         }
-        let units = self.unit(0, 0).union(&self.unit(self.rows - 1, self.columns - 1));
-        let bottom = units.grow(M5_OVER_MIM);
-        builder.metal(METAL5, bottom, "bottom");
-        builder.add(PWELL_BLOCK, units.grow(PWELL_BLOCK_OVER_MIM), None);
-        let outer = ring(&mut builder, units.grow(RING_HOLE_OVER_MIM), RingKind::PTie, "sub");
 
-        // feeds from the first unit's row: the top plate's to the left, the bottom plate's to the right, each to
-        // the ring's outer edge, where its pin is
+        // the tie ring around the bank, with a tie line between neighbouring units, so that every unit sits in a
+        // ring of its own 3.6 um away as the PCell's unit does
+        let units = self.unit(0, 0).union(&self.unit(self.rows - 1, self.columns - 1));
+        let hole = units.grow(RING_HOLE_OVER_MIM);
+        let outer = ring(&mut builder, hole, RingKind::PTie, "sub");
+        let columns: Vec<(i64, i64)> =
+            (1..self.columns).map(|column| (self.unit(0, column).x0 - RING_HOLE_OVER_MIM - TIE, self.unit(0, column).x0 - RING_HOLE_OVER_MIM)).collect();
+        let rows: Vec<(i64, i64)> =
+            (1..self.rows).map(|row| (self.unit(row, 0).y0 - RING_HOLE_OVER_MIM - TIE, self.unit(row, 0).y0 - RING_HOLE_OVER_MIM)).collect();
+        for &(x0, x1) in &columns {
+            tie_line(&mut builder, Rect::new(x0, hole.y0, x1, hole.y1), &rows, true);
+        }
+        for &(y0, y1) in &rows {
+            tie_line(&mut builder, Rect::new(hole.x0, y0, hole.x1, y1), &columns, false);
+        }
+
+        // feeds from the first unit's row: the top plate's to the left, the bottom plate's from the last unit of
+        // the row to the right, each to the ring's outer edge, where its pin is
         let first = self.unit(0, 0);
+        let last = self.unit(0, self.columns - 1);
         let (_, cy) = on_grid_centre(first);
         let top_feed = Rect::new(outer.x0, cy - FEED / 2, first.x0 + MIM_OVER_TM1, cy + FEED / 2);
         builder.metal(TOPMETAL1, top_feed, "top");
         builder.pin("top", TOPMETAL1, Rect::new(outer.x0, top_feed.y0, outer.x0 + FEED, top_feed.y1));
-        let bottom_feed = Rect::new(bottom.x1, cy - FEED / 2, outer.x1, cy + FEED / 2);
+        let bottom_feed = Rect::new(last.x1 + M5_OVER_MIM, cy - FEED / 2, outer.x1, cy + FEED / 2);
         builder.metal(METAL5, bottom_feed, "bottom");
         builder.pin("bottom", METAL5, Rect::new(outer.x1 - FEED, bottom_feed.y0, outer.x1, bottom_feed.y1));
         let extent = bounds(builder.shapes.iter().map(|shape| &shape.rect)).expect("a bank draws shapes");
@@ -130,6 +152,27 @@ impl MimBank {
             })
             .collect()
     }
+}
+
+/// A straight tie line inside the bank's ring: Activ, pSD and Metal1 on `sub`, with contacts between the lines
+/// that cross it, which are drawn with their own.
+fn tie_line(builder: &mut Builder, line: Rect, crossings: &[(i64, i64)], vertical: bool) {
+    builder.add(ACTIV, line, None);
+    builder.metal(METAL1, line, "sub");
+    builder.add(PSD, line.grow(PSD_C1.nm), None);
+    let (start, end) = if vertical { (line.y0, line.y1) } else { (line.x0, line.x1) };
+    let mut stops: Vec<(i64, i64)> = crossings.to_vec();
+    stops.push((end, end));
+    let mut from = start;
+    for (low, high) in stops {
+        let piece = if vertical { Rect::new(line.x0, from, line.x1, low) } else { Rect::new(from, line.y0, low, line.y1) };
+        builder.cuts(CONT, piece, CNT_A.nm, CNT_B.nm, CNT_B.nm);
+        from = high;
+    }
+}
+
+fn snap_down(nm: i64) -> i64 {
+    nm.div_euclid(GRID) * GRID
 }
 
 /// The centre of a unit, down to the drawing grid, so that a strap centred on it stays on the grid.
@@ -155,13 +198,21 @@ mod tests {
     }
 
     #[test]
-    fn units_lie_on_one_bottom_plate_and_their_vias_inside_the_mim() {
+    fn every_unit_has_its_own_bottom_plate_and_pwell_block_and_its_vias_inside_the_mim() {
         let drawn = bank(2, 2).draw();
         let mims: Vec<_> = drawn.shapes.iter().filter(|shape| shape.layer == MIM).map(|shape| shape.rect).collect();
         assert_eq!(mims.len(), 4);
-        let plate = drawn.shapes.iter().find(|shape| shape.layer == METAL5 && shape.rect.width() > 30000).unwrap().rect;
+        let blocks: Vec<_> = drawn.shapes.iter().filter(|shape| shape.layer == PWELL_BLOCK).map(|shape| shape.rect).collect();
+        assert_eq!(blocks.len(), 4);
         for mim in &mims {
-            assert!(plate.x0 + M5_OVER_MIM <= mim.x0 && mim.x1 + M5_OVER_MIM <= plate.x1);
+            assert_eq!(blocks.iter().filter(|block| block.overlaps(mim)).count(), 1);
+            let plate = mim.grow(M5_OVER_MIM);
+            assert!(drawn.shapes.iter().any(|shape| shape.layer == METAL5 && shape.rect == plate));
+        }
+        for (index, one) in blocks.iter().enumerate() {
+            for other in &blocks[index + 1..] {
+                assert!(!one.grow(1000).overlaps(other), "PWell blocks closer than 2 um");
+            }
         }
         for via in drawn.shapes.iter().filter(|shape| shape.layer == VMIM) {
             assert!(mims.iter().any(|mim| mim.grow(-MIM_OVER_TM1 - 420).x0 <= via.rect.x0 && via.rect.x1 <= mim.grow(-MIM_OVER_TM1 - 420).x1));

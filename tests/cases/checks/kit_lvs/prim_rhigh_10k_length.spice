@@ -1,0 +1,7 @@
+* case of the kit LVS agreement check: prim_rhigh_10k with strips 5 nm longer than the layout draws
+.subckt prim_rhigh_10k p m sub
+Xr1_dl1 sub sub sub rhigh w=1u l=3.28u b=0
+Xr1_s1 p r1_n1 sub rhigh w=1u l=3.28u b=0
+Xr1_s2 m r1_n1 sub rhigh w=1u l=3.28u b=0
+Xr1_dr1 sub sub sub rhigh w=1u l=3.28u b=0
+.ends prim_rhigh_10k

@@ -27,6 +27,9 @@ Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the k
 | prim_pair_id | pair, interdigitated ABABABAB, 2 x 8 fingers of 2 um sg13_lv_nmos at l 0.13 um | clean, 18 devices | 63.15 |
 | prim_pair_cc | pair, common-centroid ABAB over BABA, 2 x 8 fingers of 2 um sg13_lv_nmos at l 0.13 um | clean, 20 devices | 88.60 |
 | prim_mirror_p | mirror 1:4, BBABB over BBABB, units of 2 fingers of 1 um sg13_lv_pmos at l 1 um, reference 4 and output 16 fingers | clean, 24 devices | 151.87 |
+| prim_rhigh_10k | rhigh_strip, two 1 x 3.275 um strips in series (10 kOhm, the body feed), a dummy strip at each side | clean, 4 devices | 49.53 |
+| prim_rppd_1k | rppd_strip, two 1 x 7.51 um strips in parallel (1 kOhm), a dummy strip at each side | clean, 4 devices | 85.36 |
+| prim_cmim_2p | cmim_bank, 2 x 2 cap_rfcmim units of 18.205 um (2 pF), each over its own PWell block in a substrate tie grid | clean, 4 devices | 2680.1 |
 | lna_cgcs | not built: the study's design is in cells/lna_cgcs/sizes.toml | | |
 
 | row of signoff/primitives.toml | limit | worst figure on the extracted netlist | state |
@@ -71,9 +74,8 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `miss:case:mirror_p_ratio` | listed miss: mirror sigma 1.26% against its 0.33% share |
 | `miss:case:match_sigma_estimate` | listed miss: two 20-sample sigmas outside 20% of the Pelgrom estimate |
 | `miss:case:mirror_p_headroom` | listed miss: the mirror's reference needs 0.617 V at ss, 85 C, above 0.585 V |
-| `unbuilt:primitive:rppd_strip` | not built |
-| `unbuilt:primitive:rhigh_strip` | not built |
-| `unbuilt:primitive:cmim_bank` | not built |
+| `miss:case:cmim_bottom_plate_extracted` | tool: the extraction counts the MIM bottom plate twice, 44.11 against 24.68 fF |
+| `miss:case:cmim_plate_extracted_ff` | tool: the extraction adds 17.75 fF to the MIM plates, 1.02% at ff against 1% |
 | `unbuilt:cell:lna_cgcs` | not built; the study's sizes are in cells/lna_cgcs/sizes.toml |
 | `unbuilt:row:s21` | out of reach at 0.585 V; best -2.75 dB of four attempts, chosen design -3.18 dB (schematic) |
 | `unbuilt:row:s11` | met at schematic level; not measured on the block |

@@ -4,13 +4,13 @@ The specification asks for seven layout checks that the sign-off command does no
 
 | check | module | fails on |
 |---|---|---|
-| kit LVS agreement | checks/kit_lvs.py | any difference in model, finger width, length, nets or finger count between the kit deck's extraction and the own netlist; a device on one side only; the body of an isolated NMOS that is not its own net |
-| PCell peer | checks/pcell_peer.py (draws with checks/pcell_draw.py) | a finger width, length or finger count more than 1% away from that of the same device drawn by the kit's PCell |
-| layout script, rings | checks/rings.py | a body, tie or isolation ring that is not closed around its devices, nBuLay that does not cover the isolated well or reaches past the NWell ring, no closed substrate ring around an isolation ring |
+| kit LVS agreement | checks/kit_lvs.py | any difference in model, finger width, length, nets or finger count between the kit deck's extraction and the own netlist; a resistor strip or MIM unit that differs in model, w, l, bends, wfeed or nets; a device on one side only; the body of an isolated NMOS that is not its own net |
+| PCell peer | checks/pcell_peer.py (draws with checks/pcell_draw.py) | a finger width, length or finger count more than 1% away from that of the same device drawn by the kit's PCell; a resistor strip or MIM unit whose w or l is more than 1% away from the kit's rppd, rhigh or rfcmim PCell, or a strip whose drawing differs from the PCell's on any of its layers |
+| layout script, rings | checks/rings.py | a body, tie or isolation ring that is not closed around its devices, nBuLay that does not cover the isolated well or reaches past the NWell ring, no closed substrate ring around an isolation ring; a tie ring that is not closed around the resistor bodies or around each MIM unit, or is not on `sub` |
 | latch-up ties (LU.b) | checks/latchup.py | N+ active outside a well farther than 20 um from a contacted substrate tie of its own p-region |
 | wide-line spacing | checks/wide_space.py | a space below 0.22 um beside Metal1 wider than 0.3 um, below 0.24 um beside Metal2 to Metal5 wider than 0.39 um (run above 1 um), below 0.6 um where width and run pass 10 um, below 5 um on TopMetal2 (width above 5 um, run above 50 um) |
 | layout script, symmetry | checks/symmetry.py | a pair or mirror whose device fingers or gate and drain wiring do not map as its arrangement requires under a half-turn, or whose devices' centroids are apart |
-| dummies and cuts | checks/dummies.py | an array row whose gate stripes are not its fingers between its dummies at both ends, as the placement file gives them; a contact that is not exactly 0.16 um square or a Via1 that is not exactly 0.19 um square |
+| dummies and cuts | checks/dummies.py | an array row whose gate stripes are not its fingers between its dummies at both ends, as the placement file gives them; a row of resistor strips without its dummy strips at both sides or with a dummy head off `sub`; a contact that is not exactly 0.16 um square (the contact bars of resistor heads are left to the PCell peer) or a Via1 that is not exactly 0.19 um square |
 
 ## Kit LVS agreement
 
@@ -104,9 +104,17 @@ Sign-off LVS drops shorted dummies, so it passes a row that has lost one. The ki
 
 The faults dummy_finger_deleted and contact_narrowed of signoff/primitives.toml plant the other two survivors of the random fault draw (seed 20261223). tests/faults/dummy_deleted.py deletes the gate stripe of prim_pmos's left dummy, and leaves its pad and contact (draw 1). tests/faults/contact_narrowed.py narrows one contact of prim_isonmos's body ring to 0.105 x 0.16 um (draw 14). Both are caught by this check.
 
+## Resistor strips and MIM banks
+
+The kit deck extracts every strip of prim_rhigh_10k and prim_rppd_1k as an rhigh or rppd device, and the check compares model, w, l, bends and nets with the own netlist. The deck purges a device whose terminals all lie on one net, whatever its options, so the dummy strips (all three terminals on `sub`) are left out on both sides and named in a note, and the dummies check proves them by shape and net instead. The node between the two series strips of prim_rhigh_10k carries no label, and the check pairs the own net `r1_n1` with the deck's unlabelled net by the devices on it. The deck reads one rfcmim device from each PWell block region that holds exactly one MIM, takes its wfeed from the Metal5 that crosses the region's edge and its substrate terminal from the region grown by 1 um, which must reach a P+ tie. It extracts the four units of prim_cmim_2p with w and l of 18.205 um and wfeed of 2 um.
+
+The PCell peer of a strip is the kit's rppd or rhigh PCell with the strip's w and l and b = 0. The extracted w and l of every strip must lie within 1% of the peer's, and every strip, dummies included, moved onto the peer, must equal it on PolyRes, HeatRes, GatPoly, Cont, SalBlock, EXTBlock, pSD and nSD. The peer of a MIM unit is the kit's rfcmim PCell with the unit's w and l and wfeed of 2 um, and each unit's MIM shape must equal the peer's. The rings check finds the tie ring around the strips closed, and each MIM unit in a hole of the bank's tie grid of its own.
+
+Result (`make checks`, 2026-12-24): every check passes on the three cells. kit_lvs finds 2 rhigh, 2 rppd and 4 cap_rfcmim devices in agreement, pcell_peer finds every strip equal to its PCell on all eight layers and every unit of the PCell's size, and dummies finds one dummy strip at each side of both strip rows with every dummy head on `sub`.
+
 ## Tests
 
-checks/tests/ holds the tests, 193 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py, dummies_cases.py and symmetry_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
+checks/tests/ holds the tests, 286 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py, dummies_cases.py, symmetry_cases.py and strip_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
 
 - Rings: a closed and an opened ring of each kind, a guarded NMOS (body ring, substrate ring, NWell guard ring without nBuLay) closed and with a gap in its substrate ring, its NWell or its N+ tie, a gap in pSD only, an isolated NMOS with a gap in the NWell ring (the draw's gap), in its N+ tie, in its body ring and in its substrate ring, nBuLay short of the hole and beyond the outer edge, no substrate ring, a GDS without nBuLay or without NWell, an empty cell, a garbled and a missing file, a placement file with no primitive, and primitives for which the check has no ring rule (an unknown kind or device, a pair of an unknown device and a mirror without one). A pair and a mirror each pass with a closed ring around one row and around two rows, and fail with a gap in the ring or with the second row outside it. Placement files give one body ring of the right polarity for a pair or a mirror of either device, and one per primitive, so two pairs in one ring fail.
 - Latch-up: a tie at 19.99 um (passes) and at 20.01 um (fails, reported as 20.010 um), two N+ areas at 15 and 18 um in both orders (worst 18 um), the diagonal case, an uncontacted tie, a tie across an isolation ring (fails) and inside it (4 um), the same ring without nBuLay (the outer tie counts, 9 um), N+ only in NWell, a GDS without Activ, a garbled and a missing file.
@@ -115,3 +123,4 @@ checks/tests/ holds the tests, 193 in all. Their layout cases are written at tes
 - Dummies and cuts: a clean row of 4 fingers with a dummy at each end, a row with the left dummy, the right dummy or a finger missing, a contact of 0.16 um (passes), of 0.155 um and of 0.16 x 0.165 um, a Via1 of 0.2 um, an empty cell, a placement file that names a cell the GDS does not hold, and a garbled file. Two dummies joined by poly fail. A pair row of 4 units with its two straps passes, and so do two pair rows and mirror rows with the reference's strap first or last. A pair row fails with its left or right dummy missing, with an extra dummy and with a finger cut off its strap. A pattern of two rows fails on a GDS of one row, and a pattern of one row fails on a GDS of two. A missing, empty or garbled pattern, a negative or non-numeric dummy count and a finger count of 0 fail.
 - PCell peer: widths 0.95% apart pass and 1.05% apart fail, in both orders, and so does a length 1.5% apart. Finger counts of 7 and 8 fail in both orders. A gate net with no finger fails, and so do an unknown model and an isolated PMOS. A pair is two devices of 8 fingers for the pattern ABAB, BABA, and a mirror of BBABB, BBABB a reference of 4 and an output of 16. Each device is compared with its own fingers only, a finger short on either device fails that device alone, and a mos_array leaves out a finger with `g` on a diffusion that a mirror takes as its reference. A pair device or a mirror reference with no finger fails, and so do a pattern without one of the letters, a garbled pattern, a missing net and an array without a finger count. A drawn PCell extracts to its 8 fingers of 2 um at 0.13 um.
 - Symmetry: an interdigitated pair (as drawn, with its labels swapped and turned by a quarter turn), a common-centroid pair (as drawn, with its labels swapped and moved by 5 nm) and a mirror pass. A finger moved by 5 nm across the row or along its length, a Via1 of A's drain moved by 5 nm, centroids 5 nm apart, one unit swapped, two fingers moved in opposite directions (centroid kept) and a whole cell moved by 1 nm off the grid fail, each with the labels swapped as well, with the same verdict. A missing GDS, a garbled GDS, labels that name no device net, a label on no shape, two device labels on one net, a missing net key and a bad arrangement or pattern fail with an error. A cell without a pair passes with a line saying so.
+- Resistor strips and MIM banks: both built strip cells agree with the deck, and so do their device lines in either order. A strip 3.28 um long, strips in parallel where the layout has them in series, the middle net split in two, the substrate on `m` and one bend each fail, and so do a MIM unit of wfeed 2.5 um, swapped plates and m=2. A strip without a substrate net, a MIM without wfeed, an element letter that does not fit its model, a missing deck log and an empty deck netlist fail with an error. The PCell peer passes upright, rppd and quarter-turned rows, and fails on a pSD 5 nm wide, a contact bar 5 nm short, a missing SalBlock, an rhigh strip against the rppd peer, a body count of 3 or 5 and a MIM unit 5 nm wide. The rings check passes a closed strip ring and a bank whose four units each sit in a hole of the tie grid, and fails on a gap in Activ or pSD, a body outside the ring, a ring on `vss`, a gap in the bank's ring, four units in one hole, a missing PolyRes and a missing `sub` label. The dummies check fails on a dummy head on `p`, a floating head, a missing dummy, a strip with both heads on `sub`, a body with one head and a contact bar off a resistor head.

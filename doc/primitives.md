@@ -72,6 +72,52 @@ The finger width and length must lie on a 10 nm grid, so that every row of cuts 
 | units | `pattern` | letters A and B, one string per row; at most 100 fingers per device |
 | dummies | `dummies` | 1 to 4 at each end, 1 by default |
 
+## rppd_strip and rhigh_strip
+
+A strip primitive holds one or more straight poly resistor strips side by side, each drawn as the kit's rppd or rhigh PCell draws one strip with no bend (b = 0):
+
+| layer | drawn |
+|---|---|
+| PolyRes, HeatRes | the body, w by l |
+| GatPoly | a head of 0.43 um at each end: 0.2 um to the contact (Rppd.c, Rhi.d), the 0.16 um contact and 0.07 um of poly beyond it |
+| Cont | one contact bar per head, 0.07 um in from the strip's sides (CntB.d) |
+| Metal1 | a head over each bar, 0.05 um beyond its ends (M1.c1) and 0.07 um (rppd) or 0.05 um (rhigh) beyond its sides, as the PCell draws them |
+| SalBlock | the body, 0.2 um beyond the poly on both sides (Sal.c) |
+| EXTBlock, pSD | body and heads, 0.18 um beyond the poly (Rppd.b, Rppd.d); EXTBlock also covers the SalBlock |
+| nSD | rhigh only, equal to its pSD (Rhi.b); the heads' implants reach 0.18 um into the body, as the rhigh PCell draws them |
+
+The strips are 0.9 um apart, so that their SalBlocks (0.2 um over the poly) keep Sal.b (0.42 um) between them, which also keeps EXTB.b and pSD.b. With `connection = "series"` a Metal1 strap joins strips 1 and 2 at their upper heads, 2 and 3 at their lower heads, and so on. Pin `p` is the lower head of the first strip and `m` the free head of the last, which lies at the top for an odd strip count and at the bottom for an even one. With `connection = "parallel"` one Metal1 bar joins every lower head (pin `p`) and one every upper head (pin `m`). Dummy strips of the same size stand at both sides, and Metal1 ties both their heads to the tie ring.
+
+A closed P+ tie ring (pin `sub`) surrounds the strips 0.35 um beyond their outermost layer, which is EXTB.c (0.31 um from EXTBlock to the ring's pSD) plus the ring's pSD over its Activ. The kit's resistor model has a third terminal, the bulk node that its PCell puts on the substrate (`sub!`), so every strip's third terminal is `sub`.
+
+The netlist has one kit device per strip, `rppd` or `rhigh` with w, l and b = 0, named Xr1_s1, Xr1_s2 and so on, and the dummies Xr1_dl1 and Xr1_dr1 with all three terminals on `sub`, which sign-off LVS drops. The node between two series strips is the primitive's own net, named after it (r1_n1). Sign-off LVS merges series strips and does not compare resistor bodies, so the strip sizes are held to the kit's PCell by the own PCell peer check (doc/checks.md).
+
+| parameter | key | range |
+|---|---|---|
+| body width | `width` | 0.5 um to 1 mm (rppd_minW, rhigh_minW) |
+| body length | `length` | rppd 0.5 um, rhigh 0.96 um (rppd_minL, rhigh_minL) to 1 mm, on the 5 nm grid |
+| strips | `strips` | 1 to 64, 1 by default |
+| connection | `connection` | series or parallel, needed for more than one strip |
+| dummies | `dummies` | 0 to 2 at each side, 0 by default |
+
+## cmim_bank
+
+A `cmim_bank` holds rows by columns of MIM units of one size, each drawn as the kit's rfcmim PCell draws its unit: the MIM, a Metal5 bottom plate 0.6 um beyond it (MIM.c), a TopMetal1 top plate 0.36 um inside it (MIM.d) with a Vmim array of 0.42 um cuts 0.42 um inside the TopMetal1 (TV1.d), a PWell block 3 um beyond the MIM, and a P+ tie ring 3.6 um beyond it. The kit's w is the unit's size across the rows and its l the size along them. The units stand 7.5 um apart, so that neighbours share one 0.3 um tie line and the rings of all units form one grid on the substrate pin (`sub`).
+
+2 um straps join the plates. Along each row they join every unit to the next, and across the rows only the first column's units, which is enough to connect every unit and keeps the wiring over the substrate short. The TopMetal1 straps (pin `top`) run a quarter of a unit above the unit's centre line and the Metal5 straps (pin `bottom`) a quarter below it, so the two plates' straps never overlap. A TopMetal1 feed leaves the first unit to the left and a Metal5 feed leaves the last unit of the first row to the right, each 2 um wide, with its pin at the outer edge of the tie ring. The bank draws no dummy units, and a placement file that asks for them is refused.
+
+Each unit needs its own PWell block and its own ring, because the kit's LVS deck reads one rfcmim device from each PWell block region, finds none where a region holds more than one MIM, and takes the device's substrate terminal from the region grown by 1 um, which must reach a P+ tie. It also measures wfeed as the width of the Metal5 where it crosses the PWell block's edge, and every such crossing of the bank is a 2 um strap or feed. A first bank with all units on one Metal5 sheet over one PWell block was clean in sign-off's DRC and LVS, but the kit's deck extracted none of its units.
+
+| parameter | key | range |
+|---|---|---|
+| unit size across the rows | `width` | 7 um (rfcmim_minLW) upwards, on the 5 nm grid |
+| unit size along the rows | `length` | the same, with w x l at most 5625 um2 (Mim_g of the kit's PCell tables) |
+| rows, columns | `rows`, `columns` | at least 1 each, at most 256 units |
+
+The netlist has one `cap_rfcmim` per unit with w, l and wfeed = 2 um, top plate first, and its substrate pin on `sub`. The bottom plate couples to the substrate, and a review probe lost 6.7 dB of S21 at 10.6 GHz once an interstage capacitor's bottom plate was modelled, so the netlist must carry it. Two forms were tried on the kit's own cmim and rfcmim PCells in sign-off (drc and lvs, 2026-12-24). Sign-off's Magic extraction reads a MIM over a PWell block as a cap_rfcmim with three terminals, and one without it as a two-terminal cap_cmim, and its LVS matched both. The cap_cmim form would need its bottom-plate network as separate capacitors and a resistor in the netlist, which are ideal elements that LVS refuses and that a signed-off block may not hold. The bank therefore uses cap_rfcmim, whose model holds the bottom plate's oxide capacitance Cox to a substrate node, with Csub and Rsub from there to the substrate pin.
+
+Note that sign-off's extraction counts the bottom plate twice. Magic adds the wiring capacitance from the Metal5 plates to the substrate on top of the model's Cox, because it does not read the kit's no-extraction markers over the device (the x/28 layers that the rfcmim PCell draws for the kit's own extractor). It also adds capacitance from the top plate to the substrate, although the bottom plate lies under the whole top plate. The same happens on the kit's own PCells: a single 10 um cmim unit, whose TopMetal1 lies wholly over its Metal5, extracts with 1.45 fF from top to substrate. For prim_cmim_2p Magic adds 19.43 fF from `bottom` to `sub`, 11.63 fF from `top` to `sub` and 6.12 fF from `top` to `bottom` (Passive values, below).
+
 ## Rings
 
 One ring function (crates/weave/src/prim/ring.rs) draws every ring: the body rings of mos_array and isolated_nmos, the NWell ring and the substrate ring of isolated_nmos, and the two guard rings below. It draws three types:
@@ -99,8 +145,11 @@ The guard rings are primitives that the placement file draws around other primit
 | prim_pair_id | pair, interdigitated ABABABAB | sg13_lv_nmos, 2 um, l 0.13 um, 1 dummy a side | 8 + 8 | 10.88 x 6.3 um |
 | prim_pair_cc | pair, common_centroid ABAB over BABA | sg13_lv_nmos, 2 um, l 0.13 um, 1 dummy a side | 8 + 8 | 8.79 x 10.78 um |
 | prim_mirror_p | mirror 1:4, BBABB over BBABB | sg13_lv_pmos, 1 um, l 1 um, 1 dummy a side | 4 + 16 | 21.27 x 9.6 um |
+| prim_rhigh_10k | rhigh_strip, 2 strips in series | 1 x 3.275 um each (5 kOhm), 1 dummy a side | | 8.78 x 6.175 um |
+| prim_rppd_1k | rppd_strip, 2 strips in parallel | 1 x 7.51 um each (2 kOhm), 1 dummy a side | | 8.78 x 10.41 um |
+| prim_cmim_2p | cmim_bank, 2 x 2 units | cap_rfcmim, 18.205 x 18.205 um each (0.5 pF) | | 52.09 x 52.09 um |
 
-The ports of the mos_array cells are `d g s b`, those of the pairs `da db ga gb s b`, those of prim_mirror_p `g d s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
+The ports of the mos_array cells are `d g s b`, those of the resistor cells `p m sub`, that of prim_cmim_2p `top bottom sub`, those of the pairs `da db ga gb s b`, those of prim_mirror_p `g d s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
 
 ## Forward body bias of prim_isonmos
 
@@ -220,3 +269,88 @@ Four own rows of signoff/primitives.toml judge the 20-sample sigmas on the extra
 The first two hold each sigma within 50% of the estimate, three standard errors of a 20-sample sigma, so a bench that lost its mismatch models or a layout that matches far worse than its gate area fails sign-off.
 
 The last two carry the block's bias budget. M1's current must stay within 5% at every combination, and the sizing study's bias table already shows 3.6% of systematic error at ss, 0 C, 0.585 V. That leaves 1.4% for mismatch at 3 sigma. The mirror that feeds ibias and the replica of M1 take equal shares in quadrature, 0.33% each at 1 sigma, which is 0.21 mV at the replica's gm/ID of 15.8 /V. Source degeneration is left out, which errs on the safe side, and the offsets of the bias amplifiers are not yet in the split. Against these shares the pair's estimate is 19 times too large and the mirror's 3 times. The pair would need about 360 times its gate area, which no replica of a 0.13 um device can have. The replica of the sizing study is a single finger of M1, whose estimate against M1 is about 8 mV, or 13% of M1's current at 1 sigma. M1's current therefore cannot be held within 5% over mismatch with the present bias. The two rows are written as stretch rows, so that sign-off prints them without failing the primitives, and each stands in signoff/pending as a listed miss (miss:case:pair_cc_offset, miss:case:mirror_p_ratio) until the bias cell is resized.
+
+## Passive values
+
+The passives bench (benches/passives.sp) measures the three passive cells as drawn. Each strip cell has `m` and `sub` at 0 V and 10 mV on `p`, and its resistance is 10 mV over the current. At that bias the depletion and velocity saturation terms of the kit's r3_cmc model move the resistance by less than 1e-6. The MIM bank is placed twice and both copies are driven at 1 GHz. One has 1 V AC on `top` with `bottom` and `sub` at 0 V, and the plate capacitance is Im(Y)/omega of the top source. The other has 1 V AC on `bottom` with `top` and `sub` at AC ground, and the bottom-plate capacitance is read from the current that returns through the `sub` source, which leaves out the plate capacitance to the grounded top. That current leaves the cell at `sub` and enters the source's positive node, so Im(i)/omega of the source is the capacitance itself, while the mutual admittance of the cell's `sub` port is its negative.
+
+| figure | cell | value |
+|---|---|---|
+| rhigh_10k_ohm | prim_rhigh_10k | resistance from p to m (Ohm) |
+| rppd_1k_ohm | prim_rppd_1k | resistance from p to m (Ohm) |
+| cmim_2p_pf | prim_cmim_2p | capacitance from top to bottom at 1 GHz (pF) |
+| cmim_2p_bottom_ff | prim_cmim_2p | capacitance from bottom to sub at 1 GHz (fF) |
+
+### Hand calculation
+
+benches/passives.py computes every figure from the kit's model parameters without a simulation (`python -m benches.passives` prints them at each corner). A strip is one kit rhigh or rppd subcircuit with b = 0. The subcircuit passes W = w + xw to its r3_cmc model, and the model adds its own xw (in um) again, so one square of body is w + 2 xw long. The model's zero-bias depletion factor, 1 - dfinf sqrt(dp), divides out of the conductance at zero bias. Each head adds the end resistance rc = rzspec / w with its own temperature coefficients. A strip of drawn width w and body length l therefore has
+
+R = rsh l / (w + 2 xw) x (1 + tc1 dT + tc2 dT^2) + 2 rzspec / w x (1 + tc1rc dT + tc2rc dT^2),
+
+where dT is the temperature less the model's tnom of 27 C. At 27 C this is the sizing study's formula (sizing/resistor.py).
+
+| parameter | rhigh | rppd |
+|---|---|---|
+| rsh at res_typ, res_bcs, res_wcs | 1360, 1020, 1700 ohm/sq | 260, 234, 286 ohm/sq |
+| rzspec | 80e-6 ohm m | 35e-6 ohm m |
+| xw (subcircuit and model each) | -0.04 um | 0.006 um |
+| tc1, tc2 | -2300e-6 /K, 2.1e-6 /K2 | 170e-6 /K, 0.4e-6 /K2 |
+| tc1rc, tc2rc | -2300e-6 /K, 2.1e-6 /K2 | -950e-6 /K, none |
+
+A 1 um rhigh strip has a square of 0.92 um and heads of 160 ohm, and a 1 um rppd strip a square of 1.012 um and heads of 70 ohm. prim_rhigh_10k holds two 1 x 3.275 um rhigh strips in series, 2 x (160 + 1360 x 3.275 / 0.92) = 10002.6 ohm at 27 C. prim_rppd_1k holds two 1 x 7.51 um rppd strips in parallel, (70 + 260 x 7.51 / 1.012) / 2 = 999.72 ohm. The dummies carry no current.
+
+A cap_rfcmim unit of w by l has the plate capacitance of its cmim_core model, cap_carea x w l + 40 aF/um x 2 (w + l), with temperature coefficients of 3.6e-6 /K and 2e-9 /K2. The corner library sets cap_carea to 1.5 fF/um2 at cap_typ and scales it by 0.9 at cap_bcs and 1.1 at cap_wcs, and leaves the perimeter term. prim_cmim_2p holds four units of 18.205 um, 4 x (1.5 x 331.42 + 0.04 x 72.82) fF = 2000.2 fF.
+
+The bottom plate of each unit reaches the substrate through Cox in series with Csub and Rsub in parallel, fitted in the subcircuit to w, l and wfeed (sizing/mim.py takes the same fits). An 18.205 um unit with a 2 um feed has Cox = 6.198 fF, Csub = 60.22 fF and Rsub = 570.9 ohm. At 1 GHz omega Rsub Csub is 0.216, and Im(Y)/omega of the network is 6.167 fF, or 24.67 fF for the four units. No corner or temperature enters this network.
+
+### Bench against hand calculation
+
+The bench values below are from `signoff sim signoff/primitives.toml passives --corner C` on the extracted netlists and the same command with `--schematic` on weave's netlists, at tt, ss and ff, run on 2026-12-24.
+
+| figure | corner | hand | schematic | extracted |
+|---|---|---|---|---|
+| rhigh_10k_ohm | tt | 10002.6 | 10002.6 | 10002.6 |
+| rhigh_10k_ohm | ss | 10853.8 | 10853.8 | 10853.8 |
+| rhigh_10k_ohm | ff | 8064.4 | 8064.4 | 8064.4 |
+| rppd_1k_ohm | tt | 999.72 | 999.72 | 999.72 |
+| rppd_1k_ohm | ss | 1106.16 | 1106.16 | 1106.16 |
+| rppd_1k_ohm | ff | 900.42 | 900.42 | 900.42 |
+| cmim_2p_pf | tt | 2.0002 | 2.0009 | 2.0187 |
+| cmim_2p_pf | ss | 2.1995 | 2.2004 | 2.2182 |
+| cmim_2p_pf | ff | 1.8012 | 1.8018 | 1.8195 |
+| cmim_2p_bottom_ff | tt | 24.668 | 24.675 | 44.109 |
+| cmim_2p_bottom_ff | ss | 24.668 | 24.676 | 44.109 |
+| cmim_2p_bottom_ff | ff | 24.668 | 24.675 | 44.108 |
+
+The resistances agree with the hand values within 1e-7 on both netlists, because the extraction gives the same strips and adds no resistance. The schematic's plate capacitance lies 0.04% above the hand value, which is the model's series inductance of about 19 pH a unit at 1 GHz, and its bottom-plate figure lies 0.03% above, from the same inductance and the 1 aF initial-condition capacitor on each pin. On the extracted netlist the plate capacitance is a further 0.89% higher, because Magic adds 6.12 fF from `top` to `bottom` and 11.63 fF from `top` to `sub`.
+
+benches/tests/test_passives.py holds the resistances and the plate capacitance to the hand values within 1% on the extracted netlist at every corner, and all four figures on the schematic at tt. It also simulates single kit strips of four and five squares at each corner and holds their difference to one sheet resistance, with its temperature terms, within 1e-4. A square taken as w + xw would miss that by 4% for rhigh and 0.6% for rppd.
+
+### Limits
+
+Six own rows of signoff/primitives.toml judge the figures on the extracted netlists.
+
+| row | figure | limit | corners | bench (tt / ss / ff) |
+|---|---|---|---|---|
+| rhigh_10k_target | rhigh_10k_ohm | 9800 to 10200 Ohm | tt | 10002.6 |
+| rppd_1k_target | rppd_1k_ohm | 980 to 1020 Ohm | tt | 999.72 |
+| cmim_2p_target | cmim_2p_pf | 1.96 to 2.04 pF | tt | 2.0187 |
+| rhigh_10k_spread | rhigh_10k_ohm | 7983 to 10970 Ohm | all | 10002.6 / 10853.8 / 8064.4 |
+| rppd_1k_spread | rppd_1k_ohm | 891.4 to 1118 Ohm | all | 999.72 / 1106.16 / 900.42 |
+| cmim_2p_spread | cmim_2p_pf | 1.783 to 2.222 pF | all | 2.0187 / 2.2182 / 1.8195 |
+
+The target rows hold each value within 2% of its target at tt only, because ss and ff take the kit's wcs and bcs sheet resistance and MIM area capacitance. The spread rows hold at every corner. Their bounds are the least and the greatest hand value over the three corners of the limits file (tt at typ and 27 C, ss at wcs and 85 C, ff at bcs and 0 C), widened by the 1% within which the bench must agree with the hand value and rounded outward to four significant digits.
+
+| row | least hand value | greatest hand value | bounds |
+|---|---|---|---|
+| rhigh_10k_spread | 8064.40 ohm at ff (1020 ohm/sq, 6.4% up at 0 C) | 10853.76 ohm at ss (1700 ohm/sq, 12.6% down at 85 C) | 7983.76 and 10962.29, so 7983 to 10970 |
+| rppd_1k_spread | 900.417 ohm at ff | 1106.158 ohm at ss | 891.41 and 1117.22, so 891.4 to 1118 |
+| cmim_2p_spread | 1.80116 pF at ff | 2.19951 pF at ss | 1.78315 and 2.22151, so 1.783 to 2.222 |
+
+The widening matters for the MIM bank, whose extracted value at ss (2.2182 pF) is 0.85% above the kit's greatest value because of the 17.75 fF that the extraction adds to the plate capacitance. A test holds the rows of signoff/primitives.toml equal to the ones that benches/passives.py computes, and another passes each row a value just outside each bound, which must fail. `signoff run signoff/primitives.toml --only spec` of 2026-12-24 met all six rows.
+
+### Bottom plate after extraction
+
+The bottom plate gives 24.68 fF on the schematic and 44.11 fF on the extracted netlist at every corner, 79% more. Magic adds a wiring capacitor of 19.43 fF from `bottom` to `sub` for the four Metal5 plates and their straps, and most of that area lies under the MIM, where the model's Cox already holds the bottom plate's capacitance to the substrate. The block's interstage node carries this capacitance. The test that holds the extracted figure within 10% of the schematic's, and the one that holds it within 1% of the hand value, stay in as strict expected failures and are listed as `miss:case:cmim_bottom_plate_extracted`. No row judges this figure.
+
+The plate capacitance on the extracted netlist holds the hand value within 1% at tt and ss, but at ff it lies 1.02% above it, because the 17.75 fF that Magic adds is a larger share of the smaller capacitance. That test case is a strict expected failure as well, listed as `miss:case:cmim_plate_extracted_ff`. Both lists name sign-off's extraction as the cause, and the schematic's figures, within 0.04% of the hand values, stand in for it.
