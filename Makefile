@@ -61,7 +61,7 @@ checks: cells venv
 test-checks: cells venv
 	$(PYTHON) -m pytest -q checks/tests
 
-# the junction bench compares the cells' netlists with the ones sign-off extracts; the match bench's tests hold its figures and estimates
+# the junction bench compares the cells' netlists with the ones sign-off extracts; the match and passives benches' tests hold their figures to the estimates and hand calculations
 test-benches: cells venv
 	$(PYTHON) -m pytest -q benches/tests
 

@@ -15,7 +15,7 @@ Both need ngspice, KLayout, Magic and netgen, the kit under `$PDK_ROOT` (ihp-sg1
 
 ### Cells
 
-Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, the match bench over 20 mismatch samples at tt, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
+Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, the match bench over 20 mismatch samples at tt, the passives bench at tt, ss and ff, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
 
 | cell | what it holds | DRC, LVS | area (um2) |
 |---|---|---|---|
@@ -41,8 +41,14 @@ Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the k
 | mirror_p_sigma, sigma of prim_mirror_p's ratio error over 20 mismatch samples | 0.52 to 1.56 % | 1.26 % (tt) | met |
 | pair_cc_offset (stretch), the replica's share of M1's current budget | at most 0.21 mV | 4.44 mV (tt) | missed, listed miss |
 | mirror_p_ratio (stretch), the ibias mirror's share of M1's current budget | at most 0.33 % | 1.26 % (tt) | missed, listed miss |
+| rhigh_10k_target, resistance of prim_rhigh_10k | 9800 to 10200 Ohm at tt | 10003 Ohm (tt) | met |
+| rppd_1k_target, resistance of prim_rppd_1k | 980 to 1020 Ohm at tt | 999.72 Ohm (tt) | met |
+| cmim_2p_target, capacitance of prim_cmim_2p at 1 GHz | 1.96 to 2.04 pF at tt | 2.0187 pF (tt) | met |
+| rhigh_10k_spread, the kit's spread at every corner | 7983 to 10970 Ohm | 8064.4 Ohm (ff) to 10854 Ohm (ss) | met |
+| rppd_1k_spread, the kit's spread at every corner | 891.4 to 1118 Ohm | 900.42 Ohm (ff) to 1106.2 Ohm (ss) | met |
+| cmim_2p_spread, the kit's spread at every corner | 1.783 to 2.222 pF | 1.8195 pF (ff) to 2.2182 pF (ss) | met |
 
-The seven planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed, pair_finger_moved) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
+The eight planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed, pair_finger_moved, strip_shortened) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
 
 ### The block's rows at schematic level
 
@@ -115,7 +121,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | command | what it does |
 |---|---|
 | `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
-| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction and match benches' tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
+| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
 | `make checks` | the seven own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
@@ -145,7 +151,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | crates/weave | technology table, geometry, the primitives (one file per kind in src/prim/), cell assembly, placement reader, netlister, GDS and LEF writers, the `weave` command |
 | cells/ | one folder per cell with its placement file; cells/lna_cgcs holds the study's sizes |
 | sizing/ | the sizing study (Python, driving ngspice), its check and its tests in sizing/tests/ |
-| benches/ | ngspice decks (fbb, match) and the junction bench |
+| benches/ | ngspice decks (fbb, match, passives), the junction bench and the passives' hand calculation |
 | models/ | the lumped inductor model that every inductor port takes |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the own layout checks (KLayout Python) and their tests |
