@@ -347,7 +347,7 @@ The target rows hold each value within 2% of its target at tt only, because ss a
 | rppd_1k_spread | 900.417 ohm at ff | 1106.158 ohm at ss | 891.41 and 1117.22, so 891.4 to 1118 |
 | cmim_2p_spread | 1.80116 pF at ff | 2.19951 pF at ss | 1.78315 and 2.22151, so 1.783 to 2.222 |
 
-The widening matters for the MIM bank, whose extracted value at ss (2.2182 pF) is 0.85% above the kit's greatest value because of the 17.75 fF that the extraction adds to the plate capacitance. A test holds the rows of signoff/primitives.toml equal to the ones that benches/passives.py computes, and another passes each row a value just outside each bound, which must fail. `signoff run signoff/primitives.toml --only spec` of 2026-12-24 met all six rows.
+The widening matters for the MIM bank, whose extracted value at ss (2.2182 pF) is 0.85% above the kit's greatest value because of the 17.75 fF that the extraction adds to the plate capacitance. The planted fault strip_shortened draws both strips of prim_rhigh_10k 0.1 um short in the placement file, which passes DRC and LVS because the netlist comes from the same file, and rhigh_10k_target catches it at 9707 Ohm (`signoff run signoff/primitives.toml --only faults`, 2026-12-24). A test holds the rows of signoff/primitives.toml equal to the ones that benches/passives.py computes, and another passes each row a value just outside each bound, which must fail. `signoff run signoff/primitives.toml --only spec` of 2026-12-24 met all six rows.
 
 ### Bottom plate after extraction
 
