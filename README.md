@@ -127,22 +127,22 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
 | `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The step times below are from two runs on a clean clone with an empty HOME on 2026-12-24: one of commit 190e2d4 on all 8 cores, and one of commit 168bb17 pinned to two cores with `taskset -c 0,1 bash .ci/run` while a second clone ran `make`, `make checks`, `make signoff` and `make sizing-check` on the other six. The whole run is the sum of the steps. The budget is 45 minutes on 8 cores and 100 minutes on two.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The step times below are from two runs on a clean clone with an empty HOME on 2026-12-24: one of commit c517982 on all 8 cores, and one of commit f224e77 (a documentation change later) pinned to two cores with `taskset -c 0,1 bash .ci/run`, with the other six cores idle. The whole run is the sum of the steps. The budget is 45 minutes on 8 cores and 100 minutes on two.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
 | apt packages | 0 | 0 |
-| python environment | 21 | 25 |
-| rust build | 15 | 54 |
-| make test-rust | 2 | 3 |
-| make test-sizing | 144 | 169 |
-| make test-checks | 23 | 22 |
-| make test-benches | 11 | 9 |
-| make test-docs | 1 | 1 |
-| make checks | 54 | 92 |
-| make sizing-check | 102 | 177 |
-| make signoff | 46 | 51 |
-| whole run | 419 | 603 |
+| python environment | 19 | 17 |
+| rust build | 14 | 34 |
+| make test-rust | 2 | 2 |
+| make test-sizing | 116 | 113 |
+| make test-checks | 53 | 46 |
+| make test-benches | 21 | 17 |
+| make test-docs | 0 | 0 |
+| make checks | 65 | 91 |
+| make sizing-check | 105 | 148 |
+| make signoff | 42 | 40 |
+| whole run | 437 | 508 |
 
 ## Folders
 
