@@ -285,18 +285,11 @@ fn mos_params(
 ) -> Result<Params, PlaceError> {
     let at = item.name.span().start;
     refuse_keys(source, label, &item.passive_keys(), &format!("{} takes it only for a resistor strip or a MIM bank", kind))?;
-    for (key, given) in [("around", item.around.as_ref().map(|value| value.span().start)), ("nbulay", item.nbulay.as_ref().map(|value| value.span().start))] {
-        if let Some(span) = given {
-            return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a ring", key, kind)));
-        }
-    }
-    for (key, given) in
-        [("arrangement", item.arrangement.as_ref().map(|value| value.span().start)), ("pattern", item.pattern.as_ref().map(|value| value.span().start))]
-    {
-        if let Some(span) = given {
-            return Err(source.error(span, label, format!("unknown key '{}': {} takes it only for a pair or mirror", key, kind)));
-        }
-    }
+    let ring_keys = [("around", item.around.as_ref().map(|value| value.span().start)), ("nbulay", item.nbulay.as_ref().map(|value| value.span().start))];
+    refuse_keys(source, label, &ring_keys, &format!("{} takes it only for a ring", kind))?;
+    let pair_keys =
+        [("arrangement", item.arrangement.as_ref().map(|value| value.span().start)), ("pattern", item.pattern.as_ref().map(|value| value.span().start))];
+    refuse_keys(source, label, &pair_keys, &format!("{} takes it only for a pair or mirror", kind))?;
     let width = pick(source, label, &item.finger_width, extra.map(|s| &s.finger_width), "finger_width")?;
     let length = pick(source, label, &item.length, extra.map(|s| &s.length), "length")?;
     let fingers = pick(source, label, &item.fingers, extra.map(|s| &s.fingers), "fingers")?;
@@ -433,15 +426,11 @@ fn passive_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str,
         return Err(source.error(at, label, format!("a {} takes its sizes from the placement file, but the sizes file gives some", kind)));
     }
     let bank = kind == "cmim_bank";
-    let mos = item.mos_keys();
-    let (allowed_dummies, refused): (bool, Vec<_>) =
-        if bank { (false, mos.to_vec()) } else { (true, mos.iter().filter(|(key, _)| *key != "dummies").copied().collect()) };
     let what = if bank { "a MIM bank" } else { "a resistor strip" };
-    if !allowed_dummies {
-        if let Some(value) = &item.dummies {
-            return Err(source.error(value.span().start, label, "unknown key 'dummies': a cmim_bank draws no dummy units yet"));
-        }
+    if let (true, Some(value)) = (bank, &item.dummies) {
+        return Err(source.error(value.span().start, label, "unknown key 'dummies': a cmim_bank draws no dummy units yet"));
     }
+    let refused: Vec<_> = item.mos_keys().into_iter().filter(|(key, _)| *key != "dummies").collect();
     refuse_keys(source, label, &refused, &format!("{} has no such key", what))?;
     let own: &[&str] = if bank { &["strips", "connection"] } else { &["rows", "columns"] };
     let stray: Vec<_> = item.passive_keys().into_iter().filter(|(key, _)| own.contains(key)).collect();
@@ -453,18 +442,18 @@ fn passive_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str,
     let length_nm = to_nm(source, length, label, "length")?;
     let where_is = |given: Option<usize>| given.unwrap_or(at);
     let params = if bank {
-        let (rows, rows_at) = count(&item.rows, 0);
-        let (columns, columns_at) = count(&item.columns, 0);
-        if rows_at.is_none() || columns_at.is_none() {
-            return Err(source.error(at, label, if rows_at.is_none() { "rows is missing" } else { "columns is missing" }));
-        }
+        let needed = |value: &Option<Spanned<i64>>, key: &str| {
+            value.as_ref().map(|value| (*value.get_ref(), value.span().start)).ok_or_else(|| source.error(at, label, format!("{} is missing", key)))
+        };
+        let (rows, rows_at) = needed(&item.rows, "rows")?;
+        let (columns, columns_at) = needed(&item.columns, "columns")?;
         let bank = prim::MimBank { width: width_nm, length: length_nm, rows, columns };
         bank.check().map_err(|error| {
             let span = match error.key {
                 "width" => width.span().start,
                 "length" => length.span().start,
-                "rows" => where_is(rows_at),
-                _ => where_is(columns_at),
+                "rows" => rows_at,
+                _ => columns_at,
             };
             source.error(span, label, error.message)
         })?;

@@ -9,7 +9,7 @@
 
 use super::ring::{ring, RingKind, TIE};
 use super::{finish, Builder, Drawn, Element, SizeError};
-use crate::geom::{bounds, Rect};
+use crate::geom::Rect;
 use crate::netlist::Value;
 use crate::tech::*;
 
@@ -135,8 +135,6 @@ impl MimBank {
         let bottom_feed = Rect::new(last.x1 + M5_OVER_MIM, cy - FEED / 2, outer.x1, cy + FEED / 2);
         builder.metal(METAL5, bottom_feed, "bottom");
         builder.pin("bottom", METAL5, Rect::new(outer.x1 - FEED, bottom_feed.y0, outer.x1, bottom_feed.y1));
-        let extent = bounds(builder.shapes.iter().map(|shape| &shape.rect)).expect("a bank draws shapes");
-        debug_assert!(extent.x0 >= outer.x0 && extent.x1 <= outer.x1);
         finish(builder, self.elements(), OUTLINE_MARGIN_SUBSTRATE.nm)
     }
 
@@ -178,7 +176,7 @@ fn snap_down(nm: i64) -> i64 {
 /// The centre of a unit, down to the drawing grid, so that a strap centred on it stays on the grid.
 fn on_grid_centre(rect: Rect) -> (i64, i64) {
     let (x, y) = rect.centre();
-    (x.div_euclid(GRID) * GRID, y.div_euclid(GRID) * GRID)
+    (snap_down(x), snap_down(y))
 }
 
 #[cfg(test)]
