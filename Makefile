@@ -3,13 +3,23 @@
 CELLS := $(patsubst cells/%/place.toml,%,$(wildcard cells/*/place.toml))
 
 export RUSTUP_HOME ?= /root/.rustup
-CARGO ?= cargo
+# cargo from PATH, else from the machine's rustup folder, where .ci/run finds it too
+RUST_BIN := /root/.cargo/bin
+CARGO ?= $(firstword $(shell command -v cargo) $(wildcard $(RUST_BIN)/cargo))
 WEAVE := target/release/weave
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells venv test test-rust test-sizing test-checks test-benches test-docs checks sizing sizing-check signoff clean
+# every goal but these builds weave, so a missing toolchain stops make before anything is built
+RUST_FREE := venv sizing test-sizing sizing-check test-docs test-make clean
+ifneq ($(filter-out $(RUST_FREE),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(shell command -v '$(CARGO)'),)
+$(error no Rust toolchain: cargo is not on PATH nor in $(RUST_BIN) (CARGO is '$(CARGO)'); apt-get install cargo, as the README's Prerequisites say)
+endif
+endif
+
+.PHONY: all cells venv test test-rust test-sizing test-checks test-benches test-docs test-make checks sizing sizing-check signoff clean
 
 all: cells venv
 
@@ -49,7 +59,7 @@ sizing-check: venv
 	$(PYTHON) -m sizing.check
 
 # the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
-CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies symmetry
+CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies symmetry lef_cover
 
 checks: cells venv
 	@mkdir -p build/checks
@@ -74,8 +84,12 @@ signoff: cells venv
 test-docs: venv
 	$(PYTHON) -m pytest -q tests/docs
 
+# the toolchain lookup above, with no cargo on PATH
+test-make: venv
+	$(PYTHON) -m pytest -q tests/makefile
+
 # every part runs, with its time, and any failure fails the whole
-TEST_PARTS := test-rust test-sizing test-checks test-benches test-docs checks sizing-check signoff
+TEST_PARTS := test-rust test-sizing test-checks test-benches test-docs test-make checks sizing-check signoff
 
 test: cells venv
 	@status=0; for part in $(TEST_PARTS); do \

@@ -228,6 +228,11 @@ class Report:
         return 1 if self.failed else 0
 
 
+def worker_count(wanted):
+    """wanted, but no more than the cores this process may run on."""
+    return max(1, min(wanted, len(os.sched_getaffinity(0))))
+
+
 def main(name, check_cell, argv=None, workers=1):
     """Runs check_cell(report, cell) on every cell named on the command line and exits 1 on any failure.
 
@@ -246,7 +251,7 @@ def main(name, check_cell, argv=None, workers=1):
             report.fail(cell, f"cannot check: {error}")
         return report
 
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:
         reports = list(pool.map(run, argv))
     total = Report(name)
     for report in reports:

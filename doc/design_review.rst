@@ -13,30 +13,8 @@ forward body bias. The tables below record the faults that were found in the
 plan before the block was built, the fix for each and the test or run that
 covers it.
 
-The generator is built (placement reader, ``mos_array`` and
-``isolated_nmos`` primitives, netlister, GDS and LEF writers), together with
-the cells prim_nmos, prim_pmos, prim_isonmos and prim_nmos_rf140,
-``signoff/primitives.toml`` with its rows on prim_isonmos (iso_ibody,
-iso_vth_shift and the own row iso_well_cap, bench ``benches/fbb.sp``), the
-planted faults metal_spacing_cut and well_junction_dropped, ``.ci/run`` and
-``signoff/pending``. The six own layout checks are built (``checks/``,
-``doc/checks.md``): kit LVS agreement, PCell peer, ring closure, LU.b ties,
-wide-line spacing, and dummies and cuts, with the faults
-isolation_ring_open, tie_ring_gap, dummy_finger_deleted and
-contact_narrowed. The generator writes one netlist line per finger, draws
-every ring through one function, and has the guard rings substrate_ring and
-isolation_ring, signed off in the cell prim_guarded. The first part of the
-sizing study is built
-(``sizing/``, report ``doc/sizing.md``): the body-effect fit, the input
-device and the budgets at five crossings (tt, 27 C, 0.65 V, ss and fs at
-0 C and 0.585 V, ss at 85 C and 0.585 V, ff at 0 C and 0.715 V). Its second
-part is built too: the stages, the output networks, the transistor bias
-(replica, midpoint servo, body-bias generators with their clamp), the noise
-budget and the stability sweep at schematic level, with the lumped inductor
-model ``models/inductor.spice`` and the study's schematic
-``sizing/lna_cgcs_study.spice``. The block's benches and the block itself are
-not built yet. A case that is still open is held by the named row of
-``signoff/pending`` until the test that covers it exists.
+A case that is still open is held by the named row of ``signoff/pending``
+until the test that covers it exists.
 
 Severity is high where the design cannot meet its specification or where
 sign-off can pass a broken design. It is medium where a correct design is
@@ -68,7 +46,7 @@ The failing cases were found with short ngspice probes at schematic level
        study. A row that no design meets stays pending, and is marked out of
        reach after three recorded attempts.
      - The sizing study prints each gate and body voltage against the rails
-       at the five crossings of its first part, for six candidate stacks.
+       at the five crossings of its device study, for six candidate stacks.
        With a 1.5 mA stack and a fixed 0.3 V body bias, M1's gate leaves the
        rail at ss, 0 C for every width from 80 to 400 um. The chosen stack
        (0.8 mA, 200 um M1, body bias raised where the gate would pass VDD
@@ -86,8 +64,8 @@ The failing cases were found with short ngspice probes at schematic level
        0.585 V and the other crossings, and chooses a PMOS. An NMOS on top
        needs its gate above the rail at every crossing of every candidate.
        The PMOS gate at ss, 0 C needs its well forward-biased by about
-       0.49 V to stay above 0.05 V. The CS stage itself is set in part 2
-       (``unbuilt:study:cs_gain``).
+       0.49 V to stay above 0.05 V. The CS stage itself is set in the
+       stage and network study (``unbuilt:study:cs_gain``).
    * - 3
      - The planned stack does not reach 7 dB of S21 even at tt, 27 C,
        0.65 V. Ported values gave an in-band minimum of -3.9 dB, and
@@ -99,7 +77,7 @@ The failing cases were found with short ngspice probes at schematic level
        isolated body, series interstage peaking as in equation (5) of the
        paper, an output L-match, Rd2 out of the DC path and a lower current
        with a wider M1. The study is second in the order of work.
-     - The second part of the sizing study gives the gain budget per stage
+     - The stage and network study of ``doc/sizing.md`` gives the gain budget per stage
        at 3.1, 6.85 and 10.6 GHz beside equation (5), searches the four
        output networks with the stack current and the CS width, and
        records three attempts on every row it does not meet
@@ -152,7 +130,7 @@ The failing cases were found with short ngspice probes at schematic level
      - high
      - The study keeps an NF budget per contributor (Ls1 and Ld1 losses,
        M1, M2, Rd2) at ss, 85 C.
-     - The second part of the sizing study lists each contributor's share
+     - The stage and network study of ``doc/sizing.md`` lists each contributor's share
        of the output noise (M1, M2, the losses of every inductor, Rd2, the
        gate and body feeds, the MIM losses and the bias block) at 3.1, 6.85
        and 10.6 GHz, at tt and at ss, 85 C. NF stays pending
@@ -329,7 +307,7 @@ Findings of the second round
 
 The plan's later changes were read again with ngspice probes on the decks of
 the second feasibility search. The four findings below were entered with the
-second part of the sizing study, which shows each case with the shortest run
+stage and network study of ``doc/sizing.md``, which shows each case with the shortest run
 that the study makes.
 
 .. list-table::
@@ -418,3 +396,41 @@ that the study makes.
        schematic's drain capacitance is 9.9% below the extracted netlist's
        against 3%, a listed miss
        (``miss:case:drain_cap_schematic_extracted``).
+
+Findings of the fourth round
+----------------------------
+
+Random fault draw 3 (seed 20261225, 66 draws on the eleven primitive cells)
+scored the checks against the built cells. Finding 26 is the draw that
+sign-off passed where it should not. Findings 25 and 27 to 31 concern the
+study's margin under mismatch and gate-loop inductance and are entered with
+that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - 26
+     - Draw 47 moves the right Metal3 bar of prim_mirror_p's source frame
+       (x 18.42 to 19.02 um, y 2.58 to 7.02 um) up by 0.245 um. The GDS
+       then holds 0.6 x 0.245 um (0.147 um2) of Metal3 under no PIN or OBS
+       of the cell's LEF, and sign-off's lef check reports "0 pieces of
+       metal under no PIN or OBS" for prim_mirror_p, so a LEF that does not
+       cover its layout passes.
+     - high
+     - The case stands in ``signoff/pending`` as
+       ``miss:case:lef_metal_uncovered``, whose reason starts with 'tool:'.
+       The own LEF cover check (``checks/lef_cover.py``) stands in: every
+       metal shape of a built GDS must lie under a PIN or OBS rect of the
+       same layer in its LEF, on every cell.
+     - The fault lef_metal_uncovered of ``signoff/primitives.toml`` plants
+       draw 47 in a copy (``tests/faults/metal3_bar_moved.py``), and the
+       check must report the 0.147 um2 piece at (18.420, 7.020; 19.020,
+       7.265) um. The check runs in ``make checks`` on every cell and has
+       its tests in ``checks/tests/test_lef_cover.py``. Sign-off's own lef
+       check is not mended here.

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import lna, part2, sizes, spice
+from . import attempts, lna, sizes, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc" / "sizing.md"
@@ -11,7 +11,7 @@ RUNS = ROOT / "build" / "sizing" / "runs"
 
 # each table is the first one below its heading in doc/sizing.md
 SECTIONS = {"result": "### Result table", "bias": "### Bias", "stability": "### Stability"}
-BY_NAME = {crossing.name: crossing for crossing in part2.RESULT_CROSSINGS}
+BY_NAME = {crossing.name: crossing for crossing in attempts.RESULT_CROSSINGS}
 RUN = re.compile(r"\| sizing/runs/lna/circuit/(\w+)/\w+ \|$")
 
 
@@ -61,12 +61,12 @@ def simulate(design, crossings, runs, name):
     """The chosen design's runs of the study, in the study's own folders: full runs with noise and the gate-loop sweep."""
     guesses = lna.solve_bias([design], crossings, runs / "devices")
     folder = runs / "lna"
-    results = part2.evaluate([design], crossings, folder / "circuit", bias="circuit", solved=guesses, names=[name])
-    loops = part2.gate_loops(design, crossings, folder, guesses, name)
+    results = attempts.evaluate([design], crossings, folder / "circuit", bias="circuit", solved=guesses, names=[name])
+    loops = attempts.gate_loops(design, crossings, folder, guesses, name)
     return {
-        "result": part2.result_table(design, results, loops, crossings),
-        "bias": part2.op_table(design, results, crossings),
-        "stability": part2.stability_table(design, results, loops, crossings),
+        "result": tables.result_table(design, results, loops, crossings),
+        "bias": tables.op_table(design, results, crossings),
+        "stability": tables.stability_table(design, results, loops, crossings),
     }
 
 
@@ -80,7 +80,7 @@ def differences(committed, fresh, crossings):
             found.append(f"{name} header\n  report: {header}\n  runs:   {fresh_header}")
         if set(fresh_rows) != labels:
             raise ValueError(f"the {name} table of the runs has rows {sorted(fresh_rows)}, not the crossings asked for")
-        if len(crossings) == len(part2.RESULT_CROSSINGS) and set(rows) != labels:
+        if len(crossings) == len(attempts.RESULT_CROSSINGS) and set(rows) != labels:
             found.append(f"{name}: the report has rows {sorted(rows)}, the runs {sorted(labels)}")
         for label in sorted(labels):
             if rows.get(label) != fresh_rows[label]:
@@ -95,7 +95,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--crossing", action="append", choices=sorted(BY_NAME), help="only this crossing (repeatable)")
     options = parser.parse_args(argv)
-    crossings = tuple(BY_NAME[name] for name in options.crossing) if options.crossing else part2.RESULT_CROSSINGS
+    crossings = tuple(BY_NAME[name] for name in options.crossing) if options.crossing else attempts.RESULT_CROSSINGS
     try:
         committed = committed_tables(options.report.read_text())
         design = sizes.read(options.sizes)

@@ -80,7 +80,7 @@ def rhigh(name, a, b, ohms):
 
 
 def stack_targets(design, crossing):
-    """Midpoint target and M1's source drop of the stack at a crossing, as in part 1's split."""
+    """Midpoint target and M1's source drop of the stack at a crossing, as in the device study's split."""
     r_ls1 = inductor.resistance(design.ls1)
     r_ld1 = inductor.resistance(design.ld1)
     r_ld2 = inductor.resistance(design.ld2)
@@ -136,7 +136,7 @@ def subckt(design, bias_lines, sense=False, lump=0):
 
 
 def bias_design(design):
-    """The transistor bias of a design, with its midpoint target set for part 1's split at 0.65 V."""
+    """The transistor bias of a design, with its midpoint target set for the device study's split at 0.65 V."""
     vmid, _ = stack_targets(design, NOMINAL)
     return bias.BiasDesign(
         current=design.current, m1_fingers=design.m1_fingers, m2_fingers=design.m2_fingers,
@@ -383,11 +383,11 @@ def load_resistance(design):
 
 
 def solve_bias(designs, crossings, folder):
-    """Gate and body voltages of the corner-tracking bias of each design at each crossing, from part 1's device runs."""
+    """Gate and body voltages of the corner-tracking bias of each design at each crossing, from the device study's runs."""
     biases = {}
     for design in designs:
         if (design.m1_length, design.m2_length, design.finger_width) != (stack.LENGTH, stack.LENGTH, stack.FINGER_WIDTH):
-            raise ValueError("the device runs hold the finger geometry of part 1")
+            raise ValueError("the device runs hold the finger geometry of the device study")
         entry = candidate(design)
         for c in crossings:
             biases[design, c] = stack.bias(entry, design.m1_fingers, design.ls1, design.split, c, load_resistance(design))

@@ -117,7 +117,8 @@ def run(folder, deck, outputs=()):
 
 
 def workers():
-    return min(8, os.cpu_count() or 1)
+    # the cores this process may run on, which a taskset or a cpuset narrows, and not the machine's
+    return min(8, len(os.sched_getaffinity(0)))
 
 
 def run_all(jobs, count=None, errors=False):

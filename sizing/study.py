@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import budget, lna, part2, schematic, search, sizes, spice, stack, threshold, vth  # noqa: E402
+from . import attempts, budget, lna, schematic, search, sizes, spice, stack, tables, threshold, vth  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "sizing" / "runs"
@@ -66,9 +66,9 @@ def plot_width_scan(candidate, table, path):
 def plot_band(part, path):
     figure, (gain, noise) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
     chosen = part["chosen"]
-    for crossing in part2.RESULT_CROSSINGS:
+    for crossing in attempts.RESULT_CROSSINGS:
         result = part["results"][chosen, crossing]
-        if part2.failed(result):
+        if attempts.failed(result):
             continue
         band = lna.in_band(result["frequencies"])
         line = gain.plot(result["frequencies"][band] / 1e9, 20 * np.log10(np.abs(result["s"][band, 1, 0])), linewidth=1, label=crossing.label)[0]
@@ -331,14 +331,14 @@ def write_report(curves, scans, results, chosen, part=None):
     out.append(
         "This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the "
         "study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the "
-        f"kit's models and one ngspice thread per run, each run in its own folder under {runs}. Part 1 chooses the "
-        "devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the "
-        "transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. "
+        f"kit's models and one ngspice thread per run, each run in its own folder under {runs}. The device study "
+        "chooses the devices and their bias from the budgets at the worst crossings. The stage and network study then sets "
+        "the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. "
         "`make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result table and "
         "fails unless its result, bias and stability tables come out exactly as below."
     )
     out.append("")
-    out.append("## Part 1: devices and budgets")
+    out.append("## Devices and budgets")
     out.append("")
     out.append("### Design")
     out.append("")
@@ -374,12 +374,12 @@ def write_report(curves, scans, results, chosen, part=None):
         out.append("")
         out += [f"- {line}" for line in not_closing]
     else:
-        out.append("Every budget of this part closes at every crossing for the chosen design.")
+        out.append("Every budget of this section closes at every crossing for the chosen design.")
     out.append("")
     out.append(
         "The S21 bound is a low-frequency figure, the CG gain window times the CS gain into Rd2, the 50 ohm load and ro2, "
         "times 2 Rin / (Rin + 50). It leaves out Cgs2, the interstage network and every loss in the band, so the S21 that "
-        "part 2 reaches is lower. Gain, noise, the networks and the bias circuits are set in part 2."
+        "the stage and network study reaches is lower. Gain, noise, the networks and the bias circuits are set there."
     )
     out.append("")
 
@@ -418,7 +418,7 @@ def write_report(curves, scans, results, chosen, part=None):
         "The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. "
         "In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, "
         "estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to "
-        "40 ohm across the band, so the gmb that reaches the input is less than this part counts. M1's source node also "
+        "40 ohm across the band, so the gmb that reaches the input is less than this section counts. M1's source node also "
         "carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 "
         f"resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the "
         f"CG voltage gain ZL / Rin. Without the node's reactance that Rin would be {budget.rin_window_real():.1f} ohm."
@@ -447,7 +447,7 @@ def write_report(curves, scans, results, chosen, part=None):
     out.append(
         "The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each inductor's series resistance set for "
         "Q = 10 at 6.85 GHz and Rd2 of 50 ohm in the DC path. Ld1 and Ld2 keep their Table 1 values (8.78 and 1.23 nH) in "
-        "this part. The rest of the supply is split between vds1 and vds2, and each candidate's split is chosen from "
+        "this section. The rest of the supply is split between vds1 and vds2, and each candidate's split is chosen from "
         f"{search.SPLITS[0]:.2f} to {search.SPLITS[-1]:.2f} by the same ranking as the candidates: crossings on the rails first, then "
         "the least S21 bound. Gates must lie between 0.05 V and VDD less 0.05 V, bodies between the rails, and no body may "
         "carry more than 2 uA. An NMOS M2's body is fed from at most VDD. Values outside a budget are in bold."
@@ -468,7 +468,7 @@ def write_report(curves, scans, results, chosen, part=None):
         out.append("")
 
     if part is not None:
-        lines, _ = part2.report(part)
+        lines, _ = tables.report(part)
         out += lines
     REPORT.write_text("\n".join(out).rstrip() + "\n")
 
@@ -477,9 +477,9 @@ def main():
     try:
         curves, scans, results, chosen = run_study()
         start = results[chosen]
-        if (start["candidate"].m2_device, start["fingers"], start["candidate"].current) != ("sg13_lv_pmos", part2.PORTED.m1_fingers, part2.PORTED.current):
-            raise ValueError(f"part 2 starts from a PMOS CS at {part2.PORTED.current * 1e3:g} mA, and part 1 chose {chosen}")
-        part = part2.run(RUNS)
+        if (start["candidate"].m2_device, start["fingers"], start["candidate"].current) != ("sg13_lv_pmos", attempts.PORTED.m1_fingers, attempts.PORTED.current):
+            raise ValueError(f"the stage and network study starts from a PMOS CS at {attempts.PORTED.current * 1e3:g} mA, and the device study chose {chosen}")
+        part = attempts.run(RUNS)
     except (spice.SpiceError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from sizing import check, part2, sizes
+from sizing import attempts, check, sizes
 
 REPORT = """# Sizing study
 
@@ -82,7 +82,7 @@ def test_the_runs_folder_is_read_from_the_result_table():
 def test_the_committed_report_has_every_crossing_in_each_table():
     tables = check.committed_tables(check.REPORT.read_text())
     for header, rows in tables.values():
-        assert list(rows) == [crossing.label for crossing in part2.RESULT_CROSSINGS]
+        assert list(rows) == [crossing.label for crossing in attempts.RESULT_CROSSINGS]
 
 
 def copy_with_m2_fingers(tmp_path, fingers):

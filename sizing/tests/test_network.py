@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from sizing import network, part2, schematic
+from sizing import attempts, network, schematic
 
 
 def result(s21=0.0, s11=-10.0, nf=5.0, mu=1.5, loop=1.5, faults=()):
@@ -35,9 +35,9 @@ def test_score_fails_a_missing_run():
 
 def test_noise_cost_takes_the_largest_nf_in_both_orders():
     low, high = result(nf=4.0), result(nf=7.0)
-    assert part2.weigh_noise([low, high]) == 7.0
-    assert part2.weigh_noise([high, low]) == 7.0
-    assert part2.weigh_noise([low, None]) == 1e3
+    assert attempts.weigh_noise([low, high]) == 7.0
+    assert attempts.weigh_noise([high, low]) == 7.0
+    assert attempts.weigh_noise([low, None]) == 1e3
 
 
 def test_vector_maps_to_a_design():
@@ -62,17 +62,17 @@ def crossing_results(design, **changes):
     base = {"s21_min_db": 7.01, "s11_max_db": -8.01, "nf_max_db": 5.99, "idd_ma": 2.49, "mu_min": 1.01,
             "op": {"ibody1": 1.99e-6, "ibody2": 0.1e-6}, "rail_faults": []}
     results, loops = {}, {}
-    for crossing in part2.RESULT_CROSSINGS:
+    for crossing in attempts.RESULT_CROSSINGS:
         results[design, crossing] = dict(base)
-        for gate in part2.GATE_LOOPS:
+        for gate in attempts.GATE_LOOPS:
             loops[design, crossing, gate] = {"mu_min": 1.01}
-    results[design, part2.RESULT_CROSSINGS[-1]].update(changes)
+    results[design, attempts.RESULT_CROSSINGS[-1]].update(changes)
     return results, loops
 
 
 def test_result_table_rows_just_inside_pass():
     design = schematic.Design()
-    assert part2.unmet(design, *crossing_results(design)) == {}
+    assert attempts.unmet(design, *crossing_results(design)) == {}
 
 
 @pytest.mark.parametrize("changes, row", [
@@ -82,9 +82,9 @@ def test_result_table_rows_just_inside_pass():
 ])
 def test_result_table_rows_just_past_fail(changes, row):
     design = schematic.Design()
-    missed = part2.unmet(design, *crossing_results(design, **changes))
+    missed = attempts.unmet(design, *crossing_results(design, **changes))
     assert row in missed
-    assert missed[row][0][0] == part2.RESULT_CROSSINGS[-1].label
+    assert missed[row][0][0] == attempts.RESULT_CROSSINGS[-1].label
 
 
 def test_vector_of_inverts_design_of():

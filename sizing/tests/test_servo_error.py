@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import check, part2, servo
+from sizing import attempts, check, servo
 
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 ROW = "miss:case:servo_mid_error_"
@@ -32,7 +32,7 @@ def case(crossing):
     return pytest.param(crossing, marks=marks, id=crossing.name)
 
 
-@pytest.mark.parametrize("crossing", [case(crossing) for crossing in part2.RESULT_CROSSINGS])
+@pytest.mark.parametrize("crossing", [case(crossing) for crossing in attempts.RESULT_CROSSINGS])
 def test_the_servo_holds_the_midpoint_within_its_flag(crossing):
     # sizing-check holds the report's bias table to the committed design's runs
     assert abs(bias_rows()[crossing.label]) <= servo.SERVO_ERROR

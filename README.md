@@ -9,9 +9,27 @@ make          # builds weave, every cell into build/<cell>/, and the Python envi
 make test     # Rust, study, check and bench tests, the own layout checks, the sizing check and the primitives sign-off
 ```
 
-Both need ngspice, KLayout, Magic and netgen, the kit under `$PDK_ROOT` (ihp-sg13g2) and the machine's sign-off command `signoff`, which the project uses as it is. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
+Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, an empty HOME and the system PATH `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, which holds no cargo. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
+
+### Prerequisites
+
+| prerequisite | comes from | needed by |
+|---|---|---|
+| Rust toolchain (cargo, rustc) | the machine: rustup's 1.95 in /root/.cargo/bin with RUSTUP_HOME=/root/.rustup, which the Makefile finds when PATH has no cargo; where neither has one, `apt-get install cargo` gives Debian's 1.85.1, which builds and tests weave, and .ci/run installs it so | `make`, every target that builds cells, `make test-rust` |
+| Python 3 with venv (3.11 or 3.13) | the machine (python3-venv, which .ci/run installs when it is missing) | `make venv` and every Python target |
+| Python packages (klayout, pytest, NumPy, SciPy, matplotlib) | PyPI, pinned in requirements.txt, installed into .venv by `make` | the study, the checks, the benches and their tests |
+| make, git | Debian, installed by .ci/run when missing | everything |
+| ngspice 45 | the machine (/usr/local/bin) | `make sizing`, `make sizing-check`, `make test-sizing`, `make test-benches`, `make signoff` |
+| KLayout with its Python module | the machine (/usr/local/bin/klayout for `klayout -zz`); the module comes from requirements.txt | `make checks`, `make test-checks`, the fault scripts |
+| Magic and netgen | the machine (/usr/local/bin) | `make signoff` (extraction and LVS) |
+| the kit ihp-sg13g2 0.3.0 | the machine, under `$PDK_ROOT` (/opt/pdk) | every simulation and check |
+| `signoff` | the machine (/usr/local/bin/signoff), used as it is | `make signoff` |
+
+Where the Makefile finds no cargo, it stops before building anything with one line that names the missing toolchain and `apt-get install cargo`.
 
 ## Status
+
+weave is built with its placement reader, netlister, GDS and LEF writers and the primitives mos_array, isolated_nmos, pair, mirror, substrate_ring, isolation_ring, rppd_strip, rhigh_strip and cmim_bank (doc/primitives.md). The eight own layout checks of doc/checks.md are built and run on every cell. The sizing study (doc/sizing.md) holds the device study (the body-effect fit, the input device and the budgets at five crossings) and the stage and network study (the stages, the output networks, the transistor bias with its replica, midpoint servo and body-bias generators with their clamp, the noise budget and the stability sweep), with the lumped inductor model models/inductor.spice and the study's schematic sizing/lna_cgcs_study.spice. The bias cell lna_bias, the block lna_cgcs, the block's benches and the hand-over are not built yet.
 
 ### Cells
 
@@ -82,6 +100,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `miss:case:mirror_p_headroom` | listed miss: the mirror's reference needs 0.617 V at ss, 85 C, above 0.585 V |
 | `miss:case:cmim_bottom_plate_extracted` | tool: the extraction counts the MIM bottom plate twice, 44.11 against 24.68 fF |
 | `miss:case:cmim_plate_extracted_ff` | tool: the extraction adds 17.75 fF to the MIM plates, 1.02% at ff against 1% |
+| `miss:case:lef_metal_uncovered` | tool: sign-off's lef check passed 0.147 um2 of Metal3 outside prim_mirror_p's LEF (draw 47); the own LEF cover check stands in |
 | `unbuilt:cell:lna_cgcs` | not built; the study's sizes are in cells/lna_cgcs/sizes.toml |
 | `unbuilt:row:s21` | out of reach at 0.585 V; best -2.75 dB of four attempts, chosen design -3.18 dB (schematic) |
 | `unbuilt:row:s11` | met at schematic level; not measured on the block |
@@ -121,8 +140,8 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | command | what it does |
 |---|---|
 | `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
-| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test, `make checks`, `make sizing-check` and `make signoff` |
-| `make checks` | the seven own layout checks on every cell, with their findings in build/checks/ |
+| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test, the Makefile's toolchain test, `make checks`, `make sizing-check` and `make signoff` |
+| `make checks` | the eight own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
 | `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |

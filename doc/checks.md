@@ -1,6 +1,6 @@
 # Own layout checks
 
-The specification asks for seven layout checks that the sign-off command does not make. They are product code in checks/, in KLayout Python: the `klayout` module of the Python environment (.venv), the kit's LVS deck run_lvs.py, and `klayout -zz` for the kit's PCells. `make checks` runs each one on every cell of the Makefile's cell list and writes its findings to build/checks/CHECK.txt. Any failure fails `make checks`, and so does any input that a check cannot read (a missing or garbled file, a missing layer, a deck run that does not end or writes no netlist). `make test` runs the checks' tests (`make test-checks`, checks/tests/) and then the checks themselves. A single check runs as `.venv/bin/python -m checks.NAME CELL...` from the project's root, with `$PDK_ROOT` set for the two that run the kit deck.
+The specification asks for seven layout checks that the sign-off command does not make, and an eighth, the LEF cover check, stands in for a check of sign-off's that passed a broken abstract. They are product code in checks/, in KLayout Python: the `klayout` module of the Python environment (.venv), the kit's LVS deck run_lvs.py, and `klayout -zz` for the kit's PCells. `make checks` runs each one on every cell of the Makefile's cell list and writes its findings to build/checks/CHECK.txt. Any failure fails `make checks`, and so does any input that a check cannot read (a missing or garbled file, a missing layer, a deck run that does not end or writes no netlist). `make test` runs the checks' tests (`make test-checks`, checks/tests/) and then the checks themselves. A single check runs as `.venv/bin/python -m checks.NAME CELL...` from the project's root, with `$PDK_ROOT` set for the two that run the kit deck.
 
 | check | module | fails on |
 |---|---|---|
@@ -11,6 +11,9 @@ The specification asks for seven layout checks that the sign-off command does no
 | wide-line spacing | checks/wide_space.py | a space below 0.22 um beside Metal1 wider than 0.3 um, below 0.24 um beside Metal2 to Metal5 wider than 0.39 um (run above 1 um), below 0.6 um where width and run pass 10 um, below 5 um on TopMetal2 (width above 5 um, run above 50 um) |
 | layout script, symmetry | checks/symmetry.py | a pair or mirror whose device fingers or gate and drain wiring do not map as its arrangement requires under a half-turn, or whose devices' centroids are apart |
 | dummies and cuts | checks/dummies.py | an array row whose gate stripes are not its fingers between its dummies at both ends, as the placement file gives them; a row of resistor strips without its dummy strips at both sides or with a dummy head off `sub`; a contact that is not exactly 0.16 um square (the contact bars of resistor heads are left to the PCell peer) or a Via1 that is not exactly 0.19 um square |
+| LEF cover | checks/lef_cover.py | a piece of metal (Metal1 to TopMetal2, merged) under no PIN PORT or OBS rect of its layer in the cell's LEF macro; a LEF line that the reader does not take, a coordinate off the GDS grid, an ORIGIN other than 0 0, an unknown layer or no MACRO of the cell's name |
+
+The LEF cover check stands in for sign-off's lef check until that check is mended, because the lef check passed the GDS of draw 47 of the random fault draw (seed 20261225). The case is listed as `miss:case:lef_metal_uncovered` in signoff/pending.
 
 ## Kit LVS agreement
 
@@ -112,9 +115,35 @@ The PCell peer of a strip is the kit's rppd or rhigh PCell with the strip's w an
 
 Result (`make checks`, 2026-12-24): every check passes on the three cells. kit_lvs finds 2 rhigh, 2 rppd and 4 cap_rfcmim devices in agreement, pcell_peer finds every strip equal to its PCell on all eight layers and every unit of the PCell's size, and dummies finds one dummy strip at each side of both strip rows with every dummy head on `sub`.
 
+## LEF cover
+
+The check reads build/CELL/CELL.gds and build/CELL/CELL.lef. It takes the drawing purpose of Metal1 to Metal5, TopMetal1 and TopMetal2 from the GDS, flattened through the hierarchy and merged, and subtracts the union of every PIN PORT and OBS rect of the same layer in the LEF macro of the cell's name. Every piece that is left fails and is reported with its layer, its area in um2 and its bounding box in um. Nets are not compared, and the LEF's rects on cut layers are read but not compared. A shape that ends exactly on the edge of a rect passes, and one that ends 1 nm past it fails.
+
+The LEF is read by a reader of its own, one statement to a line, as weave writes it. It takes VERSION, BUSBITCHARS, DIVIDERCHAR and MACRO at the top of the file, CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, PROPERTY, PIN and OBS in a macro, DIRECTION, USE, SHAPE, PROPERTY and PORT in a pin, LAYER and RECT in a port or obstruction, and the END of each block, closed by END LIBRARY. Any other statement, or one out of its place, is an error with the file and line, and so is a RECT that is not four numbers or has no area. A coordinate must lie on the GDS database grid (1 nm). The layer must be a routing or cut layer of the kit's technology LEF (Metal1 to TopMetal2, Cont, Via1 to Via4, TopVia1 and TopVia2). ORIGIN and the point of FOREIGN are not read, so anything but 0 0 is an error. A missing GDS or LEF, a LEF without a MACRO of the cell's name and a GDS without metal fail as well.
+
+The fault lef_metal_uncovered of signoff/primitives.toml is draw 47 of the random fault draw (seed 20261225). tests/faults/metal3_bar_moved.py moves the right Metal3 bar of prim_mirror_p's source frame (x 18.42 to 19.02 um, y 2.58 to 7.02 um) up by 0.245 um. Sign-off's lef check reported 0 pieces of metal under no PIN or OBS for that GDS. This check reports one piece of 0.147 um2 at (18.420, 7.020; 19.020, 7.265) um, which is the 0.6 x 0.245 um that the bar leaves above the frame.
+
+Result (the module run on the eleven cells as built, 2026-12-25):
+
+| cell | metal layers | rects in the LEF | result |
+|---|---|---|---|
+| prim_cmim_2p | Metal1, Metal5, TopMetal1 | 22 | passes |
+| prim_guarded | Metal1, Metal2 | 27 | passes |
+| prim_isonmos | Metal1, Metal2 | 38 | passes |
+| prim_mirror_p | Metal1, Metal2, Metal3 | 73 | passes |
+| prim_nmos | Metal1, Metal2 | 18 | passes |
+| prim_nmos_rf140 | Metal1, Metal2 | 80 | passes |
+| prim_pair_cc | Metal1, Metal2, Metal3 | 73 | passes |
+| prim_pair_id | Metal1, Metal2, Metal3 | 49 | passes |
+| prim_pmos | Metal1, Metal2 | 18 | passes |
+| prim_rhigh_10k | Metal1 | 19 | passes |
+| prim_rppd_1k | Metal1 | 18 | passes |
+
+Its tests are in checks/tests/test_lef_cover.py and write their cases with klayout.db at test time. Every built cell passes. A piece on a rect's edge passes and 1 nm past it fails, a shape under a rect of another layer fails, two rects that cover a shape only together pass, and a shape of a child cell counts where it is placed. The draw-47 fault, run on a copy of the built prim_mirror_p, fails with the piece at its place and of the hand area, and the fault script refuses a GDS that no longer holds the bar. A garbled RECT, an unknown statement, an unknown layer, a coordinate off the grid, an ORIGIN of 0.5 0, a block out of place or not closed, no END LIBRARY, no MACRO of the cell's name, a missing LEF or GDS and a GDS without metal fail with an error.
+
 ## Tests
 
-checks/tests/ holds the tests, 286 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py, dummies_cases.py, symmetry_cases.py and strip_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
+checks/tests/ holds the tests, 323 in all. Their layout cases are written at test time by small KLayout scripts in tests/cases/checks/ (rings_cases.py, latchup_cases.py, wide_space_cases.py, dummies_cases.py, symmetry_cases.py and strip_cases.py, with the helpers in draw.py). The netlist cases of the agreement check are in tests/cases/checks/kit_lvs/, written by hand apart from extracted_cut_short.cir, which holds the first lines of a deck extraction of prim_isonmos.
 
 - Rings: a closed and an opened ring of each kind, a guarded NMOS (body ring, substrate ring, NWell guard ring without nBuLay) closed and with a gap in its substrate ring, its NWell or its N+ tie, a gap in pSD only, an isolated NMOS with a gap in the NWell ring (the draw's gap), in its N+ tie, in its body ring and in its substrate ring, nBuLay short of the hole and beyond the outer edge, no substrate ring, a GDS without nBuLay or without NWell, an empty cell, a garbled and a missing file, a placement file with no primitive, and primitives for which the check has no ring rule (an unknown kind or device, a pair of an unknown device and a mirror without one). A pair and a mirror each pass with a closed ring around one row and around two rows, and fail with a gap in the ring or with the second row outside it. Placement files give one body ring of the right polarity for a pair or a mirror of either device, and one per primitive, so two pairs in one ring fail.
 - Latch-up: a tie at 19.99 um (passes) and at 20.01 um (fails, reported as 20.010 um), two N+ areas at 15 and 18 um in both orders (worst 18 um), the diagonal case, an uncontacted tie, a tie across an isolation ring (fails) and inside it (4 um), the same ring without nBuLay (the outer tie counts, 9 um), N+ only in NWell, a GDS without Activ, a garbled and a missing file.

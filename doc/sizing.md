@@ -1,8 +1,8 @@
 # Sizing study
 
-This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs. Part 1 chooses the devices and their bias from the budgets at the worst crossings. Part 2 sets the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. `make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result table and fails unless its result, bias and stability tables come out exactly as below.
+This report is written by `make sizing` (sizing/study.py), which also writes cells/lna_cgcs/sizes.toml and the study's schematic sizing/lna_cgcs_study.spice. Every figure and table below comes from that command, with the kit's models and one ngspice thread per run, each run in its own folder under build/sizing/runs. The device study chooses the devices and their bias from the budgets at the worst crossings. The stage and network study then sets the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. `make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result table and fails unless its result, bias and stability tables come out exactly as below.
 
-## Part 1: devices and budgets
+## Devices and budgets
 
 ### Design
 
@@ -16,7 +16,7 @@ These budgets of the chosen design do not close:
 - The low-frequency S21 bound is 6.32 dB at fs, 0 C, 0.585 V, below the 7 dB row, before any loss in the band.
 - The low-frequency S21 bound is 2.28 dB at ss, 85 C, 0.585 V, below the 7 dB row, before any loss in the band.
 
-The S21 bound is a low-frequency figure, the CG gain window times the CS gain into Rd2, the 50 ohm load and ro2, times 2 Rin / (Rin + 50). It leaves out Cgs2, the interstage network and every loss in the band, so the S21 that part 2 reaches is lower. Gain, noise, the networks and the bias circuits are set in part 2.
+The S21 bound is a low-frequency figure, the CG gain window times the CS gain into Rd2, the 50 ohm load and ro2, times 2 Rin / (Rin + 50). It leaves out Cgs2, the interstage network and every loss in the band, so the S21 that the stage and network study reaches is lower. Gain, noise, the networks and the bias circuits are set there.
 
 ### Body effect of sg13_lv_nmos
 
@@ -38,7 +38,7 @@ Figure 1. Made by `make sizing`, runs build/sizing/runs/threshold/*.
 
 ### Input device
 
-The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to 40 ohm across the band, so the gmb that reaches the input is less than this part counts. M1's source node also carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the CG voltage gain ZL / Rin. Without the node's reactance that Rin would be 116.1 ohm.
+The CG input presents Rin = (ro + ZL) / (1 + gmT ro) with gmT = gm + gmb. The body is taken as AC ground here. In the block it sits behind the 10 kOhm feed and is held only by the isolated well's junction to the ring, estimated at 400 fF for a 200 um M1 by scaling the 79 fF of prim_isonmos's 40 um with width, or 130 to 40 ohm across the band, so the gmb that reaches the input is less than this section counts. M1's source node also carries Cgs, Csb and Csd, and the S11 row is held over the whole band with that capacitance and Ls1 (with its Q = 10 resistance) in shunt. The largest Rin that keeps S11 at or below -8 dB from 3.1 to 10.6 GHz sets the window for the CG voltage gain ZL / Rin. Without the node's reactance that Rin would be 116.1 ohm.
 
 The width is chosen by a scan over M1's finger count at the candidate's current and body bias, with the midpoint at 0.5 of the headroom and Ls1 resonating each width at tt. The widest window over all five crossings is taken among the widths that keep M1's gate and body on the rails, with an Rin that meets S11, at the most crossings. A wider M1 needs less gate voltage but loads the input, which narrows the window.
 
@@ -70,7 +70,7 @@ M1 of the chosen design at each crossing (`track_pmos`, `make sizing`, runs buil
 
 ### Budgets at the crossings
 
-The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each inductor's series resistance set for Q = 10 at 6.85 GHz and Rd2 of 50 ohm in the DC path. Ld1 and Ld2 keep their Table 1 values (8.78 and 1.23 nH) in this part. The rest of the supply is split between vds1 and vds2, and each candidate's split is chosen from 0.35 to 0.65 by the same ranking as the candidates: crossings on the rails first, then the least S21 bound. Gates must lie between 0.05 V and VDD less 0.05 V, bodies between the rails, and no body may carry more than 2 uA. An NMOS M2's body is fed from at most VDD. Values outside a budget are in bold.
+The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each inductor's series resistance set for Q = 10 at 6.85 GHz and Rd2 of 50 ohm in the DC path. Ld1 and Ld2 keep their Table 1 values (8.78 and 1.23 nH) in this section. The rest of the supply is split between vds1 and vds2, and each candidate's split is chosen from 0.35 to 0.65 by the same ranking as the candidates: crossings on the rails first, then the least S21 bound. Gates must lie between 0.05 V and VDD less 0.05 V, bodies between the rails, and no body may carry more than 2 uA. An NMOS M2's body is fed from at most VDD. Values outside a budget are in bold.
 
 | candidate | stack | current (mA) | M1 width (um) | Ls1 (nH) | split | crossings on the rails | least CG gain window | least S21 bound (dB) | largest body current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -279,9 +279,9 @@ The stack drops I x (R_Ls1 + R_Ld1 + R_Ld2 + Rd2) in its passives, with each ind
 | ss, 85 C, 0.585 V | 87.6 | 4.45 | 9.45 | 24.3 | 0.229 | 2.28 |
 | ff, 0 C, 0.715 V | 90.1 | 6.70 | 11.19 | 24.5 | 0.274 | 7.44 |
 
-## Part 2: stages, networks, bias and noise
+## Stages, networks, bias and noise
 
-Part 2 closes the block at schematic level with part 1's devices: the CG input M1 in its isolated p-well, the PMOS CS device M2, and the corner-tracking body bias. Every inductor port takes models/inductor.spice, every MIM is a bank of cap_rfcmim units with its substrate pin, and every figure below comes from the per-finger netlist with the transistor bias of the study's schematic (sizing/lna_cgcs_study.spice), fed from a PMOS mirror on vdd. The source resistor is held at 290 K by its instance temperature and the load resistor is noiseless.
+This section closes the block at schematic level with the devices of the section above: the CG input M1 in its isolated p-well, the PMOS CS device M2, and the corner-tracking body bias. Every inductor port takes models/inductor.spice, every MIM is a bank of cap_rfcmim units with its substrate pin, and every figure below comes from the per-finger netlist with the transistor bias of the study's schematic (sizing/lna_cgcs_study.spice), fed from a PMOS mirror on vdd. The source resistor is held at 290 K by its instance temperature and the load resistor is noiseless.
 
 ### Chosen design
 
@@ -322,7 +322,7 @@ Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/noise.
 
 ### Network search
 
-The networks named by the plan are searched by differential evolution (SciPy, seed 20261224, 20 generations of 4 per searched value, 1260 designs, 0 failed runs, 0 runs left out where part 1's devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current (0.8, 1, 1.2 mA), M2's finger count (100, 150, 200), the output L-match and Rd2's place as choices. Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where part 1 found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 (in band, with 0 and with 0.5 nH of gate-loop inductance), with 10 dB for each gate or body that part 1's device runs put outside the rails at any of the five crossings. Each search's design of least cost is then run with the per-finger netlist and the transistor bias at the seven crossings of the result table, and the same cost over those runs, with mu over the whole gate-loop sweep, picks the chosen design. Every figure of it in this report comes from those runs.
+The networks named by the plan are searched by differential evolution (SciPy, seed 20261224, 20 generations of 4 per searched value, 1260 designs, 0 failed runs, 0 runs left out where the chosen devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current (0.8, 1, 1.2 mA), M2's finger count (100, 150, 200), the output L-match and Rd2's place as choices. Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where the device study found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 (in band, with 0 and with 0.5 nH of gate-loop inductance), with 10 dB for each gate or body that the device runs put outside the rails at any of the five crossings. Each search's design of least cost is then run with the per-finger netlist and the transistor bias at the seven crossings of the result table, and the same cost over those runs, with mu over the whole gate-loop sweep, picks the chosen design. Every figure of it in this report comes from those runs.
 
 | output network | current, M2 fingers | S21 min tt (dB) | S21 min ss 85 C (dB) | S11 max (dB) | NF max (dB) | cost |
 |---|---|---|---|---|---|---|
@@ -341,7 +341,7 @@ Each attempt below is run with the per-finger netlist and the transistor bias at
 
 | attempt | what was changed | S21 min (dB) | S11 max (dB) | NF max (dB) |
 |---|---|---|---|---|
-| ported | Table 1 inductances and part 1's devices at 0.8 mA | -7.53 (ss, 85 C, 0.585 V) | -6.85 (ss, 85 C, 0.585 V) | 11.40 (ss, 85 C, 0.585 V) |
+| ported | Table 1 inductances and the device study's devices at 0.8 mA | -7.53 (ss, 85 C, 0.585 V) | -6.85 (ss, 85 C, 0.585 V) | 11.40 (ss, 85 C, 0.585 V) |
 | network | network search over four output networks, stack current and CS width | -4.39 (ss, 85 C, 0.585 V) | -9.59 (ss, 85 C, 0.585 V) | 9.52 (ss, 85 C, 0.585 V) |
 | noise | noise-first search from the network design, the largest NF over tt and ss, 85 C as the cost | -3.18 (ss, 85 C, 0.585 V) | -10.36 (ss, 85 C, 0.585 V) | 9.50 (ss, 85 C, 0.585 V) |
 | current | the chosen design at 1.10 mA, the largest current whose transistor bias holds at every crossing | -2.75 (ss, 85 C, 0.585 V) | -10.77 (ss, 85 C, 0.585 V) | 9.22 (ss, 85 C, 0.585 V) |
@@ -362,7 +362,7 @@ The fourth attempt raises the stack current of the chosen design from 1.00 mA in
 | 1.90 | 4 of 7 |
 | 2.00 | 4 of 7 |
 
-S21. At ss, 85 C, 0.585 V the least S21 is -3.18 dB at 6.20 GHz. The CS stage gives a voltage gain of 0.49, 0.71, 0.95 at 3.1, 6.85 and 10.6 GHz, and the CG stage with the interstage 3.67, 1.23, 0.97. S21 of 7 dB needs their product near 2.2 across the band with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (part 1 gives 5.6 to 6.4 GHz at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above the window that the S11 row leaves (part 1, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate capacitance load d1. The best of the 4 attempts reaches -2.75 dB at its worst crossing.
+S21. At ss, 85 C, 0.585 V the least S21 is -3.18 dB at 6.20 GHz. The CS stage gives a voltage gain of 0.49, 0.71, 0.95 at 3.1, 6.85 and 10.6 GHz, and the CG stage with the interstage 3.67, 1.23, 0.97. S21 of 7 dB needs their product near 2.2 across the band with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (the device study gives 5.6 to 6.4 GHz at 0.8 mA), so its gm over its gate capacitance cannot hold the CS gain across the band, and the CG stage cannot lift its gain far above the window that the S11 row leaves (the device study, 4.5 to 6.8 at low frequency) once M1's drain and M2's gate capacitance load d1. The best of the 4 attempts reaches -2.75 dB at its worst crossing.
 
 NF. At ss, 85 C, 0.585 V the largest NF is 9.50 dB at 6.85 GHz, where M2 takes 59%, M1 takes 14%, source takes 11% of the output noise. The noise of M2 and of the load is referred to the input through the gain of the CG stage and the interstage, 1.23 at 6.85 GHz, so NF follows S21. The design of the noise-first search, whose cost is the largest NF, reaches 9.50 dB at its worst crossing with the per-finger netlist and the transistor bias, against 9.12 dB in its merged-finger search runs. The fourth attempt, at 1.10 mA, reaches 9.22 dB.
 
@@ -379,7 +379,7 @@ Both figures are upper bounds for the stack: M1's source sits above ground by th
 
 ### Gain budget
 
-The voltage gain of each stage at 3.1, 6.85 and 10.6 GHz: input is v(s1) over half the source voltage, CG is v(d1) / v(s1), interstage v(g2) / v(d1), CS v(d2) / v(g2) and output v(rfout) / v(d2). Equation (5) of the reference paper on forward body biasing (section 3.1) gives v(d2) / v(s1) from the device values at bias of part 1's runs (gmT1, ro1, gm2, Cgs2), with Lg2 as its series element and the 50 ohm load as Rout. It leaves out the drain capacitance of M1, Ld1 and Cc, so it is the gain of the interstage at its series resonance and not a bound on the band.
+The voltage gain of each stage at 3.1, 6.85 and 10.6 GHz: input is v(s1) over half the source voltage, CG is v(d1) / v(s1), interstage v(g2) / v(d1), CS v(d2) / v(g2) and output v(rfout) / v(d2). Equation (5) of the reference paper on forward body biasing (section 3.1) gives v(d2) / v(s1) from the device values at bias of the device study's runs (gmT1, ro1, gm2, Cgs2), with Lg2 as its series element and the 50 ohm load as Rout. It leaves out the drain capacitance of M1, Ld1 and Cc, so it is the gain of the interstage at its series resonance and not a bound on the band.
 
 | crossing | GHz | input | CG | interstage | CS | output | CG to CS drain | equation (5) | S21 (dB) |
 |---|---|---|---|---|---|---|---|---|---|
