@@ -6,6 +6,10 @@ export RUSTUP_HOME ?= /root/.rustup
 # cargo from PATH, else from the machine's rustup folder, where .ci/run finds it too
 RUST_BIN := /root/.cargo/bin
 CARGO ?= $(firstword $(shell command -v cargo) $(wildcard $(RUST_BIN)/cargo))
+# rustup's cargo runs rustc from PATH, so the toolchain's folder goes on PATH as well
+ifneq ($(filter /%,$(CARGO)),)
+export PATH := $(patsubst %/,%,$(dir $(CARGO))):$(PATH)
+endif
 WEAVE := target/release/weave
 VENV := .venv
 PYTHON := $(VENV)/bin/python

@@ -433,4 +433,7 @@ that work.
        check must report the 0.147 um2 piece at (18.420, 7.020; 19.020,
        7.265) um. The check runs in ``make checks`` on every cell and has
        its tests in ``checks/tests/test_lef_cover.py``. Sign-off's own lef
-       check is not mended here.
+       check is not mended here. Its pass was reproduced on a copy with the
+       fault planted: ``signoff run signoff/primitives.toml --only lef``
+       printed "prim_mirror_p/cover: 0 pieces of metal under no PIN or OBS"
+       (2026-12-25).

@@ -42,3 +42,12 @@ def test_cargo_found_in_rust_bin_when_path_lacks_it():
     done = make("target/release/weave")
     assert done.returncode == 0, done.stderr
     assert f"{RUST_BIN}/cargo build --release --locked" in done.stdout
+
+
+def test_recipes_find_rustc_beside_cargo():
+    # rustup's cargo proxy fails with "could not execute process `rustc -vV`" where rustc is not on PATH
+    probe = "toolchain-probe: ; @$(CARGO) --version && rustc --version"
+    env = {"PATH": BARE_PATH, "HOME": os.environ.get("HOME", "/nonexistent")}
+    done = subprocess.run(["make", "--eval", probe, "toolchain-probe"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "cargo " in done.stdout and "rustc " in done.stdout

@@ -15,7 +15,7 @@ Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, 
 
 | prerequisite | comes from | needed by |
 |---|---|---|
-| Rust toolchain (cargo, rustc) | the machine: rustup's 1.95 in /root/.cargo/bin with RUSTUP_HOME=/root/.rustup, which the Makefile finds when PATH has no cargo; where neither has one, `apt-get install cargo` gives Debian's 1.85.1, which builds and tests weave, and .ci/run installs it so | `make`, every target that builds cells, `make test-rust` |
+| Rust toolchain (cargo, rustc) | the machine: rustup's 1.95 in /root/.cargo/bin with RUSTUP_HOME=/root/.rustup, which the Makefile finds when PATH has no cargo; where neither has one, `apt-get install cargo` gives Debian's 1.85.1, which built weave and passed its Rust tests in a probe of 2026-12-25, and .ci/run installs it so | `make`, every target that builds cells, `make test-rust` |
 | Python 3 with venv (3.11 or 3.13) | the machine (python3-venv, which .ci/run installs when it is missing) | `make venv` and every Python target |
 | Python packages (klayout, pytest, NumPy, SciPy, matplotlib) | PyPI, pinned in requirements.txt, installed into .venv by `make` | the study, the checks, the benches and their tests |
 | make, git | Debian, installed by .ci/run when missing | everything |
