@@ -216,9 +216,11 @@ The failing cases were found with short ngspice probes at schematic level
      - medium
      - The budget is 45 minutes on the 8-core machine, and the time of each
        step is printed.
-     - ``.ci/run`` prints the time of each step. Built in part, because the
-       block's steps do not exist yet and their times are measured when
-       they are added.
+     - ``.ci/run`` prints the time of each step. The limit is the
+       specification's, 60 minutes on whatever machine runs CI, and the
+       README gives each step's time on 8 cores and pinned to two. Built in
+       part, because the block's steps do not exist yet and their times are
+       measured when they are added.
 
 Cases from a second reading
 ---------------------------

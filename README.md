@@ -9,7 +9,7 @@ make          # builds weave, every cell into build/<cell>/, and the Python envi
 make test     # Rust, study, check and bench tests, the own layout checks, the sizing check and the primitives sign-off
 ```
 
-Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, an empty HOME and the system PATH `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, which holds no cargo. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
+Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, an empty HOME and the system PATH `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, which holds no cargo. In a clean clone of commit 5360606 with that environment, pinned to two cores, `make` took 67 s and `make test` 501 s and passed (2026-12-25). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
 
 ### Prerequisites
 
@@ -33,7 +33,7 @@ weave is built with its placement reader, netlister, GDS and LEF writers and the
 
 ### Cells
 
-Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, the match bench over 20 mismatch samples at tt, the passives bench at tt, ss and ff, and the planted faults). The run of `make signoff` on 2026-12-24 ended in SIGNOFF PASS, with its report in build/signoff/primitives/.
+Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the kit's deck, Magic and netgen LVS, extraction, the LEF check, the fbb bench on the extracted netlists at tt, ss and ff, the match bench over 20 mismatch samples at tt, the passives bench at tt, ss and ff, and the planted faults). The run of `make signoff` in CI's clean-clone run of commit 5360606 on 2026-12-25 ended in SIGNOFF PASS with the figures below, with its report in build/signoff/primitives/.
 
 | cell | what it holds | DRC, LVS | area (um2) |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Each cell is signed off by `signoff run signoff/primitives.toml` (DRC with the k
 | rppd_1k_spread, the kit's spread at every corner | 891.4 to 1118 Ohm | 900.42 Ohm (ff) to 1106.2 Ohm (ss) | met |
 | cmim_2p_spread, the kit's spread at every corner | 1.783 to 2.222 pF | 1.8195 pF (ff) to 2.2182 pF (ss) | met |
 
-The eight planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed, pair_finger_moved, strip_shortened) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
+The nine planted faults of the same run (metal_spacing_cut, well_junction_dropped, isolation_ring_open, tie_ring_gap, dummy_finger_deleted, contact_narrowed, pair_finger_moved, lef_metal_uncovered, strip_shortened) were each caught by the check that their [[fault]] entry names. The own layout checks of `make checks` (doc/checks.md) pass on every cell.
 
 ### The block's rows at schematic level
 
@@ -144,24 +144,25 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make checks` | the eight own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
-| `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
+| `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24, 37 minutes on six cores with `taskset -c 2-7` on 2026-12-25), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice; the run of 2026-12-25 on commit a35ff43 wrote every one of them byte for byte as committed |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The step times below are from two runs on a clean clone with an empty HOME on 2026-12-24: one of commit c517982 on all 8 cores, and one of commit f224e77 (a documentation change later) pinned to two cores with `taskset -c 0,1 bash .ci/run`, with the other six cores idle. The whole run is the sum of the steps. The budget is 45 minutes on 8 cores and 100 minutes on two.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs of commit 5360606 on a clean clone with an empty HOME on 2026-12-25, one on all 8 cores and one pinned to two cores with `taskset -c 0,1 bash .ci/run`, with the other six cores idle. The whole run is the sum of the steps. The two-core run took 9.7 minutes, which leaves 50 minutes of margin against the 60.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
 | apt packages | 0 | 0 |
-| python environment | 19 | 17 |
-| rust build | 14 | 34 |
-| make test-rust | 2 | 2 |
-| make test-sizing | 116 | 113 |
-| make test-checks | 53 | 46 |
-| make test-benches | 21 | 17 |
+| python environment | 21 | 20 |
+| rust build | 16 | 42 |
+| make test-rust | 2 | 3 |
+| make test-sizing | 133 | 133 |
+| make test-checks | 55 | 51 |
+| make test-benches | 19 | 19 |
 | make test-docs | 0 | 0 |
-| make checks | 65 | 91 |
-| make sizing-check | 105 | 148 |
-| make signoff | 42 | 40 |
-| whole run | 437 | 508 |
+| make test-make | 1 | 0 |
+| make checks | 70 | 91 |
+| make sizing-check | 84 | 164 |
+| make signoff | 47 | 56 |
+| whole run | 449 | 579 |
 
 ## Folders
 
