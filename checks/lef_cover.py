@@ -223,13 +223,20 @@ def read_macro(path, cell, dbu):
     return macros[cell]
 
 
-def uncovered(layout, macro):
-    """(layer, polygon) of every merged piece of metal outside the macro's rects of its layer."""
-    if all(layout.region(name).is_empty() for name in METALS):
+def metal_regions(layout):
+    """The merged shapes of every metal layer that the GDS draws on."""
+    drawn = {name: layout.region(name) for name in METALS}
+    drawn = {name: region for name, region in drawn.items() if not region.is_empty()}
+    if not drawn:
         raise CheckError(f"{layout.path}: no shapes on any metal layer")
+    return drawn
+
+
+def uncovered(layout, macro, metals=None):
+    """(layer, polygon) of every merged piece of metal outside the macro's rects of its layer."""
     pieces = []
-    for name in METALS:
-        rest = layout.region(name) - macro.region(name)
+    for name, region in (metals or metal_regions(layout)).items():
+        rest = region - macro.region(name)
         polygons = sorted(rest.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
         pieces += [(name, polygon) for polygon in polygons]
     return pieces
@@ -237,7 +244,8 @@ def uncovered(layout, macro):
 
 def check_cover(report, cell, layout, macro):
     grid = Decimal(repr(layout.dbu))
-    pieces = uncovered(layout, macro)
+    metals = metal_regions(layout)
+    pieces = uncovered(layout, macro, metals)
     for name, polygon in pieces:
         area = format((polygon.area() * grid * grid).normalize(), "f")
         box = polygon.bbox()
@@ -245,8 +253,7 @@ def check_cover(report, cell, layout, macro):
         where += ", ".join(f"{layout.um(value):.3f}" for value in (box.right, box.top))
         report.fail(cell, f"{name}: {area} um2 at ({where}) um under no PIN or OBS")
     if not pieces:
-        drawn = [name for name in METALS if layout.has(name)]
-        report.ok(cell, f"{', '.join(drawn)} wholly under PIN or OBS ({macro.count()} rects in the LEF)")
+        report.ok(cell, f"{', '.join(metals)} wholly under PIN or OBS ({macro.count()} rects in the LEF)")
 
 
 def check_cell(report, cell, build="build"):
