@@ -17,7 +17,9 @@ class BiasDesign:
     m2_fingers: int = 100
     finger_width: float = 2.0
     length: float = 0.13
+    # the current replica and the body generators' replicas each run at 1 / ratio of their device
     replica_ratio: int = 100
+    body_ratio: int = 100
     r_ls1: float = 15.58
     r_ld1: float = 37.8
     r_ld2: float = 5.3
@@ -58,9 +60,7 @@ class BiasDesign:
 
     @property
     def replica_fingers(self):
-        if self.m1_fingers % self.replica_ratio:
-            raise ValueError("the replica ratio must divide M1's fingers")
-        return self.m1_fingers // self.replica_ratio
+        return self.fingers_at(self.replica_ratio)
 
     @property
     def replica_current(self):
@@ -69,6 +69,19 @@ class BiasDesign:
     @property
     def replica_source(self):
         return self.replica_ratio * self.r_ls1
+
+    @property
+    def body_fingers(self):
+        return self.fingers_at(self.body_ratio)
+
+    @property
+    def body_current(self):
+        return self.current / self.body_ratio
+
+    def fingers_at(self, ratio):
+        if self.m1_fingers % ratio:
+            raise ValueError("the replica ratio must divide M1's fingers")
+        return self.m1_fingers // ratio
 
     def units(self, amps):
         count = amps / self.unit_current
@@ -141,8 +154,12 @@ def injection(node, kind):
     return [f"Vbrk {node} {node}_load dc 0", f"Ibrk 0 {node}_load dc 0 ac 1"]
 
 
-def subckt(design, probe=None):
-    """The lna_bias subcircuit; probe is a (loop, injection) pair for a loop-gain run, or the clamp probe."""
+def subckt(design, probe=None, offset=None):
+    """The lna_bias subcircuit; probe is a (loop, injection) pair for a loop-gain run, or the clamp probe.
+
+    offset, in volts, puts a source in series with the current replica's gate, which acts as a threshold shift of the
+    replica by that much; a bench steps it to find the M1 error at which a row breaks.
+    """
     opened = {}
     if probe == CLAMP or probe is None:
         pass
@@ -154,6 +171,7 @@ def subckt(design, probe=None):
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     replica = design.replica_fingers
     rep = design.replica_current
+    body = design.body_fingers
     lines = [".subckt lna_bias vdd vss ibias d1 mid g1 g2 vb1 vb2"]
 
     # reference
@@ -178,7 +196,11 @@ def subckt(design, probe=None):
 
     # M1 replica with its drain held at d1
     lines += devices("mrsrc", p, nets("xr", "pbias", "vdd", "vb2"), design.pmos_unit, design.units(rep))
-    lines += mos.fingers_of("mrep", n, nets("xr", "g1", "srep", "brep"), design.finger_width, design.length, replica, dummies=0)
+    gate = "g1"
+    if offset is not None:
+        gate = "grep"
+        lines.append(f"vrepos g1 grep dc {offset:.6g}")
+    lines += mos.fingers_of("mrep", n, nets("xr", gate, "srep", "brep"), design.finger_width, design.length, replica, dummies=0)
     lines.append(resistor("rrep", "srep", "vss", "rppd", design.replica_source))
     lines.append(resistor("rbrep", "vb1", "brep", "rhigh", design.body_feed))
     lines += ota(design, "a1", "xr", "d1f", "o1", design.amplifier_tail)
@@ -193,9 +215,9 @@ def subckt(design, probe=None):
 
     # M1 body: replica at the hold with its drain held at d1, pull-up
     hold1, hold2 = ("vss", "vdd") if probe == CLAMP else ("hold1", "hold2")
-    lines += devices("mg1src", p, nets("y1", "pbias", "vdd", "vb2"), design.pmos_unit, design.units(rep))
-    lines += mos.fingers_of("mg1", n, nets("y1", hold1, "sg1", "bg1"), design.finger_width, design.length, replica, dummies=0)
-    lines.append(resistor("rsg1", "sg1", "vss", "rppd", design.replica_source))
+    lines += devices("mg1src", p, nets("y1", "pbias", "vdd", "vb2"), design.pmos_unit, design.units(design.body_current))
+    lines += mos.fingers_of("mg1", n, nets("y1", hold1, "sg1", "bg1"), design.finger_width, design.length, body, dummies=0)
+    lines.append(resistor("rsg1", "sg1", "vss", "rppd", design.body_ratio * design.r_ls1))
     lines.append(resistor("rbg1", "vb1", "bg1", "rhigh", design.body_feed))
     lines += ota(design, "a3", "d1f", "y1", "px1", design.drive_limit)
     lines += devices("mpx1", p, nets("px1", "px1", "vdd", "vdd"), design.pmos_unit, design.units(design.drive_limit))
@@ -203,9 +225,9 @@ def subckt(design, probe=None):
     lines += floor("1", "vb1", design.b1_floor_fraction, design)
 
     # M2 well: replica at the hold with its drain at mid plus the scaled drop, pull-down
-    lines += sink(design, "mg2snk", "y2", design.units(rep))
-    lines.append(resistor("rdg2", "dg2", "y2", "rppd", design.replica_ratio * (design.r_ld2 + design.rd2)))
-    lines += mos.fingers_of("mg2", p, nets("dg2", hold2, "vdd", "bg2"), design.finger_width, design.length, replica, dummies=0)
+    lines += sink(design, "mg2snk", "y2", design.units(design.body_current))
+    lines.append(resistor("rdg2", "dg2", "y2", "rppd", design.body_ratio * (design.r_ld2 + design.rd2)))
+    lines += mos.fingers_of("mg2", p, nets("dg2", hold2, "vdd", "bg2"), design.finger_width, design.length, body, dummies=0)
     lines.append(resistor("rbg2", "vb2", "bg2", "rhigh", design.body_feed))
     lines += ota(design, "a4", "midf", "y2", "nx2", design.drive_limit)
     lines += devices("mnx2", n, nets("nx2", "nx2", "vss", "vss"), design.nmos_unit, design.units(design.drive_limit))

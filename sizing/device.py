@@ -21,10 +21,14 @@ class Crossing:
     process: str
     temp: float
     vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+    # the locked corner a crossing belongs to; the device study's crossings have none
+    corner: str = ""
 
     @property
     def label(self):
-        return f"{self.process}, {self.temp:g} C, {self.vdd:g} V"
+        return f"{self.corner or self.process}, {self.temp:g} C, {self.vdd:g} V"
 
 
 @dataclass(frozen=True)

@@ -59,8 +59,10 @@ class Bench:
     bias: str = "ideal"
     solved: tuple = ()
     gate_loop: float = 0.0
-    res: str = "typ"
-    cap: str = "typ"
+    # a mismatch sample: the kit's mismatch sections with this seed
+    seed: int = None
+    # forced threshold offset of M1's current replica, in volts
+    offset: float = None
     # a search run keeps to the band; the full run sweeps 0.1 to 20 GHz for mu
     full: bool = True
     # the cross-check of the noise figure writes the source resistor noiseless
@@ -72,7 +74,9 @@ class Bench:
     def key(self):
         c = self.crossing
         quiet = "_quiet" if self.noiseless_source else ""
-        return f"{c.name}_{c.vdd * 1e3:.0f}mv_{self.bias}_lg{self.gate_loop * 1e12:.0f}p{quiet}"
+        sample = "" if self.seed is None else f"_seed{self.seed}"
+        forced = "" if self.offset is None else f"_os{self.offset * 1e6:+.0f}u"
+        return f"{c.name}_{c.vdd * 1e3:.0f}mv_{self.bias}_lg{self.gate_loop * 1e12:.0f}p{quiet}{sample}{forced}"
 
 
 def rhigh(name, a, b, ohms):
@@ -143,6 +147,7 @@ def bias_design(design):
         finger_width=design.finger_width, length=design.m1_length, r_ls1=inductor.resistance(design.ls1),
         r_ld1=inductor.resistance(design.ld1), r_ld2=inductor.resistance(design.ld2),
         rd2=design.rd2 if design.rd2_dc else 0.0, mid_fraction=round(vmid / NOMINAL.vdd, 4),
+        replica_ratio=design.replica_ratio,
     )
 
 
@@ -175,7 +180,7 @@ def deck(bench):
         library = []
     elif bench.bias == "circuit":
         body, _ = subckt(d, circuit_bias_lines(d, True) + pnp_lines(d), sense=True, lump=lump)
-        library = [bias.subckt(bias_design(d)).rstrip("\n")]
+        library = [bias.subckt(bias_design(d), offset=bench.offset).rstrip("\n")]
     else:
         raise ValueError(f"unknown bias {bench.bias!r}")
     ports = schematic.ports(d)
@@ -195,9 +200,13 @@ def deck(bench):
             "setplot previous",
             "wrdata noise.txt onoise_spectrum",
         ]
+    if bench.offset is not None and bench.bias != "circuit":
+        raise ValueError("a replica offset needs the transistor bias")
+    sampled = bench.seed is not None
     lines = [
         f"lna_cgcs {bench.key}",
-        spice.header(c.process, c.temp) + spice.passives(bench.res, bench.cap),
+        spice.header(c.process, c.temp, sampled) + spice.passives(c.res, c.cap, sampled),
+        *([f".options seed={bench.seed:d}"] if sampled else []),
         f".include {inductor.MODEL}",
         *library,
         *body,

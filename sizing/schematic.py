@@ -51,6 +51,8 @@ class Design:
     forward: float = 0.3
     gate_hold: float = 0.06
     split: float = 0.65
+    # M1's current replica runs at 1 / replica_ratio of M1's fingers and current
+    replica_ratio: int = 100
     # a comparison run without bottom plates
     ideal_mim: bool = False
 

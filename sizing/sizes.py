@@ -20,7 +20,8 @@ OHMS = ("rd2", "rc1")
 def text(design):
     """sizes.toml of a design: what weave and the study's check read back."""
     head = design_text(design)
-    return head + "\n" + bias_text(parse_design(tomllib.loads(head), "the written design")) + "\n"
+    written = parse_design(tomllib.loads(head), "the written design").replace(replica_ratio=design.replica_ratio)
+    return head + "\n" + bias_text(written) + "\n"
 
 
 def bias_text(design):
@@ -29,6 +30,7 @@ def bias_text(design):
         "[bias]",
         f"replica_ratio = {bias.replica_ratio}",
         f"replica_source_ohm = {bias.replica_source:.1f}",
+        f"body_replica_ratio = {bias.body_ratio}",
         f"mid_fraction = {bias.mid_fraction:.4f}",
         f"gate_feed_ohm = {bias.gate_feed:.0f}",
         f"body_feed_ohm = {bias.body_feed:.0f}",
@@ -107,7 +109,10 @@ def parse(content, where):
     extra = [name for name in data if name not in ("m1", "m2", "stack", "network", "bias")]
     if extra:
         raise ValueError(f"{where}: unknown tables {extra}")
-    design = parse_design(data, where)
+    if not isinstance(data.get("bias"), dict):
+        raise ValueError(f"{where}: no [bias] table")
+    ratio = whole(data["bias"].get("replica_ratio"), "replica_ratio", where)
+    design = parse_design(data, where).replace(replica_ratio=ratio)
     derived = tomllib.loads(bias_text(design))["bias"]
     written = table(data, "bias", tuple(derived), where)
     if written != derived:

@@ -38,16 +38,17 @@ def kit_root():
     return kit
 
 
-def header(process, temp):
+def header(process, temp, mismatch=False):
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}")
-    return f".lib cornerMOSlv.lib mos_{process}\n.temp {temp:g}\n.options tnom=27\n"
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    return f".lib cornerMOSlv.lib {section}\n.temp {temp:g}\n.options tnom=27\n"
 
 
 PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 
 
-def passives(res="typ", cap="typ"):
+def passives(res="typ", cap="typ", mismatch=False):
     """Resistor, MIM, diode and bipolar libraries; the bipolar models follow the resistor corner.
 
     The diode corners move only the Schottky diode, so the typical one is always taken.
@@ -55,7 +56,9 @@ def passives(res="typ", cap="typ"):
     for corner in (res, cap):
         if corner not in PASSIVE_CORNERS:
             raise SpiceError(f"unknown passive corner {corner!r}")
-    return f".lib cornerRES.lib res_{res}\n.lib cornerCAP.lib cap_{cap}\n.lib cornerHBT.lib hbt_{res}\n.lib cornerDIO.lib dio_tt\n"
+    tail = "_mismatch" if mismatch else ""
+    return (f".lib cornerRES.lib res_{res}{tail}\n.lib cornerCAP.lib cap_{cap}{tail}\n"
+            f".lib cornerHBT.lib hbt_{res}{tail}\n.lib cornerDIO.lib dio_tt\n")
 
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
