@@ -16,14 +16,14 @@ PYTHON := $(VENV)/bin/python
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
 # every goal but these builds weave, so a missing toolchain stops make before anything is built
-RUST_FREE := venv sizing test-sizing sizing-check test-docs test-make clean
+RUST_FREE := venv sizing test-sizing sizing-check sizing-mismatch test-docs test-make clean
 ifneq ($(filter-out $(RUST_FREE),$(or $(MAKECMDGOALS),all)),)
 ifeq ($(shell command -v '$(CARGO)'),)
 $(error no Rust toolchain: cargo is not on PATH nor in $(RUST_BIN) (CARGO is '$(CARGO)'); apt-get install cargo, as the README's Prerequisites say)
 endif
 endif
 
-.PHONY: all cells venv test test-rust test-sizing test-checks test-benches test-docs test-make checks sizing sizing-check signoff clean
+.PHONY: all cells venv test test-rust test-sizing test-checks test-benches test-docs test-make checks sizing sizing-check sizing-mismatch signoff clean
 
 all: cells venv
 
@@ -61,6 +61,10 @@ test-sizing: venv
 # stability tables; the searches are left to make sizing
 sizing-check: venv
 	$(PYTHON) -m sizing.check
+
+# 60 mismatch samples of the committed design at three crossings, about 180 full runs, kept out of make test
+sizing-mismatch: venv
+	$(PYTHON) -m sizing.mismatch
 
 # the own layout checks (checks/), each on every cell; each prints its findings to build/checks/CHECK.txt too
 CHECKS := kit_lvs pcell_peer rings latchup wide_space dummies symmetry lef_cover

@@ -92,11 +92,14 @@ The failing cases were found with short ngspice probes at schematic level
      - The replica's source resistor is an rppd strip of N times the DC
        resistance of Ls1, and the replica drain is held at M1's drain
        voltage.
-     - The study's bias has an rppd replica resistor of 100 times the DC
-       resistance of Ls1 and an amplifier that holds the replica's drain at
-       d1. The study's result runs hold M1's current within 5% of its
-       target at its seven crossings (``doc/sizing.md``, bias table). The
-       op bench at every corner is not built yet (``unbuilt:bench:op``).
+     - The study's bias has an rppd replica resistor of N times the DC
+       resistance of Ls1 (N is the replica's ratio, 5 in the chosen design)
+       and an amplifier that holds the replica's drain at d1. The study's
+       result runs hold M1's current within 5% of its target at 28 of the
+       29 crossings of the bias table; at ss_fastpassives, 0 C, 0.585 V it
+       is 5.1% low, because the rppd resistor follows the bcs corner and
+       Ls1 does not (``miss:case:replica_current_error_ss_fastpassives_0_585``).
+       The op bench at every corner is not built yet (``unbuilt:bench:op``).
    * - 5
      - The input match was budgeted from 1/gmT alone. At tt gm + gmb is
        19.4 mS, yet ro is 494 ohm at 0.19 V drain-source and Zin is
@@ -175,9 +178,10 @@ The failing cases were found with short ngspice probes at schematic level
      - C1 is split and drawn tight against M1 with a short return. The
        schematic benches sweep 0 to 0.5 nH of gate-loop inductance and need
        mu above 1 over the sweep at every corner.
-     - The study sweeps 0, 0.25 and 0.5 nH in series with C1's return at
-       its seven crossings, and its search costs mu in band at 0.5 nH. The
-       stability sweep of the sp bench at every corner is not built yet
+     - The study runs every binding row at 0, 0.25 and 0.5 nH in series
+       with C1's return at each locked crossing, and its search costs the
+       gate-loop runs at the locked corners (finding 25). The stability
+       sweep of the sp bench at every corner is not built yet
        (``unbuilt:bench:sp``). Case R2 widens this finding.
    * - 11
      - A pending copy that holds the locked wildcard ``lna_cgcs:*`` gives
@@ -402,11 +406,15 @@ that the study makes.
 Findings of the fourth round
 ----------------------------
 
-Random fault draw 3 (seed 20261225, 66 draws on the eleven primitive cells)
-scored the checks against the built cells. Finding 26 is the draw that
-sign-off passed where it should not. Findings 25 and 27 to 31 concern the
-study's margin under mismatch and gate-loop inductance and are entered with
-that work.
+Two faults of this round were found by measurement. Finding 25 came from a
+60-sample mismatch run of the study's chosen design (probe mismatch-4).
+Finding 26 came from random fault draw 3 (seed 20261225, 66 draws on the
+eleven primitive cells), which scored the checks against the built cells,
+and is the draw that sign-off passed where it should not. The plan change
+that follows from finding 25 was then read again, and some of its cases
+were checked with ngspice runs of the chosen design. That reading filed
+findings 27 to 31. Findings 25 and 27 to 31 concern the study's margin under
+mismatch and gate-loop inductance.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +425,31 @@ that work.
      - severity
      - fix
      - covered by, and state
+   * - 25
+     - The chosen design has no margin at ss, 0 C, 0.585 V once C1's return
+       carries gate-loop inductance. With 0.5 nH the nominal S11 is
+       -7.68 dB, and the study printed only mu at that inductance. M1's
+       current replica is one finger, which spreads M1's current by 10% at
+       1 sigma. Over the 60 samples of probe mismatch-4 mu fell below 1 in
+       26 and S11 missed its limit in 36, and every sample with M1 2.9%
+       above nominal was unstable. A ten-finger replica cuts the spread to
+       3.6% and leaves one sample with mu below 1, at 0.26 mA more supply
+       current, but S11 still misses at nominal.
+     - high
+     - Every binding row is held at 0, 0.25 and 0.5 nH in C1's return at
+       every crossing. M1's current replica has a ratio of its own and is
+       made larger until mismatch breaks no row. The network is retuned with
+       the gate-loop runs in the search's cost, and a 60-sample run of the
+       chosen design at three crossings is kept outside CI.
+     - ``make sizing`` runs every binding row at 0, 0.25 and 0.5 nH in C1's
+       return at each locked crossing (``doc/sizing.md``, Result table and
+       Stability). The replica's ratio is sized by a forced threshold offset
+       of the replica against 3 sigma of M1's current error (Replica margin,
+       see finding 28), and the network search costs the gate-loop runs at
+       the locked corners. ``make sizing-mismatch`` runs 60 seeds at three
+       crossings (Mismatch samples). The block's sp bench at the three
+       inductances is not built yet, so the case stays open under
+       ``unbuilt:bench:sp`` within the locked ``lna_cgcs:*``.
    * - 26
      - Draw 47 moves the right Metal3 bar of prim_mirror_p's source frame
        (x 18.42 to 19.02 um, y 2.58 to 7.02 um) up by 0.245 um. The GDS
@@ -439,3 +472,93 @@ that work.
        fault planted: ``signoff run signoff/primitives.toml --only lef``
        printed "prim_mirror_p/cover: 0 pieces of metal under no PIN or OBS"
        (2026-12-25).
+   * - 27
+     - The margin was measured at crossings that no locked corner has. The
+       study and probe mismatch-4 ran ss and ff with typical passives, while
+       every locked ss and ff corner takes the wcs or bcs res and cap
+       sections. With the kit's passive corners and 0.5 nH the nominal
+       design has mu 0.980 at ss with bcs passives, 0 C, 0.585 V and 0.985
+       at ff with bcs passives, 0 C, 0.715 V, both locked crossings, and
+       S11 between -7.14 and -7.68 dB at all six crossings of that run. Wcs
+       passives raise M1's current by about 2.6% through the replica's rppd
+       source resistor, yet leave mu at 1.043.
+     - high
+     - The study's tables, gate-loop runs and mismatch runs take the locked
+       corners, each with its own res and cap library sections.
+     - Fixed in the study. ``sizing/corners.py`` reads the corners of
+       ``signoff/lna_cgcs.limits.toml`` with their res and cap sections, and
+       the tables and gate-loop runs of ``make sizing`` and the runs of
+       ``make sizing-mismatch`` take them.
+   * - 28
+     - No break in 60 samples is a criterion that a lucky draw meets. With a
+       ten-finger replica about 1.3% of parts break mu (mu breaks with M1
+       8.2% high, at a sigma of 3.6%), and 60 samples then all pass with a
+       probability near one half. Every new replica size draws the samples
+       anew.
+     - high
+     - A forced offset of the replica finds the error of M1's current at
+       which each row breaks, and that error must exceed 3 sigma on both
+       sides. The samples only confirm it.
+     - The Replica margin table of ``make sizing`` gives, for each row, the
+       forced offset and the error of M1's current at which it breaks, high
+       and low, against 3 sigma of M1's error. The 60 samples of
+       ``make sizing-mismatch`` only confirm the table. No ratio meets the
+       margin: at the chosen 1/5 the rails row breaks at +7.6% of M1's
+       error at ss_fastpassives, 0 C, 0.585 V against +7.7%, which stays
+       open as ``miss:case:replica_margin``.
+   * - 29
+     - After layout nothing holds mu or S11 under mismatch. The locked rows
+       s21_mc and idd_mc run at the typical corner, where mu is least at
+       0.1 GHz. Ten replica gates on g1 moved mu at 8.7 GHz by 0.04 against
+       a margin of 0.015, so the strap and routes of the extracted block can
+       use up the margin while CI stays green.
+     - high
+     - Own CI rows for mu, S11 and the rails at the worst locked crossing
+       with 0.5 nH in C1's return, over 20 fixed seeds or over plus and
+       minus 3 sigma of replica offset.
+     - The rows belong to ``signoff/lna_cgcs.toml``, which is written with
+       the block's layout. Until then the case stays open under
+       ``unbuilt:cell:lna_cgcs`` within the locked ``lna_cgcs:*``. Meanwhile
+       ``make sizing-check``, which runs in CI, simulates the chosen
+       design's tables again at every locked crossing and all three
+       inductances.
+   * - 30
+     - A seed names a part only for one exact netlist. The kit's mismatch
+       sections draw per instance in netlist order. A ten-finger replica
+       adds instances, and weave orders its netlist by the placement file,
+       so seed 60 of one netlist is another part in the next, and a miss
+       listed by its seed points at nothing.
+     - high
+     - Every sample's drawn values are written out. A sample that breaks a
+       row is kept as a case with explicit values, and its miss names the
+       case.
+     - ``make sizing-mismatch`` writes each sample with its drawn values
+       (delvto, factuo, w and l of every MOS instance, and the drawn value
+       of every resistor and MIM). A breaking sample is kept in
+       ``tests/cases/mismatch/`` with explicit values, and its listed miss
+       is a ``miss:case:`` row of ``signoff/pending`` that names the case,
+       not the seed.
+   * - 31
+     - A false operating point was read as a second state, and one ramp was
+       taken as proof that there is none. With mismatch seed 60 vb1 sat at
+       -0.69 V, where its 500 kOhm floor divider pushes 1.94 uA in and no
+       path can carry it out, so that op is a solver failure. A single
+       10 us ramp cannot show that no second state exists.
+     - high
+     - An op that fails or leaves the rails is solved again from the end of
+       a start-up transient, and both are printed. One that stays unresolved
+       is a failure. A second state is looked for with slow vdd ramps up and
+       down, and with ibias applied after vdd, at two corners.
+     - ``sizing/startup.py`` solves such an op again from the end of a
+       start-up transient and prints both, and an unresolved one fails the
+       bench. Slow vdd ramps of 5 and 10 ms up and down, with ibias after
+       vdd, at ss with wcs and with bcs passives, 0 C, 0.585 V and at ff,
+       85 C, 0.715 V look for a second state (``doc/sizing.md``, Start-up
+       and second states). They find one at both ss crossings, between
+       0.5265 and 0.5645 V of vdd, below the supply range. A start-up path
+       in lna_bias, run by the study as an attempt, removes it with wcs
+       passives and leaves 17.6 uA of M1 below 0.541 V with bcs passives,
+       and is not in the chosen design. Both stay open as the listed misses
+       ``miss:case:bias_second_state`` and ``miss:case:bias_start_path``.
+       The replica's mismatch spread does not yet solve its failed samples
+       again (``miss:case:replica_margin``).

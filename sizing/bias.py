@@ -58,6 +58,11 @@ class BiasDesign:
     mid_sense: tuple = (100e3, 0.5e-12)
     servo_cap: float = 10e-12
 
+    # start-up path, left out at zero units
+    start_units: int = 0
+    start_sense: tuple = (4.0, 0.5, 8)
+    start_kick: tuple = (2.0, 4.0, 1)
+
     @property
     def replica_fingers(self):
         return self.fingers_at(self.replica_ratio)
@@ -233,6 +238,19 @@ def subckt(design, probe=None, offset=None):
     lines += devices("mnx2", n, nets("nx2", "nx2", "vss", "vss"), design.nmos_unit, design.units(design.drive_limit))
     lines += devices("mny2", n, nets("vb2", "nx2", "vss", "vss"), design.nmos_unit, design.units(design.drive_limit))
     lines += floor("2", "vb2", design.b2_floor_fraction, design)
+
+    # start-up path
+    # with midf below a4's input range vb2 stays on its floor and M2 too weak to lift mid, a second state at ss, 0 C;
+    # there the sense device lets go of start_on and the kick sinks start_units from vb2
+    if design.start_units:
+        lines += devices("mstart_pull", p, nets("start_on", "pbias", "vdd", "vb2"), design.pmos_unit, design.start_units)
+        width, length, fingers = design.start_sense
+        lines += mos.fingers_of("mstart_sense", n, nets("start_on", "midf", "vss", "vss"), width, length, fingers, dummies=0)
+        # two kick devices in series, because one alone leaks about 7 nA at ff, 85 C with its gate at 0 V
+        width, length, fingers = design.start_kick
+        lines += mos.fingers_of("mstart_kick", n, nets("vb2", "start_on", "start_stack", "vss"), width, length, fingers, dummies=0)
+        lines += mos.fingers_of("mstart_stack", n, nets("start_stack", "start_on", "start_tail", "vss"), width, length, fingers, dummies=0)
+        lines += sink(design, "mstart_sink", "start_tail", design.start_units)
 
     lines.append(".ends lna_bias")
     return "\n".join(lines) + "\n"

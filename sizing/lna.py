@@ -63,6 +63,8 @@ class Bench:
     seed: int = None
     # forced threshold offset of M1's current replica, in volts
     offset: float = None
+    # a solved op of the same bench, (net, volts) of every node, which replaces the few guesses of the device runs
+    nodes: tuple = ()
     # a search run keeps to the band; the full run sweeps 0.1 to 20 GHz for mu
     full: bool = True
     # the cross-check of the noise figure writes the source resistor noiseless
@@ -147,7 +149,7 @@ def bias_design(design):
         finger_width=design.finger_width, length=design.m1_length, r_ls1=inductor.resistance(design.ls1),
         r_ld1=inductor.resistance(design.ld1), r_ld2=inductor.resistance(design.ld2),
         rd2=design.rd2 if design.rd2_dc else 0.0, mid_fraction=round(vmid / NOMINAL.vdd, 4),
-        replica_ratio=design.replica_ratio,
+        replica_ratio=design.replica_ratio, start_units=design.start_units,
     )
 
 
@@ -266,7 +268,57 @@ def deck(bench):
     return "\n".join(lines) + "\n"
 
 
+def op_deck(bench):
+    """The bench cut after its operating point, for runs that need only the op values."""
+    text = deck(bench)
+    marker = f"print {' '.join(OP_NAMES)}\n"
+    if text.count(marker) != 1:
+        raise ValueError("the bench's op print is not where the op deck cuts it")
+    return text.split(marker)[0] + marker + ".endc\n.end\n"
+
+
+NODES = "nodes.txt"
+
+
+def guess_deck(bench):
+    """The bench's op with every node voltage written out, the op guesses of its full run."""
+    text = op_deck(bench)
+    marker = "\nop\n"
+    if text.count(marker) != 1:
+        raise ValueError("the bench's op is not where the guess run adds its node print")
+    return text.replace(marker, f"\nop\nprint all > {NODES}\n")
+
+
+def node_voltages(path):
+    """Node voltages of a 'print all' file; branch currents are left out."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, number = line.partition(" = ")
+        if not equals:
+            raise spice.SpiceError(f"{path}: unparsed line {line!r}")
+        if "#" in name:
+            continue
+        try:
+            values[name.strip()] = float(number)
+        except ValueError as error:
+            raise spice.SpiceError(f"{path}: {error}") from error
+    if not values:
+        raise spice.SpiceError(f"{path}: no node voltages")
+    return values
+
+
+def read_op(text, vdd):
+    """The op values of an op deck's output, with the supply current and the rail faults."""
+    op = spice.printed(text, OP_NAMES)
+    return {"op": op, "idd_ma": op["idd"] * 1e3, "rail_faults": rail_faults(op, vdd)}
+
+
 def nodesets(bench):
+    if bench.nodes:
+        pairs = [f"v({name})={volts:.7g}" for name, volts in bench.nodes]
+        return [".nodeset " + " ".join(pairs[start:start + 16]) for start in range(0, len(pairs), 16)]
     if not bench.solved:
         return []
     solved = dict(bench.solved)
@@ -316,13 +368,16 @@ def read(folder, text, noiseless=False, with_noise=True):
     s = twoport.s_from_port_voltages(v1a, v2a, v1b, v2b)
     mu = twoport.mu(s)
     mu_loop = math.nan
+    s11_loop = math.nan
+    band = in_band(frequencies)
     if (folder / "loop1.txt").is_file():
         _, third = spice.table(folder / "loop1.txt", 5)
         _, fourth = spice.table(folder / "loop2.txt", 5)
         _, (v1c, v2c) = complex_columns(third, 2)
         _, (v1d, v2d) = complex_columns(fourth, 2)
-        mu_loop = float(np.min(twoport.mu(twoport.s_from_port_voltages(v1c, v2c, v1d, v2d))))
-    band = in_band(frequencies)
+        looped = twoport.s_from_port_voltages(v1c, v2c, v1d, v2d)
+        mu_loop = float(np.min(twoport.mu(looped)))
+        s11_loop = float(np.max(20 * np.log10(np.abs(looped[band, 0, 0]))))
     db = lambda values: 20 * np.log10(np.abs(values))
     _, gain = spice.table(folder / "gain.txt", 11)
     gain_frequencies, (vout, vs1, vd1, vg2, vd2) = complex_columns(gain, 5)
@@ -361,6 +416,7 @@ def read(folder, text, noiseless=False, with_noise=True):
         "s12_max_db": float(np.max(db(s[band, 0, 1]))),
         "mu_min": float(np.min(mu)),
         "mu_loop_min": mu_loop,
+        "s11_loop_max_db": s11_loop,
         "nf_max_db": float(np.max(nf)) if with_noise else math.nan,
         "nf_min_db": float(np.min(nf)) if with_noise else math.nan,
         "nf": nf,

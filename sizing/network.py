@@ -28,6 +28,8 @@ VALUES = {
     "crd": (0.3e-12, 6e-12),
     "rc1": (1.0, 40.0),
 }
+# the retune also moves C1 and Cin, which the first searches hold
+RETUNE_VALUES = dict(VALUES, c1=(1e-12, 20e-12), cin=(1e-12, 10e-12))
 LINEAR = ("rd2",)
 # choices: index of the current, index of the CS finger count, output L-match, Rd2 in the DC path
 CHOICES = {"current": len(CURRENTS), "m2": len(M2_FINGERS), "l_match": 2, "rd2_dc": 2}
@@ -40,32 +42,32 @@ NETWORKS = {
 }
 
 
-def bounds():
-    values = [(low, high) if name in LINEAR else (math.log(low), math.log(high)) for name, (low, high) in VALUES.items()]
+def bounds(values=VALUES):
+    ranges = [(low, high) if name in LINEAR else (math.log(low), math.log(high)) for name, (low, high) in values.items()]
     # an integer choice k of n is searched over [0, n - 1]
-    return values + [(0, count - 1) for count in CHOICES.values()]
+    return ranges + [(0, count - 1) for count in CHOICES.values()]
 
 
-def integrality():
-    return [False] * len(VALUES) + [True] * len(CHOICES)
+def integrality(values=VALUES):
+    return [False] * len(values) + [True] * len(CHOICES)
 
 
-def design_of(start, vector):
+def design_of(start, vector, values=VALUES):
     vector = list(vector)
     changes = {}
-    for name, value in zip(VALUES, vector):
+    for name, value in zip(values, vector):
         changes[name] = float(value) if name in LINEAR else float(math.exp(value))
-    current, m2, l_match, rd2_dc = (int(round(value)) for value in vector[len(VALUES):])
+    current, m2, l_match, rd2_dc = (int(round(value)) for value in vector[len(values):])
     if not l_match:
         changes["lo"] = 0.0
         changes["cp"] = 0.0
     return start.replace(current=CURRENTS[current], m2_fingers=M2_FINGERS[m2], rd2_dc=bool(rd2_dc), **changes)
 
 
-def vector_of(design):
+def vector_of(design, values=VALUES):
     """The search vector of a design, the inverse of design_of."""
     vector = []
-    for name, (low, high) in VALUES.items():
+    for name, (low, high) in values.items():
         value = getattr(design, name)
         if name in ("lo", "cp") and not design.l_match:
             value = low
@@ -108,8 +110,9 @@ def run_quiet(benches, folders):
 
 
 class Search:
-    def __init__(self, start, crossings, solved, folder, seed, generations, population, first=None):
+    def __init__(self, start, crossings, solved, folder, seed, generations, population, first=None, values=VALUES):
         self.start = start
+        self.values = values
         self.crossings = crossings
         # solved bias of each (current, CS fingers) pair at each crossing
         self.solved = solved
@@ -138,7 +141,7 @@ class Search:
 
     def batch(self, vectors):
         vectors = np.atleast_2d(np.asarray(vectors).T)
-        designs = [design_of(self.start, vector) for vector in vectors]
+        designs = [design_of(self.start, vector, self.values) for vector in vectors]
         benches, folders, places = [], [], []
         for index, design in enumerate(designs):
             for crossing in self.crossings:
@@ -171,11 +174,11 @@ class Search:
 
     def run(self):
         found = differential_evolution(
-            self.batch, bounds(), seed=self.seed, maxiter=self.generations, popsize=self.population,
+            self.batch, bounds(self.values), seed=self.seed, maxiter=self.generations, popsize=self.population,
             tol=0, atol=0, polish=False, updating="deferred", vectorized=True,
-            integrality=integrality(), x0=None if self.first is None else vector_of(self.first),
+            integrality=integrality(self.values), x0=None if self.first is None else vector_of(self.first, self.values),
         )
-        return design_of(self.start, found.x), float(found.fun)
+        return design_of(self.start, found.x, self.values), float(found.fun)
 
     def best_by_network(self):
         best = {}

@@ -119,7 +119,9 @@ def read(path):
     # every device gives onoise_<device> and one onoise_<device>_<generator> per generator, in V/sqrt(Hz);
     # PSP writes two generators both named _flicker, so only device vectors are kept
     vectors = [name for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
-    devices = [name for name in vectors if not any(name.startswith(other + "_") for other in vectors if other != name)]
+    known = set(vectors)
+    devices = [name for name in vectors
+               if not any(name[index] == "_" and name[:index] in known for index in range(len("onoise_") + 1, len(name)))]
 
     contributions = {}
     for vector in devices:

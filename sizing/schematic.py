@@ -53,6 +53,8 @@ class Design:
     split: float = 0.65
     # M1's current replica runs at 1 / replica_ratio of M1's fingers and current
     replica_ratio: int = 100
+    # units of the bias block's start-up path, none in the chosen design
+    start_units: int = 0
     # a comparison run without bottom plates
     ideal_mim: bool = False
 

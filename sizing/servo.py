@@ -65,7 +65,7 @@ def stack_deck(design, crossing, stack=Stack(), probe=None, supply=None, referen
     lines = [
         f"lna bias stack {crossing.name}",
         spice.header(crossing.process, crossing.temp),
-        spice.passives(),
+        spice.passives(crossing.res, crossing.cap),
         bias.subckt(design, probe),
         f"Vdd vdd 0 {supply or vdd}",
         "Vstack vdd vstack 0",

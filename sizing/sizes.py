@@ -20,7 +20,8 @@ OHMS = ("rd2", "rc1")
 def text(design):
     """sizes.toml of a design: what weave and the study's check read back."""
     head = design_text(design)
-    written = parse_design(tomllib.loads(head), "the written design").replace(replica_ratio=design.replica_ratio)
+    written = parse_design(tomllib.loads(head), "the written design").replace(replica_ratio=design.replica_ratio,
+                                                                             start_units=design.start_units)
     return head + "\n" + bias_text(written) + "\n"
 
 
@@ -31,6 +32,7 @@ def bias_text(design):
         f"replica_ratio = {bias.replica_ratio}",
         f"replica_source_ohm = {bias.replica_source:.1f}",
         f"body_replica_ratio = {bias.body_ratio}",
+        f"start_path_units = {bias.start_units}",
         f"mid_fraction = {bias.mid_fraction:.4f}",
         f"gate_feed_ohm = {bias.gate_feed:.0f}",
         f"body_feed_ohm = {bias.body_feed:.0f}",
@@ -112,7 +114,10 @@ def parse(content, where):
     if not isinstance(data.get("bias"), dict):
         raise ValueError(f"{where}: no [bias] table")
     ratio = whole(data["bias"].get("replica_ratio"), "replica_ratio", where)
-    design = parse_design(data, where).replace(replica_ratio=ratio)
+    units = data["bias"].get("start_path_units")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 0:
+        raise ValueError(f"{where}: start_path_units is not a whole number of units: {units!r}")
+    design = parse_design(data, where).replace(replica_ratio=ratio, start_units=units)
     derived = tomllib.loads(bias_text(design))["bias"]
     written = table(data, "bias", tuple(derived), where)
     if written != derived:

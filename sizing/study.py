@@ -20,6 +20,9 @@ SIZES = sizes.PATH
 
 THRESHOLD_CORNERS = (("tt", 27), ("ss", 27), ("ff", 27), ("tt", 0), ("tt", 85))
 MADE_BY = "`make sizing`"
+PLOTTED = (attempts.NOMINAL, attempts.HOT, attempts.COLD, attempts.COLD_FAST)
+# make sizing-mismatch writes this section, the last of the report, and make sizing keeps it for the design it was run on
+MISMATCH_HEADING = "## Mismatch samples"
 
 
 def thresholds():
@@ -66,7 +69,7 @@ def plot_width_scan(candidate, table, path):
 def plot_band(part, path):
     figure, (gain, noise) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
     chosen = part["chosen"]
-    for crossing in attempts.RESULT_CROSSINGS:
+    for crossing in PLOTTED:
         result = part["results"][chosen, crossing]
         if attempts.failed(result):
             continue
@@ -78,7 +81,7 @@ def plot_band(part, path):
     gain.set_ylabel("S21 (dB)")
     noise.set_ylabel("NF, source at 290 K (dB)")
     noise.set_xlabel("frequency (GHz)")
-    gain.set_title("chosen design, per-finger netlist, transistor bias; dashed: the specification", fontsize=8)
+    gain.set_title("chosen design at 0 nH, per-finger netlist, transistor bias; dashed: the specification", fontsize=8)
     for axes in (gain, noise):
         axes.grid(True, linewidth=0.3)
     gain.legend(fontsize=7)
@@ -317,7 +320,7 @@ def reason(results, chosen):
     return text
 
 
-def write_report(curves, scans, results, chosen, part=None):
+def write_report(curves, scans, results, chosen, part=None, kept=None):
     best = results[chosen]
     candidate = best["candidate"]
     fingers, scan = scans[width_key(candidate)]
@@ -334,8 +337,9 @@ def write_report(curves, scans, results, chosen, part=None):
         f"kit's models and one ngspice thread per run, each run in its own folder under {runs}. The device study "
         "chooses the devices and their bias from the budgets at the worst crossings. The stage and network study then sets "
         "the stages, the networks, the transistor bias and the noise budget, and its result table holds the block's binding rows at every crossing. "
-        "`make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result table and "
-        "fails unless its result, bias and stability tables come out exactly as below."
+        "`make sizing-check` re-simulates the design of cells/lna_cgcs/sizes.toml at the crossings of the result and "
+        "supply tables and fails unless its result, supply, bias and stability tables come out exactly as below. "
+        "`make sizing-mismatch` writes the last section, the mismatch samples."
     )
     out.append("")
     out.append("## Devices and budgets")
@@ -470,7 +474,31 @@ def write_report(curves, scans, results, chosen, part=None):
     if part is not None:
         lines, _ = tables.report(part)
         out += lines
+    out += mismatch_section(kept)
     REPORT.write_text("\n".join(out).rstrip() + "\n")
+
+
+def kept_mismatch(report, sizes_text, new_sizes):
+    """The report's mismatch section, if the samples were run on the design that the study writes again."""
+    if not report.is_file():
+        return None
+    lines = report.read_text().splitlines()
+    if lines.count(MISMATCH_HEADING) > 1:
+        raise ValueError(f"{report} has {lines.count(MISMATCH_HEADING)} headings {MISMATCH_HEADING!r}")
+    if MISMATCH_HEADING not in lines or sizes_text != new_sizes:
+        return None
+    return lines[lines.index(MISMATCH_HEADING):]
+
+
+def mismatch_section(kept):
+    if kept:
+        return [""] + kept
+    return [
+        "",
+        MISMATCH_HEADING,
+        "",
+        "The mismatch samples have not been run on this design. `make sizing-mismatch` runs them and writes this section.",
+    ]
 
 
 def main():
@@ -488,8 +516,10 @@ def main():
     candidate = results[chosen]["candidate"]
     plot_width_scan(candidate, scans[width_key(candidate)][1], FIGURES / "m1_width.png")
     plot_band(part, FIGURES / "lna_band.png")
-    SIZES.write_text(sizes.text(part["chosen"]))
-    write_report(curves, scans, results, chosen, part)
+    new_sizes = sizes.text(part["chosen"])
+    kept = kept_mismatch(REPORT, SIZES.read_text() if SIZES.is_file() else "", new_sizes)
+    SIZES.write_text(new_sizes)
+    write_report(curves, scans, results, chosen, part, kept)
     netlist, _ = lna.study_netlist(part["chosen"])
     schematic.STUDY_NETLIST.write_text(netlist)
     print(f"sizing: {chosen} chosen, report in {REPORT.relative_to(ROOT)}")

@@ -1,19 +1,26 @@
 import numpy as np
 
-from . import budget, ceiling, lna, network, schematic, search, servo
+from . import budget, ceiling, lna, network, replica, schematic, search, servo, startup
 from .attempts import (
     BUDGET_CROSSINGS,
+    COLD,
     GATE_LOOPS,
     GENERATIONS,
+    HOT,
     LIMITS,
+    NOMINAL,
     POPULATION,
     RAISE_STEP,
     RAISE_TOP,
     RESULT_CROSSINGS,
+    RETUNE_CROSSINGS,
+    RETUNE_MU,
+    RETUNE_S11_DB,
     SEEDS,
+    SUPPLY_CROSSINGS,
     body_current,
     failed,
-    gate_loop_mu,
+    runs_of,
     unmet,
 )
 
@@ -38,29 +45,51 @@ def run_name(result):
     return str(result["run"]).rsplit("build/", 1)[-1]
 
 
+def run_label(crossing, henry):
+    return f"{crossing.label}, {henry * 1e9:g} nH"
+
+
 def result_rows(design, results, loops, crossings=None):
-    """One row per crossing: the binding rows with the run that made each."""
+    """One row per crossing and gate-loop inductance: the binding rows with the run that made each."""
     rows = []
     for crossing in crossings or RESULT_CROSSINGS:
-        result = results[design, crossing]
+        for henry, result in runs_of(design, crossing, results, loops).items():
+            label = run_label(crossing, henry)
+            if failed(result):
+                rows.append([label, *(["**no operating point**"] + ["none"] * 7), run_name(result)])
+                continue
+            name, amps, body_ok = body_current(result)
+            rows.append([
+                label,
+                bold(fmt(result["s21_min_db"]), result["s21_min_db"] < LIMITS["s21"]),
+                bold(fmt(result["s11_max_db"]), result["s11_max_db"] > LIMITS["s11"]),
+                bold(fmt(result["nf_max_db"]), result["nf_max_db"] > LIMITS["nf"]),
+                fmt(result["nf_min_db"]),
+                fmt(result["idd_ma"], 3),
+                bold(fmt(result["mu_min"], 3), result["mu_min"] <= LIMITS["mu"]),
+                bold(f"{amps * 1e6:.4f} ({name})", not body_ok),
+                ", ".join(result["rail_faults"]) or "none",
+                f"{run_name(result)}",
+            ])
+    return rows
+
+
+def supply_rows(design, supplies, crossings=None):
+    rows = []
+    for crossing in crossings or SUPPLY_CROSSINGS:
+        result = supplies[design, crossing]
         if failed(result):
-            rows.append([crossing.label, *(["**no operating point**"] + ["none"] * 7), run_name(result)])
+            rows.append([crossing.label, "**no operating point**", "", "", run_name(result)])
             continue
-        mu = gate_loop_mu(design, crossing, results, loops)
-        name, amps, body_ok = body_current(result)
         rows.append([
-            crossing.label,
-            bold(fmt(result["s21_min_db"]), result["s21_min_db"] < LIMITS["s21"]),
-            bold(fmt(result["s11_max_db"]), result["s11_max_db"] > LIMITS["s11"]),
-            bold(fmt(result["nf_max_db"]), result["nf_max_db"] > LIMITS["nf"]),
-            fmt(result["nf_min_db"]),
-            bold(fmt(result["idd_ma"], 3), result["idd_ma"] > LIMITS["idd"]),
-            bold(fmt(mu), mu <= LIMITS["mu"]),
-            bold(f"{amps * 1e6:.4f} ({name})", not body_ok),
-            ", ".join(result["rail_faults"]) or "none",
-            f"{run_name(result)}",
+            crossing.label, bold(fmt(result["idd_ma"], 3), result["idd_ma"] > LIMITS["idd"]), f"{result['op']['im1'] * 1e3:.4f}",
+            bold(", ".join(result["rail_faults"]) or "none", bool(result["rail_faults"])), run_name(result),
         ])
     return rows
+
+
+def supply_table(design, supplies, crossings=None):
+    return table(["crossing", "supply (mA)", "M1 (mA)", "rail faults", "run"], supply_rows(design, supplies, crossings))
 
 
 def stage_rows(design, results, crossings):
@@ -175,7 +204,7 @@ def op_rows(design, results, crossings=None):
 
 
 def attempt_worst(attempt, results):
-    """Worst S21, S11 and NF of an attempt over the result crossings, each with where it falls."""
+    """Worst S21, S11 and NF of an attempt over the result crossings at 0 nH, each with where it falls."""
     worst = {}
     for key, sense in (("s21_min_db", "min"), ("s11_max_db", "max"), ("nf_max_db", "max")):
         # a crossing without an operating point is the worst, as worst() takes a missing value first
@@ -205,9 +234,7 @@ def report(part):
     attempts = part["attempts"]
     found, _, cost = part["searches"]["network"]
     quiet, _, quiet_cost = part["searches"]["noise"]
-    missed = unmet(chosen, results, loops)
-    tt = results[chosen, search.TYPICAL]
-    hot = results[chosen, search.CROSSINGS[3]]
+    missed = unmet(chosen, results, loops, part["supply"])
     out = ["## Stages, networks, bias and noise", ""]
 
     out.append(
@@ -225,11 +252,15 @@ def report(part):
 
     out.append("### Result table")
     out.append("")
+    corner_names = ", ".join(dict.fromkeys(crossing.corner for crossing in RESULT_CROSSINGS))
     out.append(
+        f"Every locked corner of signoff/lna_cgcs.limits.toml ({corner_names}) is run with its own resistor and MIM "
+        "library sections at 0 and 85 C and at 0.585 and 0.715 V, after the typical corner at its own 27 C and 0.65 V, and "
+        "each crossing is run with 0, 0.25 and 0.5 nH in series with C1's return, which extraction cannot give. "
         "S21 and S11 are the least and greatest in band (3.1 to 10.6 GHz), NF the greatest and least in band, mu the least "
-        "from 0.1 to 20 GHz over gate-loop inductances of 0, 0.25 and 0.5 nH in series with C1's return, and the body "
-        "current the larger of M1's and M2's. The supply current is read at each crossing's own supply, which is above "
-        "0.65 V at the fast crossings. Values outside the specification are in bold. Runs are under build/."
+        "from 0.1 to 20 GHz, and the body current the larger of M1's and M2's. The supply current is given at each "
+        "crossing's own supply here, and the row's own figure, at 0.65 V, is in the supply table below. "
+        "Values outside the specification are in bold. Runs are under build/."
     )
     out.append("")
     out.append(result_table(chosen, results, loops))
@@ -238,19 +269,33 @@ def report(part):
     out.append("")
     out.append(f"Figure 3. Made by `make sizing`, runs build/sizing/runs/lna/circuit/{part['picked']}.")
     out.append("")
+    runs = len(RESULT_CROSSINGS) * (1 + len(GATE_LOOPS))
     if missed:
         for row, where in missed.items():
             worst = budget.worst(dict(where), "min" if row in ("s21", "mu") else "max")
-            out.append(f"- The {row} row is not met at {len(where)} of {len(RESULT_CROSSINGS)} crossings; the worst is {fmt(worst[1])} at {worst[0]}.")
+            count = len(SUPPLY_CROSSINGS) if row == "idd" else runs
+            out.append(f"- The {row} row is not met in {len(where)} of {count} runs; the worst is {fmt(worst[1], 3)} at {worst[0]}.")
     else:
-        out.append("- Every binding row is met at every crossing.")
+        out.append("- Every binding row is met at every crossing and gate-loop inductance.")
+    out.append("")
+    out.append("### Supply current")
+    out.append("")
+    out.append(
+        "The supply-current row is read at 0.65 V, with the bias reference and its mirror included, at every locked corner "
+        "and at 0 and 85 C (operating-point runs, build/sizing/runs/lna/supply)."
+    )
+    out.append("")
+    out.append(supply_table(chosen, part["supply"]))
     out.append("")
 
     out += search_section(part, found, cost, quiet, quiet_cost)
+    out += replica.section(part["replica"])
     out += attempts_section(part, missed)
     out += gain_section(part)
     out += noise_section(part)
     out += bias_section(part)
+    out += startup.section(part["ramps"], part["resolved"])
+    out += start_path_section(part)
     out += stability_section(part)
     out += capacitor_section(part)
     return out, missed
@@ -264,14 +309,14 @@ def search_section(part, found, cost, quiet, quiet_cost):
         f"{found.failed} failed runs, {found.unbiased} runs left out where the chosen devices cannot carry the current) over Ls1, Ld1, Lg2, Ld2, Rd2, Cc, Cout, Crd, Lo, Cp and a damping resistor Rc1 in series with C1, with the stack current "
         f"({', '.join(f'{value * 1e3:g}' for value in network.CURRENTS)} mA), M2's finger count "
         f"({', '.join(str(value) for value in network.M2_FINGERS)}), the output L-match and Rd2's place as choices. "
-        "Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V, where "
+        "Cin, C1 and Cy are held at 5, 5 and 8 pF. Each design is run at tt, 27 C, 0.65 V and ss, 85 C, 0.585 V with typical passives, where "
         "the device study found the least gain, with the gates and bodies set by ideal loops behind chokes at the corner-tracking "
         "values of the device runs, and M1 and M2 merged into instances of ten fingers to cut the run time tenfold. "
         "The cost is the least S21 less three times the excess of S11 over -8 dB, of NF over 6 dB and of mu below 1 "
         "(in band, with 0 and with 0.5 nH of gate-loop inductance), "
         "with 10 dB for each gate or body that the device runs put outside the rails at any of the five crossings. "
-        "Each search's design of least cost is then run with the per-finger netlist and the transistor bias at the seven "
-        "crossings of the result table, and the same cost over those runs, with mu over the whole gate-loop sweep, picks "
+        "Each search's design of least cost is then run with the per-finger netlist and the transistor bias at every "
+        "crossing and gate-loop inductance of the result table, and the same cost over those runs picks the network of "
         "the chosen design. Every figure of it in this report comes from those runs."
     )
     out.append("")
@@ -285,7 +330,20 @@ def search_section(part, found, cost, quiet, quiet_cost):
         "to find the noise floor of the topology."
     )
     out.append("")
-    titles = {"network": "network search", "noise": "noise-first search"}
+    tuned, _, tuned_cost = part["searches"]["retune"]
+    out.append(
+        f"A third search, the retune, starts from the noise-first design with C1 ({network.RETUNE_VALUES['c1'][0] * 1e12:g} to "
+        f"{network.RETUNE_VALUES['c1'][1] * 1e12:g} pF) and Cin ({network.RETUNE_VALUES['cin'][0] * 1e12:g} to "
+        f"{network.RETUNE_VALUES['cin'][1] * 1e12:g} pF) free as well, and runs each design at "
+        + ", ".join(crossing.label for crossing in RETUNE_CROSSINGS)
+        + " with the passives of each corner. Its cost is the least S21 less three times the excess of S11 over "
+        f"{RETUNE_S11_DB:g} dB and of ten times mu below {RETUNE_MU:g}, each at 0 and at 0.5 nH in C1's return, so that "
+        "mismatch and the per-finger netlist leave the rows met, with the NF excess averaged over the crossings "
+        f"(seed {SEEDS['retune']}, {GENERATIONS['retune']} generations, {tuned.evaluations} designs, {tuned.failed} failed "
+        f"runs, least cost {fmt(tuned_cost)})."
+    )
+    out.append("")
+    titles = {"network": "network search", "noise": "noise-first search", "retune": "retune"}
     out.append(
         "On the per-finger runs the cost is "
         + " and ".join(f"{fmt(cost)} for the {titles[name]}'s design" for name, cost in part["costs"].items())
@@ -298,8 +356,9 @@ def search_section(part, found, cost, quiet, quiet_cost):
 def attempts_section(part, missed):
     out = ["### Attempts on the rows that are not met", ""]
     out.append(
-        "Each attempt below is run with the per-finger netlist and the transistor bias at the seven crossings of the "
-        "result table (`make sizing`, runs build/sizing/runs/lna/circuit/ATTEMPT). The worst figure and where it falls are given."
+        f"Each attempt below is run with the per-finger netlist and the transistor bias at the {len(RESULT_CROSSINGS)} "
+        "crossings of the result table at 0 nH (`make sizing`, runs build/sizing/runs/lna/circuit/ATTEMPT). The worst "
+        "figure and where it falls are given."
     )
     out.append("")
     out.append(table(["attempt", "what was changed", "S21 min (dB)", "S11 max (dB)", "NF max (dB)"], attempt_rows(part["attempts"], part["results"])))
@@ -314,7 +373,7 @@ def current_section(part):
     chosen = part["chosen"]
     raised = part["attempts"][-1].design
     out = [
-        f"The fourth attempt raises the stack current of the chosen design from {chosen.current * 1e3:.2f} mA in steps of "
+        f"The current attempt raises the stack current of the chosen design from {chosen.current * 1e3:.2f} mA in steps of "
         f"{RAISE_STEP * 1e3:.1f} mA to {RAISE_TOP * 1e3:.1f} mA, with the transistor bias and its corner-tracking body "
         "generators, and keeps the largest current at which every gate and body stays on its rails, M1 carries its target "
         f"within 5% and no body takes more than 2 uA at all {len(RESULT_CROSSINGS)} crossings (runs "
@@ -325,7 +384,7 @@ def current_section(part):
         "",
     ]
     if raised == chosen:
-        out += [f"No current above {chosen.current * 1e3:.2f} mA holds the bias at every crossing, so the fourth attempt is the chosen design itself.", ""]
+        out += [f"No current above {chosen.current * 1e3:.2f} mA holds the bias at every crossing, so the current attempt is the chosen design itself.", ""]
     return out
 
 
@@ -381,9 +440,9 @@ def analysis(part, missed):
     chosen = part["chosen"]
     results = part["results"]
     out = []
-    hot = results[chosen, search.CROSSINGS[3]]
+    hot = results[chosen, HOT]
     if failed(hot):
-        return ["The chosen design has no operating point at ss, 85 C, 0.585 V, so no analysis is made there.", ""]
+        return [f"The chosen design has no operating point at {HOT.label}, so no analysis is made there.", ""]
     worst = {attempt.name: attempt_worst(attempt, results) for attempt in part["attempts"]}
     raised = part["attempts"][-1].design
     best_s21 = max(entry["s21_min_db"][1] for entry in worst.values())
@@ -397,7 +456,7 @@ def analysis(part, missed):
         cs = [abs(stages[f]["cs"]) for f in lna.STAGE_HZ]
         front = [abs(stages[f]["cg"] * stages[f]["interstage"]) for f in lna.STAGE_HZ]
         out.append(
-            f"S21. At ss, 85 C, 0.585 V the least S21 is {value:.2f} dB at {hertz / 1e9:.2f} GHz. The CS stage gives a "
+            f"S21. At {HOT.label} the least S21 is {value:.2f} dB at {hertz / 1e9:.2f} GHz. The CS stage gives a "
             f"voltage gain of {', '.join(f'{x:.2f}' for x in cs)} at 3.1, 6.85 and 10.6 GHz, and the CG stage with the "
             f"interstage {', '.join(f'{x:.2f}' for x in front)}. S21 of 7 dB needs their product near 2.2 across the band "
             "with the input matched. The PMOS M2 carries the stack current at an fT near 6 GHz (the device study gives 5.6 to 6.4 GHz "
@@ -414,12 +473,12 @@ def analysis(part, missed):
         index = int(np.argmin(np.abs(hot["noise_frequencies"] - hertz)))
         top = sorted(shares, key=lambda name: -shares[name][index])[:3]
         out.append(
-            f"NF. At ss, 85 C, 0.585 V the largest NF is {value:.2f} dB at {hertz / 1e9:.2f} GHz, where "
+            f"NF. At {HOT.label} the largest NF is {value:.2f} dB at {hertz / 1e9:.2f} GHz, where "
             + ", ".join(f"{name} takes {100 * shares[name][index]:.0f}%" for name in top)
             + " of the output noise. The noise of M2 and of the load is referred to the input through the gain of the CG "
             f"stage and the interstage, {front[nearest]:.2f} at {lna.STAGE_HZ[nearest] / 1e9:g} GHz, so NF follows S21. The design of the noise-first "
             f"search, whose cost is the largest NF, reaches {quiet_nf:.2f} dB at its worst crossing with the per-finger "
-            f"netlist and the transistor bias, against {searched_nf:.2f} dB in its merged-finger search runs. The fourth "
+            f"netlist and the transistor bias, against {searched_nf:.2f} dB in its merged-finger search runs. The current "
             f"attempt, at {raised.current * 1e3:.2f} mA, reaches {worst['current']['nf_max_db'][1]:.2f} dB."
         )
         out.append("")
@@ -445,7 +504,7 @@ def gain_section(part):
         "a bound on the band."
     )
     out.append("")
-    crossings = (search.CROSSINGS[0], search.CROSSINGS[1], search.CROSSINGS[3])
+    crossings = (NOMINAL, COLD, HOT)
     out.append(table(["crossing", "GHz", "input", "CG", "interstage", "CS", "output", "CG to CS drain", "equation (5)", "S21 (dB)"],
                      stage_rows(chosen, part["results"], crossings)))
     out.append("")
@@ -456,7 +515,7 @@ def noise_section(part):
     chosen = part["chosen"]
     results = part["results"]
     check = part["noise_check"]
-    hot = results[chosen, search.CROSSINGS[3]]
+    hot = results[chosen, HOT]
     out = ["### Noise budget", ""]
     out.append(
         "Share (%) of the output noise of each contributor at 3.1, 6.85 and 10.6 GHz, from ngspice's per-device noise "
@@ -467,12 +526,12 @@ def noise_section(part):
     out.append(table(["crossing", "contributor", "3.1 GHz", "6.85 GHz", "10.6 GHz"], noise_rows(chosen, results, BUDGET_CROSSINGS)))
     out.append("")
     if failed(hot) or failed(check):
-        out.append("The noise figure cross-check at ss, 85 C, 0.585 V found no operating point.")
+        out.append(f"The noise figure cross-check at {HOT.label} found no operating point.")
         out.append("")
         return out
     difference = float(np.max(np.abs(hot["nf"] - check["nf"])))
     out.append(
-        f"The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose source resistor is noiseless, "
+        f"The noise figure is cross-checked at {HOT.label} by a second deck whose source resistor is noiseless, "
         f"F = 1 + (output noise) / (4 k 290 K 50 ohm |G|^2): the two differ by at most {difference:.3f} dB over the band "
         f"(runs {run_name(hot)} and build/sizing/runs/lna/noise_check)."
     )
@@ -487,10 +546,12 @@ def bias_section(part):
     out = ["### Bias", ""]
     if "error" in figures:
         out += [f"**The bias loops could not be measured**: {figures['error']}", ""]
+    fingers = bias_design.replica_fingers
     out.append(
-        f"M1's current is set by a replica of one finger of M1 at 1/{bias_design.replica_ratio} of its current, with an "
+        f"M1's current is set by a replica of {fingers} finger{'s' if fingers > 1 else ''} of M1 at "
+        f"1/{bias_design.replica_ratio} of its current, sized in the replica margin above, with an "
         f"rppd source resistor of {bias_design.replica_source:.0f} ohm ({bias_design.replica_ratio} times the DC resistance "
-        "of Ls1) and its own 10 kOhm body feed from vb1. An amplifier holds the replica's drain at M1's drain voltage (d1, "
+        f"of Ls1) and its own 10 kOhm body feed from vb1. The body generators' replicas run at 1/{bias_design.body_ratio}. An amplifier holds the replica's drain at M1's drain voltage (d1, "
         "sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at "
         f"{bias_design.mid_fraction:.4f} of vdd from an rhigh divider and drives g2 through RG2. The body generators put "
         "a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a "
@@ -511,22 +572,22 @@ def bias_section(part):
     if "error" in figures:
         return out
     rows = []
-    for (loop, name), (gain, unity, margin, folder) in figures["loops"].items():
-        rows.append([loop, servo.BY_NAME[name].label, f"{gain:.1f}", f"{unity / 1e6:.3f}", f"{margin:.1f}", str(folder).split("build/", 1)[-1]])
+    for (loop, crossing), (gain, unity, margin, folder) in figures["loops"].items():
+        rows.append([loop, crossing.label, f"{gain:.1f}", f"{unity / 1e6:.3f}", f"{margin:.1f}", str(folder).split("build/", 1)[-1]])
     out.append(table(["loop", "crossing", "low-frequency gain (dB)", "unity gain (MHz)", "phase margin (deg)", "run"], rows))
     out.append("")
     out.append("The loop gain is Middlebrook's, from a voltage and a current injection at the amplifier's output ahead of the gate feed.")
     out.append("")
-    settle, folder, waves = figures["startup"]
+    settle, folder, waves, cold = figures["startup"]
     out.append(
-        f"Start-up at ss, 0 C, 0.585 V with vdd and the reference ramped from zero in {servo.RAMP_S * 1e6:g} us: the "
+        f"Start-up at {cold.label} with vdd and the reference ramped from zero in {servo.RAMP_S * 1e6:g} us: the "
         f"midpoint is within 1% of its final value after {settle['vmid'] * 1e6:.1f} us and M1's current after "
         f"{settle['id1'] * 1e6:.1f} us (run {str(folder).split('build/', 1)[-1]})."
     )
     out.append("")
     rows = []
-    for name, values in figures["clamp"].items():
-        rows.append([servo.BY_NAME[name].label, f"{values['b1']:.3f}", f"{values['b2']:.3f}", f"{values['ibody1'] * 1e6:.3f}",
+    for crossing, values in figures["clamp"].items():
+        rows.append([crossing.label, f"{values['b1']:.3f}", f"{values['b2']:.3f}", f"{values['ibody1'] * 1e6:.3f}",
                      f"{values['ibody2'] * 1e6:.3f}", f"{values['ipnp_c'] * 1e6:.3f}"])
     out.append(
         "The clamp probe turns both body replicas off, so that each drive runs into its limit, at the hot fast crossings "
@@ -542,7 +603,8 @@ def stability_section(part):
     out = ["### Stability", ""]
     out.append(
         "The least Rollett factor mu from 0.1 to 20 GHz, and where it falls, with a gate-loop inductance in series with "
-        "C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit and gate_loop_*). At the low end "
+        "C1's return, which extraction cannot give (runs build/sizing/runs/lna/circuit/chosen, whose names end in the "
+        "inductance, lg0p, lg250p and lg500p). At the low end "
         "of the sweep the output sees only Cout, so S22 nears 1 and mu nears 1 / |S22| from above."
     )
     out.append("")
@@ -581,8 +643,8 @@ def stability_table(design, results, loops, crossings=None):
 def capacitor_section(part):
     chosen = part["chosen"]
     rows, total = capacitor_rows(chosen)
-    ideal = part["ideal_caps"][chosen.replace(ideal_mim=True), search.TYPICAL]
-    real = part["results"][chosen, search.TYPICAL]
+    ideal = part["ideal_caps"][chosen.replace(ideal_mim=True), NOMINAL]
+    real = part["results"][chosen, NOMINAL]
     out = ["### MIM capacitors", ""]
     out.append(
         "Every MIM is a bank of equal square cap_rfcmim units with the substrate pin on vss, and the bottom plate on the "
@@ -609,9 +671,62 @@ def capacitor_section(part):
         out.append("")
         return out
     out.append(
-        f"The RF capacitors take {total:.0f} um2. With ideal capacitors of the same values the least S21 at tt, 27 C, "
-        f"0.65 V is {fmt(ideal['s21_min_db'])} dB against {fmt(real['s21_min_db'])} dB with the bottom plates "
+        f"The RF capacitors take {total:.0f} um2. With ideal capacitors of the same values the least S21 at {NOMINAL.label} "
+        f"is {fmt(ideal['s21_min_db'])} dB against {fmt(real['s21_min_db'])} dB with the bottom plates "
         f"(runs {run_name(ideal)} and {run_name(real)})."
     )
     out.append("")
+    return out
+
+
+PATH_NETS = ("g1", "g2", "mid", "b1", "b2")
+
+
+def path_rows(part):
+    """The start-up path's op against the chosen design's at each result crossing."""
+    chosen, path = part["chosen"], part["start_path"]
+    rows = []
+    for crossing in RESULT_CROSSINGS:
+        base, found = part["results"][chosen, crossing], path["ops"][path["design"], crossing]
+        if failed(base) or failed(found):
+            rows.append([crossing.label, "", "", "", bold("no operating point" if failed(found) else "the chosen design has none", True),
+                         run_name(found)])
+            continue
+        moved = {name: found["op"][name] - base["op"][name] for name in PATH_NETS}
+        net = max(moved, key=lambda name: abs(moved[name]))
+        rows.append([
+            crossing.label, f"{(found['op']['im1'] / base['op']['im1'] - 1) * 100:+.3f}", f"{moved[net] * 1e3:+.2f} ({net})",
+            f"{(found['op']['idd'] - base['op']['idd']) * 1e6:+.2f}", bold(", ".join(found["rail_faults"]) or "none", bool(found["rail_faults"])),
+            run_name(found),
+        ])
+    return rows
+
+
+def start_path_section(part):
+    path = part["start_path"]
+    units = lna.bias_design(path["design"])
+    out = ["#### Start-up path", ""]
+    out.append(
+        "The start-up path is tried on the chosen design and left out of it. A PMOS copy of the reference pulls a node "
+        f"(start_on) up with {units.start_units * units.unit_current * 1e6:g} uA, an NMOS of {units.start_sense[2]} fingers of "
+        f"{units.start_sense[0]:g} by {units.start_sense[1]:g} um on the midpoint's sense node (midf) holds it down in "
+        "normal operation, and when the midpoint falls out of the range of the amplifiers on midf, start_on rises and two "
+        f"NMOS in series sink {units.start_units * units.unit_current * 1e6:g} uA from M2's well (vb2) through a copy of the "
+        "reference, which forward-biases M2 further and lifts the midpoint. Its ramps and its operating point at every "
+        "result crossing follow (runs build/sizing/runs/startup/ramps_start_path and build/sizing/runs/lna/start_path)."
+    )
+    out.append("")
+    header = ["crossing", "ramp (ms)", "M1 up/down (uA)", "largest node up/down (mV)", "up and down differ (V)",
+              "change at half the rate", "second state", "run"]
+    out += startup.table(header, startup.ramp_rows(path["ramps"]))
+    out.append("")
+    out.append("The path's operating point against the chosen design's at 0 nH:")
+    out.append("")
+    out += startup.table(["crossing", "M1 change (%)", "largest node change (mV)", "supply change (uA)", "rail faults", "run"],
+                         path_rows(part))
+    out.append("")
+    if path["resolved"]:
+        out += startup.table(["bench", "first result", "start-up end, M1 (mA)", "re-solved", "resolved", "runs"],
+                             startup.resolve_rows(path["resolved"]))
+        out.append("")
     return out

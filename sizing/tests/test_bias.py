@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from sizing import bias, servo, spice
+from sizing import bias, lna, servo, sizes, spice, startup
+from sizing.device import Crossing
 
 DESIGN = bias.BiasDesign()
 VDD = 0.65
@@ -172,3 +173,115 @@ def test_servo_flags_refuse_a_garbled_value(runs):
     values = dict(runs["tt27"], midf=float("nan"))
     with pytest.raises(ValueError):
         servo.servo_flags(values, DESIGN, VDD)
+
+
+# start-up path
+
+# the chosen design has no start-up path; this is the one the study tries
+PATH = dataclasses.replace(DESIGN, start_units=1)
+
+def path_lines(design):
+    return [line for line in bias.subckt(design).splitlines() if line.startswith("Xmstart")]
+
+
+def by_name(lines, name):
+    return [line.split() for line in lines if line.split()[0].rsplit("_", 1)[0] == f"X{name}"]
+
+
+def test_the_start_path_devices_have_their_sizes():
+    lines = path_lines(PATH)
+    assert len(by_name(lines, "mstart_pull")) == PATH.start_units
+    assert by_name(lines, "mstart_pull")[0][1:6] == ["start_on", "pbias", "vdd", "vb2", "sg13_lv_pmos"]
+    width, length, fingers = PATH.start_sense
+    sense = by_name(lines, "mstart_sense")
+    assert len(sense) == fingers
+    assert all(fields[1:6] == ["start_on", "midf", "vss", "vss", "sg13_lv_nmos"] for fields in sense)
+    assert all(f"w={width:g}u" in fields and f"l={length:g}u" in fields for fields in sense)
+    width, length, fingers = PATH.start_kick
+    kick = by_name(lines, "mstart_kick") + by_name(lines, "mstart_stack")
+    assert [fields[1:4] for fields in kick] == [["vb2", "start_on", "start_stack"], ["start_stack", "start_on", "start_tail"]]
+    assert all(f"w={width:g}u" in fields and f"l={length:g}u" in fields for fields in kick)
+    sink = by_name(lines, "mstart_sink") + by_name(lines, "mstart_sink_c")
+    assert [fields[2] for fields in sink] == ["ibias", "ibias"] and sink[1][1] == "start_tail"
+
+
+def test_without_units_the_start_path_is_left_out():
+    assert path_lines(dataclasses.replace(DESIGN, start_units=0)) == []
+    assert "start_on" not in bias.subckt(dataclasses.replace(DESIGN, start_units=0))
+
+
+def test_a_garbled_start_path_size_fails():
+    with pytest.raises(ValueError):
+        bias.subckt(dataclasses.replace(PATH, start_sense=(4.0, 0.5)))
+    with pytest.raises(ValueError):
+        bias.subckt(dataclasses.replace(PATH, start_kick=(2.0, 4.0, 0)))
+
+
+# the pull-up runs in the normal state; the kick adds to the well drive only while it is on
+STANDING_MAX = 1e-3
+
+
+def start_currents(design):
+    """Standing current of the start path and the largest current of M2's well with its kick on, from the netlist."""
+    lines = path_lines(design)
+    pull = len(by_name(lines, "mstart_pull"))
+    kick = len(by_name(lines, "mstart_sink"))
+    if not pull or not kick:
+        raise ValueError("the subcircuit has no start path")
+    return pull * design.unit_current, design.drive_limit + kick * design.unit_current
+
+
+def test_the_start_path_current_is_within_its_limits():
+    standing, well = start_currents(PATH)
+    assert standing <= STANDING_MAX * DESIGN.current
+    assert well <= servo.BODY_CURRENT_MAX
+
+
+def test_a_start_path_just_past_either_limit_is_caught():
+    at_limit = dataclasses.replace(DESIGN, start_units=2)
+    past = dataclasses.replace(DESIGN, start_units=3)
+    assert start_currents(at_limit)[1] <= servo.BODY_CURRENT_MAX
+    assert start_currents(past)[1] > servo.BODY_CURRENT_MAX
+    assert start_currents(past)[0] > STANDING_MAX * DESIGN.current
+    with pytest.raises(ValueError):
+        start_currents(dataclasses.replace(DESIGN, start_units=0))
+
+
+COLD = Crossing("ss_0_585", "ss", 0, 0.585, "wcs", "wcs", "ss")
+HOLD_S = 1e-3
+
+
+def held_deck(bench, values):
+    """The bench from op guesses at the given net values, then held for HOLD_S."""
+    lines = startup.netlist(bench)
+    index = lines.index(startup.supply_line(bench))
+    lines[index:index] = startup.nodeset_lines(values)
+    lines += [".control", "set num_threads=1", f"tran 1u {HOLD_S:g}", "let current = i(v.xdut.vm1)", "let midpoint = v(ld1_b)",
+              "let im1 = current[length(current) - 1]", "let mid = midpoint[length(midpoint) - 1]", "print im1 mid", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def from_low():
+    """The search bench at ss, 0 C, 0.585 V started without the path, where it comes up low, then held with and without it."""
+    design = sizes.read()
+    folder = servo.RUNS / "tests" / "start_path"
+    bench = lna.Bench(design, COLD, bias="circuit", noise=False, full=False)
+    deck, watched = startup.startup_deck(bench)
+    spice.run(folder / "startup", deck, ("startup.txt",))
+    wave = startup.read_startup(folder / "startup", watched)
+    low = {name: float(wave[name][-1]) for name in watched}
+    without = held_deck(bench, low)
+    bench = lna.Bench(design.replace(start_units=1), COLD, bias="circuit", noise=False, full=False)
+    texts = spice.run_all([(folder / "without", without, ()), (folder / "with", held_deck(bench, low), ())])
+    ends = [spice.printed(text, ("im1", "mid")) for text in texts]
+    return design, float(wave["im1"][-1]), ends[0], ends[1]
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:case:bias_start_path: the search bench stays low with the path")
+def test_the_search_bench_started_low_ends_high_with_the_start_path(from_low):
+    design, started, without, found = from_low
+    assert started < 0.8 * design.current
+    assert without["im1"] < 0.8 * design.current
+    assert found["im1"] == pytest.approx(design.current, rel=servo.CURRENT_TOLERANCE)
+    assert found["mid"] > servo.SERVO_LOW

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from sizing import lna, schematic
+from sizing import lna, schematic, spice
 from sizing.device import Crossing
 
 HOT = Crossing("ss_85", "ss", 85, 0.585)
@@ -79,3 +79,33 @@ def test_lumped_fingers_keep_width_and_junctions():
 
     for key in ("w", "as", "ad", "ps", "pd"):
         assert total(lumped, key) == pytest.approx(total(fingers, key))
+
+
+def test_a_solved_op_replaces_the_device_runs_guesses():
+    crossing = Crossing("tt_27_650", "tt", 27, 0.65, "typ", "typ", "tt")
+    solved = (("g1", 0.48), ("b1", 0.3), ("g2", 0.16), ("b2", 0.35))
+    nodes = tuple((f"xdut.n{index}", index / 100) for index in range(40))
+    bench = lna.Bench(schematic.Design(), crossing, bias="circuit", solved=solved, nodes=nodes)
+    lines = [line for line in lna.deck(bench).splitlines() if line.startswith(".nodeset") or line.startswith("+")]
+    assert len(lines) == 3 and all(line.startswith(".nodeset") for line in lines)
+    assert " ".join(lines).count("=") == len(nodes) and "v(xdut.n39)=0.39" in lines[-1]
+    plain = lna.deck(lna.Bench(schematic.Design(), crossing, bias="circuit", solved=solved))
+    assert [line for line in plain.splitlines() if line.startswith(".nodeset")][0].startswith(".nodeset v(xdut.g1)=0.4800")
+
+
+def test_the_guess_deck_prints_every_node_after_its_op():
+    crossing = Crossing("tt_27_650", "tt", 27, 0.65, "typ", "typ", "tt")
+    text = lna.guess_deck(lna.Bench(schematic.Design(), crossing, bias="circuit"))
+    assert f"\nop\nprint all > {lna.NODES}\n" in text and "\nac " not in text
+
+
+def test_a_node_print_without_voltages_or_with_a_bad_line_fails(tmp_path):
+    path = tmp_path / lna.NODES
+    path.write_text("xdut.g1 = 5.2e-01\nvdd#branch = -1e-3\n")
+    assert lna.node_voltages(path) == {"xdut.g1": 0.52}
+    for text in ("", "xdut.g1 = high\n", "xdut.g1 5.2e-01\n"):
+        path.write_text(text)
+        with pytest.raises(spice.SpiceError):
+            lna.node_voltages(path)
+    with pytest.raises(OSError):
+        lna.node_voltages(tmp_path / "nokit.txt")

@@ -58,16 +58,24 @@ def test_bounds_and_choices_line_up():
     assert np.sum(network.integrality()) == len(network.CHOICES)
 
 
-def crossing_results(design, **changes):
-    base = {"s21_min_db": 7.01, "s11_max_db": -8.01, "nf_max_db": 5.99, "idd_ma": 2.49, "mu_min": 1.01,
-            "op": {"ibody1": 1.99e-6, "ibody2": 0.1e-6}, "rail_faults": []}
-    results, loops = {}, {}
+BASE = {"s21_min_db": 7.01, "s11_max_db": -8.01, "nf_max_db": 5.99, "idd_ma": 2.49, "mu_min": 1.01,
+        "op": {"ibody1": 1.99e-6, "ibody2": 0.1e-6}, "rail_faults": []}
+
+
+def crossing_results(design, henry=0.0, supply=None, **changes):
+    """Runs just inside every row, with the last crossing's run at one inductance changed."""
+    results, loops, supplies = {}, {}, {}
     for crossing in attempts.RESULT_CROSSINGS:
-        results[design, crossing] = dict(base)
+        results[design, crossing] = dict(BASE)
         for gate in attempts.GATE_LOOPS:
-            loops[design, crossing, gate] = {"mu_min": 1.01}
-    results[design, attempts.RESULT_CROSSINGS[-1]].update(changes)
-    return results, loops
+            loops[design, crossing, gate] = dict(BASE)
+    last = attempts.RESULT_CROSSINGS[-1]
+    (results[design, last] if henry == 0.0 else loops[design, last, henry]).update(changes)
+    for crossing in attempts.SUPPLY_CROSSINGS:
+        supplies[design, crossing] = {"idd_ma": 2.49, "rail_faults": [], "op": {}}
+    if supply:
+        supplies[design, attempts.SUPPLY_CROSSINGS[-1]].update(supply)
+    return results, loops, supplies
 
 
 def test_result_table_rows_just_inside_pass():
@@ -75,16 +83,33 @@ def test_result_table_rows_just_inside_pass():
     assert attempts.unmet(design, *crossing_results(design)) == {}
 
 
+@pytest.mark.parametrize("henry", attempts.INDUCTANCES)
 @pytest.mark.parametrize("changes, row", [
     ({"s21_min_db": 6.99}, "s21"), ({"s11_max_db": -7.99}, "s11"), ({"nf_max_db": 6.01}, "nf"),
-    ({"idd_ma": 2.51}, "idd"), ({"mu_min": 0.99}, "mu"), ({"op": {"ibody1": 0.1e-6, "ibody2": 2.01e-6}}, "ibody"),
-    ({"rail_faults": ["g1 at 0.6 V"]}, "rails"), ({"error": "no operating point"}, "s21"),
+    ({"mu_min": 1.0}, "mu"), ({"op": {"ibody1": 0.1e-6, "ibody2": 2.01e-6}}, "ibody"),
+    ({"rail_faults": ["g1 at 0.6 V"]}, "rails"), ({"error": "no operating point"}, "s21"), ({"error": "no operating point"}, "mu"),
 ])
-def test_result_table_rows_just_past_fail(changes, row):
+def test_result_table_rows_just_past_fail_at_every_inductance(changes, row, henry):
     design = schematic.Design()
-    missed = attempts.unmet(design, *crossing_results(design, **changes))
+    missed = attempts.unmet(design, *crossing_results(design, henry, **changes))
+    assert list(missed) == [row] or "error" in changes
     assert row in missed
-    assert missed[row][0][0] == attempts.RESULT_CROSSINGS[-1].label
+    assert missed[row] == [(f"{attempts.RESULT_CROSSINGS[-1].label}, {henry * 1e9:g} nH", missed[row][0][1])]
+
+
+@pytest.mark.parametrize("supply, row", [({"idd_ma": 2.51}, "idd"), ({"rail_faults": ["b1 at -0.1 V"]}, "rails"),
+                                         ({"error": "no operating point"}, "idd")])
+def test_the_supply_runs_just_past_fail(supply, row):
+    design = schematic.Design()
+    missed = attempts.unmet(design, *crossing_results(design, supply=supply))
+    assert list(missed) == [row]
+    assert missed[row][0][0] == attempts.SUPPLY_CROSSINGS[-1].label
+
+
+def test_the_supply_row_is_judged_at_0_65_v_only():
+    design = schematic.Design()
+    assert attempts.unmet(design, *crossing_results(design, idd_ma=3.0)) == {}
+    assert {crossing.vdd for crossing in attempts.SUPPLY_CROSSINGS} == {0.65}
 
 
 def test_vector_of_inverts_design_of():

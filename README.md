@@ -19,7 +19,7 @@ Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, 
 | Python 3 with venv (3.11 or 3.13) | the machine (python3-venv, which .ci/run installs when it is missing) | `make venv` and every Python target |
 | Python packages (klayout, pytest, NumPy, SciPy, matplotlib) | PyPI, pinned in requirements.txt, installed into .venv by `make` | the study, the checks, the benches and their tests |
 | make, git | Debian, installed by .ci/run when missing | everything |
-| ngspice 45 | the machine (/usr/local/bin) | `make sizing`, `make sizing-check`, `make test-sizing`, `make test-benches`, `make signoff` |
+| ngspice 45 | the machine (/usr/local/bin) | `make sizing`, `make sizing-check`, `make sizing-mismatch`, `make test-sizing`, `make test-benches`, `make signoff` |
 | KLayout with its Python module | the machine (/usr/local/bin/klayout for `klayout -zz`); the module comes from requirements.txt | `make checks`, `make test-checks`, the fault scripts |
 | Magic and netgen | the machine (/usr/local/bin) | `make signoff` (extraction and LVS) |
 | the kit ihp-sg13g2 0.3.0 | the machine, under `$PDK_ROOT` (/opt/pdk) | every simulation and check |
@@ -29,7 +29,7 @@ Where the Makefile finds no cargo, it stops before building anything with one li
 
 ## Status
 
-weave is built with its placement reader, netlister, GDS and LEF writers and the primitives mos_array, isolated_nmos, pair, mirror, substrate_ring, isolation_ring, rppd_strip, rhigh_strip and cmim_bank (doc/primitives.md). The eight own layout checks of doc/checks.md are built and run on every cell. The sizing study (doc/sizing.md) holds the device study (the body-effect fit, the input device and the budgets at five crossings) and the stage and network study (the stages, the output networks, the transistor bias with its replica, midpoint servo and body-bias generators with their clamp, the noise budget and the stability sweep), with the lumped inductor model models/inductor.spice and the study's schematic sizing/lna_cgcs_study.spice. The bias cell lna_bias, the block lna_cgcs, the block's benches and the hand-over are not built yet.
+weave is built with its placement reader, netlister, GDS and LEF writers and the primitives mos_array, isolated_nmos, pair, mirror, substrate_ring, isolation_ring, rppd_strip, rhigh_strip and cmim_bank (doc/primitives.md). The eight own layout checks of doc/checks.md are built and run on every cell. The sizing study (doc/sizing.md) holds the device study (the body-effect fit, the input device and the budgets at five crossings) and the stage and network study (the stages, the output networks and their retune, the transistor bias with its replica sized against mismatch, midpoint servo and body-bias generators with their clamp, the noise budget, the start-up ramps and the stability sweep, every table at the locked corners with their passives and at three gate-loop inductances), with the lumped inductor model models/inductor.spice and the study's schematic sizing/lna_cgcs_study.spice. The bias cell lna_bias, the block lna_cgcs, the block's benches and the hand-over are not built yet.
 
 ### Cells
 
@@ -70,21 +70,19 @@ The nine planted faults of the same run (metal_spacing_cut, well_junction_droppe
 
 ### The block's rows at schematic level
 
-The block has no layout yet, so its rows are not signed off. The sizing study's chosen design (doc/sizing.md, result table) gives these worst figures over its seven crossings, with the per-finger netlist and the transistor bias (`make sizing` of 2026-12-24, runs build/sizing/runs/lna/circuit/noise):
+The block has no layout yet, so its rows are not signed off. The sizing study's chosen design (doc/sizing.md, result and supply tables) gives these worst figures at the 28 locked crossings (every corner of signoff/lna_cgcs.limits.toml with its own resistor and MIM sections, at 0 and 85 C and 0.585 and 0.715 V) and the typical corner at 27 C and 0.65 V, each with 0, 0.25 and 0.5 nH in series with C1's return, with the per-finger netlist and the transistor bias (`make sizing` of 2026-12-25, runs build/sizing/runs/lna/circuit/chosen and current):
 
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
-| s21, least S21 in band | at least 7 dB | -3.18 dB | ss, 85 C, 0.585 V | out of reach, open |
-| s11, greatest S11 in band | at most -8 dB | -10.36 dB | ss, 85 C, 0.585 V | met |
-| nf, greatest NF in band | at most 6 dB | 9.50 dB | ss, 85 C, 0.585 V | out of reach, open |
-| idd, supply current | at most 2.5 mA | 1.089 mA, at the crossing's own 0.715 V | ff, 85 C, 0.715 V | met |
-| mu, least Rollett mu from 0.1 to 20 GHz, 0 to 0.5 nH of gate-loop inductance | above 1 | 1.015 | ss, 0 C, 0.585 V | met |
-| ibody, largest forward body current | at most 2 uA | 0.0235 uA (M2) | ss, 85 C, 0.585 V | met |
-| nf_lowest (stretch), least NF in band | at most 4 dB | 5.12 dB | ss, 0 C, 0.585 V | not met |
+| s21, least S21 in band | at least 7 dB | -6.87 dB | ff_slowpassives, 85 C, 0.585 V, 0.5 nH | out of reach, open |
+| s11, greatest S11 in band | at most -8 dB | -9.43 dB | ss, 85 C, 0.585 V, 0 nH | met |
+| nf, greatest NF in band | at most 6 dB | 12.07 dB | ff_slowpassives, 85 C, 0.585 V, 0.5 nH | out of reach, open |
+| idd, supply current at 0.65 V | at most 2.5 mA | 1.283 mA | ff_slowpassives, 85 C | met |
+| mu, least Rollett mu from 0.1 to 20 GHz | above 1 | 1.031 | ff, 0 C, 0.585 V | met |
+| ibody, largest forward body current | at most 2 uA | 0.0216 uA (M2) | ss, 85 C, 0.585 V | met |
+| nf_lowest (stretch), least NF in band | at most 4 dB | 5.69 dB | ss_fastpassives, 0 C, 0.715 V, 0.5 nH | not met |
 
-The midpoint servo sits 11.4 mV below its target at ss, 85 C, 0.585 V, past the study's own 10 mV flag, which is a listed miss. The same design at 1.1 mA, the largest current whose transistor bias holds at every crossing, reaches -2.75 dB of S21 and 9.22 dB of NF there, and at 1.2 mA the bias no longer holds at one crossing.
-
-S21 and NF are out of reach in this topology at this supply: doc/sizing.md records four attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
+The network was retuned with S11 and mu at 0 and 0.5 nH at four locked crossings in the search's cost (Rc1 17.5 ohm, C1 1.15 pF), and M1's current replica was sized against mismatch by a forced threshold offset: at 1/5 of M1 (20 fingers, 0.2 mA) the rails row breaks at +7.6% of M1 error at ss_fastpassives, 0 C, 0.585 V, where the samples' mean shift plus 3 sigma is +7.7%, so the 3-sigma margin is missed by 0.1% and stays a listed miss. Slow vdd ramps find a second bias state at ss, 0 C, below the 0.585 V supply, which the start-up path tried by the study narrows but does not remove, and the midpoint servo and the replica each miss the study's own flag at one or two cold or hot slow crossings; each is a listed miss. S21 and NF are out of reach in this topology at this supply: doc/sizing.md records six attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
 
 ### Pending rows
 
@@ -93,7 +91,14 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | key | state |
 |---|---|
 | `miss:case:drain_cap_schematic_extracted` | listed miss: schematic and extracted drain capacitance 9.9% apart against 3% |
-| `miss:case:servo_mid_error_ss_85` | listed miss: mid 11.4 mV from its target against the study's 10 mV flag |
+| `miss:case:servo_mid_error_ss_85_585` | listed miss: mid 12.0 mV from its target against the study's 10 mV flag |
+| `miss:case:servo_mid_error_ss_fastpassives_85_585` | listed miss: mid 11.5 mV from its target against the study's 10 mV flag |
+| `miss:case:replica_current_error_ss_fastpassives_0_585` | listed miss: M1 5.1% below its target against the study's 5% flag |
+| `miss:case:replica_margin` | listed miss: the replica's 3-sigma margin is missed by 0.1% of M1's current at 1/5 |
+| `miss:case:bias_second_state` | listed miss: a second bias state at ss, 0 C below the 0.585 V supply |
+| `miss:case:bias_start_path` | listed miss: the merged-finger bench stays low with the start-up path |
+| `miss:case:startup_search_bench` | listed miss: a start-up re-solve on the merged-finger bench runs past the 300 s limit |
+| `miss:case:mismatch_samples_not_run` | listed miss: `make sizing-mismatch` has not completed on the chosen design |
 | `miss:case:pair_cc_offset` | listed miss: pair sigma 4.44 mV against the replica's 0.21 mV share |
 | `miss:case:mirror_p_ratio` | listed miss: mirror sigma 1.26% against its 0.33% share |
 | `miss:case:match_sigma_estimate` | listed miss: two 20-sample sigmas outside 20% of the Pelgrom estimate |
@@ -102,9 +107,9 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `miss:case:cmim_plate_extracted_ff` | tool: the extraction adds 17.75 fF to the MIM plates, 1.02% at ff against 1% |
 | `miss:case:lef_metal_uncovered` | tool: sign-off's lef check passed 0.147 um2 of Metal3 outside prim_mirror_p's LEF (draw 47); the own LEF cover check stands in |
 | `unbuilt:cell:lna_cgcs` | not built; the study's sizes are in cells/lna_cgcs/sizes.toml |
-| `unbuilt:row:s21` | out of reach at 0.585 V; best -2.75 dB of four attempts, chosen design -3.18 dB (schematic) |
+| `unbuilt:row:s21` | out of reach at 0.585 V; best -3.84 dB of six attempts, chosen design -4.74 dB at 0 nH (schematic) |
 | `unbuilt:row:s11` | met at schematic level; not measured on the block |
-| `unbuilt:row:nf` | out of reach with S21; best 9.22 dB of four attempts, chosen design 9.50 dB (schematic) |
+| `unbuilt:row:nf` | out of reach with S21; best 9.70 dB of six attempts, chosen design 10.21 dB at 0 nH (schematic) |
 | `unbuilt:row:idd` | met at schematic level; not measured on the block |
 | `unbuilt:row:mu` | met at schematic level; not measured on the block |
 | `unbuilt:row:ibody` | met at schematic level; not measured on the block |
@@ -143,8 +148,9 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test, the Makefile's toolchain test, `make checks`, `make sizing-check` and `make signoff` |
 | `make checks` | the eight own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
-| `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the seven crossings of the study's result table and fails unless the result, bias and stability tables of doc/sizing.md come out exactly as committed |
-| `make sizing` | the whole sizing study with its searches (30 minutes on 8 cores on 2026-12-24, 37 minutes on six cores with `taskset -c 2-7` on 2026-12-25), which rewrites doc/sizing.md, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice; the run of 2026-12-25 on commit a35ff43 wrote every one of them byte for byte as committed |
+| `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the 29 crossings of the study's result table, each at 0, 0.25 and 0.5 nH of gate-loop inductance, and at the 14 crossings of its supply table, and fails unless the result, supply, bias and stability tables of doc/sizing.md come out exactly as committed |
+| `make sizing` | the whole sizing study with its searches, the replica sizing and the start-up ramps (75 minutes on 8 cores on 2026-12-25), which rewrites doc/sizing.md but its mismatch section, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
+| `make sizing-mismatch` | 60 fixed-seed mismatch samples of the committed design at three crossings, kept out of `make test`; it writes the last section of doc/sizing.md, each sample's drawn values under build/sizing/runs/mismatch and every breaking sample as a case with explicit values in tests/cases/mismatch |
 
 `bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs of commit 5360606 on a clean clone with an empty HOME on 2026-12-25, one on all 8 cores and one pinned to two cores with `taskset -c 0,1 bash .ci/run`, with the other six cores idle. The whole run is the sum of the steps. The two-core run took 9.7 minutes, which leaves 50 minutes of margin against the 60.
 
