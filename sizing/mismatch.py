@@ -591,6 +591,7 @@ def run(design, seeds=SEEDS, crossings=CROSSINGS, runs=RUNS, cases=CASES):
         else:
             result = lna.read(folder, text)
             result["rail_faults"] = lna.rail_faults(result["op"], bench.crossing.vdd)
+            result["run"] = folder
             output = text
         if bench.seed is not None:
             # the set values print ahead of op, so a run without an operating point still names its part

@@ -15,6 +15,10 @@ SETTLE_WINDOW_S = 100e-6
 # over the last 100 us every net within 1 mV and M1 within 0.1% of the design current
 SETTLE_VOLTS = 1e-3
 SETTLE_CURRENT = 1e-3
+# the start-up transient is solved with KLU: on the search bench at ss, 0 C, 0.54 V its first 20 us took 50.9 s
+# with Sparse 1.3, the default of ngspice 45 here, 41 s of it in factoring, and 5.8 s with KLU, with every saved
+# value within 4.3 uV and 11 nA of Sparse's; the op and the small-signal runs of the re-solve keep Sparse 1.3
+STARTUP_SOLVER = ".options klu"
 
 # slow ramps, vdd up and down over RAMP_S each with a hold between, and again at half the rate
 # 5 ms is some 200 times the 23 us that the bias loops take to settle after the study's start-up ramp
@@ -145,6 +149,7 @@ def startup_deck(bench):
     watched = nets(lines)
     columns = " ".join(f"v({name})" for name in watched)
     lines += [
+        STARTUP_SOLVER,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -562,7 +567,8 @@ def section(ramp_results, resolved=()):
     lines.append(
         f"An operating point that fails or leaves the rails is solved again. A start-up transient of the same deck "
         f"ramps vdd in {SUPPLY_RAMP_S * 1e6:g} us, then ibias in {REFERENCE_RAMP_S * 1e6:g} us, and runs to "
-        f"{STARTUP_S * 1e6:g} us. Its end values are the op guesses of every net of the bench. The point is resolved "
+        f"{STARTUP_S * 1e6:g} us, solved with KLU (the op and the small-signal runs keep ngspice's default Sparse 1.3). "
+        f"Its end values are the op guesses of every net of the bench. The point is resolved "
         f"when the transient has settled (every net within {SETTLE_VOLTS * 1e3:g} mV and M1 within "
         f"{SETTLE_CURRENT:.1%} of the design current over its last {SETTLE_WINDOW_S * 1e6:g} us), the new op holds the "
         f"rails and it lies within the ramp limits of the transient's end. An unresolved point is a failure of its bench."

@@ -191,6 +191,14 @@ def test_the_start_up_deck_drops_the_op_guesses_and_watches_the_bias_nets():
     for name in ("xdut.g1", "lg2_b", "xdut.vb1", "xdut.b2", "xdut.xbias.xr", "xdut.xbias.o2", "mirror_gate"):
         assert name in watched
     assert not any(name.startswith("lna_cgcs") for name in watched)
+    lines = deck.splitlines()
+    assert lines.index(".options klu") < lines.index(".control")
+
+
+def test_only_the_start_up_transient_is_solved_with_klu():
+    solved = bench(solved=(("g1", 0.4), ("b1", 0.3), ("g2", 0.1), ("b2", 0.3)))
+    assert ".options klu" not in startup.resolve_deck(solved, {"n0": 0.1}).splitlines()
+    assert ".options klu" not in startup.ramp_deck(solved, startup.RAMP_S).splitlines()
 
 
 def test_the_re_solve_deck_holds_only_the_start_up_guesses():
