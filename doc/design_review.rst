@@ -505,7 +505,14 @@ mismatch and gate-loop inductance.
        ``make sizing-mismatch`` only confirm the table. No ratio meets the
        margin: at the chosen 1/5 the rails row breaks at +7.6% of M1's
        error at ss_fastpassives, 0 C, 0.585 V against +7.7%, which stays
-       open as ``miss:case:replica_margin``.
+       open as ``miss:case:replica_margin``. The samples of
+       ``make sizing-mismatch`` of 2026-12-25 do not confirm the table: at
+       ss_fastpassives, 0 C, 0.585 V with 0.5 nH, 4 of 60 hold a gate within
+       0.05 V of a rail (g1 in three, g2 in one) while M1's error is only
+       -0.7 to +3.5%. The body generator's spread moves b1 by 41.6 mV and g1
+       by 6.8 mV at 1 sigma there, a path that the forced offset of the
+       replica does not take. Each of the four is a ``miss:case:`` row named
+       by its case.
    * - 29
      - After layout nothing holds mu or S11 under mismatch. The locked rows
        s21_mc and idd_mc run at the typical corner, where mu is least at
@@ -537,7 +544,9 @@ mismatch and gate-loop inductance.
        of every resistor and MIM). A breaking sample is kept in
        ``tests/cases/mismatch/`` with explicit values, and its listed miss
        is a ``miss:case:`` row of ``signoff/pending`` that names the case,
-       not the seed.
+       not the seed. Its run of 2026-12-25 kept four cases, and
+       ``sizing/tests/test_mismatch.py`` runs the first again from its
+       drawn values and holds every breaking case to a listed miss.
    * - 31
      - A false operating point was read as a second state, and one ramp was
        taken as proof that there is none. With mismatch seed 60 vb1 sat at

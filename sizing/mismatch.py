@@ -43,6 +43,8 @@ UNDRAWN = ("pnpMPA", "isolbox")
 # rows the design is to hold under mismatch; a run without an operating point breaks every one
 HELD = ("s11", "mu", "rails", "ibody", "idd")
 NO_OP = "op"
+# an operating point that a re-solve from a start-up transient leaves off the rails
+UNRESOLVED = "unresolved"
 
 
 def parse_netlist(text, definitions, top):
@@ -265,6 +267,8 @@ def figures(result):
         "idd_ma": result["idd_ma"],
         "ibody": max(abs(op["ibody1"]), abs(op["ibody2"])),
         "rail_faults": list(result["rail_faults"]),
+        "op": {net: op[net] for net in SHIFTS.values()},
+        **({"unresolved": result["unresolved"]} if "unresolved" in result else {}),
     }
 
 
@@ -276,9 +280,13 @@ def number(found, name):
 
 
 def breaks(found):
-    """The held rows a sample breaks; without an operating point it breaks every one."""
+    """The held rows a sample breaks; without an operating point, or with one left unresolved, it breaks every one."""
     if "error" in found:
         return list(HELD) + [NO_OP]
+    if "unresolved" in found:
+        if not isinstance(found["unresolved"], str) or not found["unresolved"]:
+            raise ValueError(f"unresolved does not say why: {found['unresolved']!r}")
+        return list(HELD) + [UNRESOLVED]
     limits = attempts.LIMITS
     broken = []
     if number(found, "s11_max_db") > limits["s11"]:
@@ -328,6 +336,8 @@ def case_text(design, crossing, gate_loop, solved, seed, found, nominal_im1, bro
     else:
         lines += [f"{name} = {found[name]!r}" for name in FIGURES]
         lines.append(f"rail_faults = {json.dumps(found['rail_faults'])}")
+        if "unresolved" in found:
+            lines.append(f"unresolved = {json.dumps(found['unresolved'])}")
     lines += ["", "[design]", f"sizes = '''\n{sizes.text(design)}'''", ""]
     return "\n".join(lines) + drawn_text(drawn)
 
@@ -421,14 +431,28 @@ ROWS = (
     ("mu_min", "mu min", "min", "mu"),
     ("idd_ma", "supply (mA)", "max", "idd"),
     ("ibody_ua", "largest body current (uA)", "max", "ibody"),
+    ("g1_shift_mv", "g1 shift (mV)", "abs", None),
+    ("b1_shift_mv", "b1 shift (mV)", "abs", None),
 )
+# rows without a limit of their own: the rails row holds g1 and b1
+NO_LIMIT = ("m1_error_pct", "g1_shift_mv", "b1_shift_mv")
+SHIFTS = {"g1_shift_mv": "g1", "b1_shift_mv": "b1"}
 
 
-def row_value(found, name, nominal_im1):
+def op_value(found, net):
+    op = found.get("op")
+    if not isinstance(op, dict):
+        raise ValueError(f"op is not a table of node voltages: {op!r}")
+    return number(op, net)
+
+
+def row_value(found, name, nominal):
     if name == "m1_error_pct":
-        return (number(found, "im1") / nominal_im1 - 1) * 100
+        return (number(found, "im1") / number(nominal, "im1") - 1) * 100
     if name == "ibody_ua":
         return number(found, "ibody") * 1e6
+    if name in SHIFTS:
+        return (op_value(found, SHIFTS[name]) - op_value(nominal, SHIFTS[name])) * 1e3
     return number(found, name)
 
 
@@ -449,7 +473,8 @@ def worst(values, sense):
 def summary(nominal, samples):
     """Statistics of one crossing: samples are (name, figures) in seed order, the nominal the unseeded run's figures.
 
-    Every sample counts in the breaks; the statistics are over the samples with an operating point.
+    Every sample counts in the breaks; the statistics are over the samples with an operating point, unresolved
+    ones included.
     """
     if "error" in nominal:
         raise ValueError(f"the nominal run has no operating point: {nominal['error']}")
@@ -460,8 +485,8 @@ def summary(nominal, samples):
     biased = [(name, found) for name, found in samples if "error" not in found]
     rows = []
     for name, label, sense, held in ROWS:
-        values = [row_value(found, name, nominal_im1) for _, found in biased]
-        entry = {"label": label, "nominal": row_value(nominal, name, nominal_im1), "breaks": None}
+        values = [row_value(found, name, nominal) for _, found in biased]
+        entry = {"name": name, "label": label, "nominal": row_value(nominal, name, nominal), "breaks": None}
         if held:
             entry["breaks"] = sum(held in rows_broken for rows_broken in broken)
         if values:
@@ -473,6 +498,7 @@ def summary(nominal, samples):
         "rows": rows,
         "rails": sum("rails" in rows_broken for rows_broken in broken),
         "no_op": sum(NO_OP in rows_broken for rows_broken in broken),
+        "unresolved": sum(UNRESOLVED in rows_broken for rows_broken in broken),
         "nominal_breaks": breaks(nominal),
         "count": len(samples),
     }
@@ -496,15 +522,18 @@ def table_lines(crossing, gate_loop, found, folder):
     for row in found["rows"]:
         digits = {"mu min": 3, "largest body current (uA)": 4}.get(row["label"], 2)
         held = "not held" if row["breaks"] is None else str(row["breaks"])
-        if row["label"].startswith("M1"):
+        if row["name"] in NO_LIMIT:
             held = "no limit"
         lines.append(f"| {row['label']} | {cell(row['nominal'], digits)} | {cell(row.get('mean'), digits)} | "
                      f"{cell(row.get('sigma'), digits)} | {cell(row.get('worst'), digits)} | {row.get('sample', '')} | {held} |")
     nominal = ", ".join(found["nominal_breaks"]) if found["nominal_breaks"] else "none"
     lines += [
         "",
-        f"Of {found['count']} samples, {found['rails']} put a gate within 0.05 V of a rail or a body outside the rails, and "
-        f"{found['no_op']} have no operating point. The nominal run breaks these held rows: {nominal}. "
+        f"Of {found['count']} samples, {found['rails']} put a gate within 0.05 V of a rail or a body outside the rails, "
+        f"{found['no_op']} have no operating point, and {found['unresolved']} keep an operating point off the rails after "
+        f"a re-solve from a start-up transient. A sample of either of the last two kinds breaks every held row; one "
+        f"without an operating point is left out of the statistics, and one left off the rails is in them. The nominal "
+        f"run breaks these held rows: {nominal}. "
         f"The runs are in {folder}.",
     ]
     return lines
@@ -622,6 +651,8 @@ def run(design, seeds=SEEDS, crossings=CROSSINGS, runs=RUNS, cases=CASES):
         resolved.setdefault(bench.crossing, []).append(found)
         if found["resolved"]:
             results[bench.crossing, bench.seed] = dict(found, drawn=first.get("drawn"))
+        elif "op" in found:
+            results[bench.crossing, bench.seed] = dict(found, drawn=first.get("drawn"), unresolved="; ".join(found["why"]))
         else:
             results[bench.crossing, bench.seed] = {"run": first.get("run", found["run"]), "drawn": first.get("drawn"),
                                                    "error": "unresolved after a start-up transient: " + "; ".join(found["why"])}
@@ -644,9 +675,10 @@ def run(design, seeds=SEEDS, crossings=CROSSINGS, runs=RUNS, cases=CASES):
     if not written:
         # with no break at all the sample of the largest M1 error is kept, so that the case test still has a sample
         crossing, gate_loop = crossings[0]
-        nominal_im1 = figures(results[crossing, None])["im1"]
+        nominal = figures(results[crossing, None])
+        nominal_im1 = nominal["im1"]
         biased = [entry for entry in samples[crossing] if "error" not in entry[2]]
-        entry = biased[worst([row_value(found, "m1_error_pct", nominal_im1) for _, _, found in biased], "abs")]
+        entry = biased[worst([row_value(found, "m1_error_pct", nominal) for _, _, found in biased], "abs")]
         entry[1] = case_name(crossing, ["held"], written)
         written[entry[1]] = case_text(design, crossing, gate_loop, guesses[design][crossing], entry[0], entry[2],
                                       nominal_im1, [], results[crossing, entry[0]]["drawn"])

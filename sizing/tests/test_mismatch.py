@@ -10,7 +10,7 @@ INPUTS = mismatch.CASES / "inputs"
 TYPICAL, _ = mismatch.CROSSINGS[0]
 
 HELD = {"im1": 1.0e-3, "s11_max_db": -9.0, "s21_min_db": -2.4, "nf_max_db": 8.3, "mu_min": 1.03, "idd_ma": 1.05,
-        "ibody": 1e-9, "rail_faults": []}
+        "ibody": 1e-9, "rail_faults": [], "op": {"g1": 0.47, "b1": 0.31}}
 
 
 def sample(**changes):
@@ -105,6 +105,42 @@ def test_a_sample_without_an_operating_point_is_counted_and_never_dropped():
     for label in ("S11 max (dB)", "mu min", "supply (mA)", "largest body current (uA)"):
         assert rows(found)[label]["breaks"] == 1
     assert rows(found)["S11 max (dB)"]["mean"] == pytest.approx(-9.0)
+
+
+def test_an_unresolved_sample_breaks_every_held_row_and_stays_in_the_statistics():
+    stuck = sample(s11_max_db=-12.0, rail_faults=["g1 at 0.5375 V is outside 0.05 V of the rails"],
+                   unresolved="g1 at 0.5375 V is outside 0.05 V of the rails")
+    assert mismatch.breaks(stuck) == list(mismatch.HELD) + [mismatch.UNRESOLVED]
+    found = mismatch.summary(sample(), [("a", sample()), ("b", stuck)])
+    assert (found["no_op"], found["unresolved"], found["rails"]) == (0, 1, 1)
+    assert rows(found)["mu min"]["breaks"] == 1
+    assert rows(found)["S11 max (dB)"]["mean"] == pytest.approx(-10.5)
+    lines = mismatch.table_lines(TYPICAL, 0.0, found, "build/sizing/runs/mismatch/tt_27_650")
+    assert any("0 have no operating point, and 1 keep an operating point off the rails" in line for line in lines)
+
+
+@pytest.mark.parametrize("why", ["", None, ["g1"]])
+def test_an_unresolved_sample_that_does_not_say_why_fails(why):
+    with pytest.raises(ValueError):
+        mismatch.breaks(sample(unresolved=why))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_gate_and_body_shifts_take_the_largest_move_in_both_orders(order):
+    figures = {"a": sample(op={"g1": 0.4800, "b1": 0.3000}), "b": sample(op={"g1": 0.4550, "b1": 0.3150})}
+    found = rows(mismatch.summary(sample(), [(name, figures[name]) for name in order]))
+    # g1: +10 mV against -15 mV; b1: -10 mV against +5 mV
+    assert (found["g1 shift (mV)"]["sample"], found["g1 shift (mV)"]["worst"]) == ("b", pytest.approx(-15.0))
+    assert (found["b1 shift (mV)"]["sample"], found["b1 shift (mV)"]["worst"]) == ("a", pytest.approx(-10.0))
+    assert found["g1 shift (mV)"]["nominal"] == 0
+    lines = mismatch.table_lines(TYPICAL, 0.0, mismatch.summary(sample(), [("a", figures["a"])]), "runs")
+    assert any(line.startswith("| g1 shift (mV) |") and line.endswith("| no limit |") for line in lines)
+
+
+@pytest.mark.parametrize("op", [None, {"g1": 0.47}, {"g1": "0.47", "b1": 0.31}, {"g1": math.nan, "b1": 0.31}])
+def test_a_missing_or_garbled_node_voltage_fails(op):
+    with pytest.raises(ValueError):
+        mismatch.summary(sample(), [("a", sample(op=op))])
 
 
 def test_every_sample_without_an_operating_point_still_gives_a_table():
@@ -266,7 +302,6 @@ def written_cases():
     return sorted(path for path in mismatch.CASES.glob("*.toml") if path.read_text().startswith(mismatch.MADE_BY))
 
 
-@pytest.mark.xfail(strict=True, reason="listed as miss:case:mismatch_samples_not_run: no case of the chosen design yet")
 def test_a_case_reproduces_its_sample(tmp_path):
     cases = written_cases()
     assert cases, f"no case written by make sizing-mismatch in {mismatch.CASES}"
@@ -299,3 +334,16 @@ def test_m1_current_error_agrees_with_the_hand_figure(tmp_path):
     assert abs(error) > 0.04
     assert math.copysign(1, hand) == math.copysign(1, error)
     assert hand == pytest.approx(error, rel=0.3)
+
+
+PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
+
+
+def test_every_breaking_case_is_a_listed_miss_and_every_listed_case_is_kept():
+    rows = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    broken = {f"miss:case:{path.stem}" for path in written_cases() if mismatch.load_case(path)["broke"]}
+    stems = {path.stem for path in written_cases()}
+    listed = {row for row in rows if row.startswith("miss:case:") and row.removeprefix("miss:case:").startswith(
+        tuple(f"{crossing.name}_" for crossing, _ in mismatch.CROSSINGS))}
+    assert broken <= rows, sorted(broken - rows)
+    assert {row.removeprefix("miss:case:") for row in listed} <= stems, sorted(listed)

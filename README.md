@@ -82,7 +82,7 @@ The block has no layout yet, so its rows are not signed off. The sizing study's 
 | ibody, largest forward body current | at most 2 uA | 0.0216 uA (M2) | ss, 85 C, 0.585 V | met |
 | nf_lowest (stretch), least NF in band | at most 4 dB | 5.69 dB | ss_fastpassives, 0 C, 0.715 V, 0.5 nH | not met |
 
-The network was retuned with S11 and mu at 0 and 0.5 nH at four locked crossings in the search's cost (Rc1 17.5 ohm, C1 1.15 pF), and M1's current replica was sized against mismatch by a forced threshold offset: at 1/5 of M1 (20 fingers, 0.2 mA) the rails row breaks at +7.6% of M1 error at ss_fastpassives, 0 C, 0.585 V, where the samples' mean shift plus 3 sigma is +7.7%, so the 3-sigma margin is missed by 0.1% and stays a listed miss. Slow vdd ramps find a second bias state at ss, 0 C, below the 0.585 V supply, which the start-up path tried by the study narrows but does not remove, and the midpoint servo and the replica each miss the study's own flag at one or two cold or hot slow crossings; each is a listed miss. S21 and NF are out of reach in this topology at this supply: doc/sizing.md records six attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
+The network was retuned with S11 and mu at 0 and 0.5 nH at four locked crossings in the search's cost (Rc1 17.5 ohm, C1 1.15 pF), and M1's current replica was sized against mismatch by a forced threshold offset: at 1/5 of M1 (20 fingers, 0.2 mA) the rails row breaks at +7.6% of M1 error at ss_fastpassives, 0 C, 0.585 V, where the samples' mean shift plus 3 sigma is +7.7%, so the 3-sigma margin is missed by 0.1% and stays a listed miss. `make sizing-mismatch` of 2026-12-25 ran 60 samples at three crossings: at ss_fastpassives, 0 C, 0.585 V with 0.5 nH, 4 of them hold g1 or g2 within 0.05 V of a rail with M1 only -0.7 to +3.5% off, because the body generator's spread (b1 41.6 mV, g1 6.8 mV at 1 sigma) moves g1 by a path that the replica's forced offset does not take; each is a listed miss named by its case in tests/cases/mismatch. Slow vdd ramps find a second bias state at ss, 0 C, below the 0.585 V supply, which the start-up path tried by the study narrows but does not remove, and the midpoint servo and the replica each miss the study's own flag at one or two cold or hot slow crossings; each is a listed miss. S21 and NF are out of reach in this topology at this supply: doc/sizing.md records six attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
 
 ### Pending rows
 
@@ -98,7 +98,10 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `miss:case:bias_second_state` | listed miss: a second bias state at ss, 0 C below the 0.585 V supply |
 | `miss:case:bias_start_path` | listed miss: the merged-finger bench stays low with the start-up path |
 | `miss:case:startup_search_bench` | listed miss: a start-up re-solve on the merged-finger bench runs past the 300 s limit |
-| `miss:case:mismatch_samples_not_run` | listed miss: `make sizing-mismatch` has not completed on the chosen design |
+| `miss:case:ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_1` | listed miss: mismatch sample (drawn with seed 3) with g1 within 0.05 V of a rail at ss_fastpassives, 0 C, 0.585 V, 0.5 nH |
+| `miss:case:ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_2` | listed miss: mismatch sample (drawn with seed 8) with g1 within 0.05 V of a rail at ss_fastpassives, 0 C, 0.585 V, 0.5 nH |
+| `miss:case:ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_3` | listed miss: mismatch sample (drawn with seed 30) with g1 within 0.05 V of a rail at ss_fastpassives, 0 C, 0.585 V, 0.5 nH |
+| `miss:case:ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_4` | listed miss: mismatch sample (drawn with seed 52) with g2 within 0.05 V of a rail at ss_fastpassives, 0 C, 0.585 V, 0.5 nH |
 | `miss:case:pair_cc_offset` | listed miss: pair sigma 4.44 mV against the replica's 0.21 mV share |
 | `miss:case:mirror_p_ratio` | listed miss: mirror sigma 1.26% against its 0.33% share |
 | `miss:case:match_sigma_estimate` | listed miss: two 20-sample sigmas outside 20% of the Pelgrom estimate |

@@ -710,7 +710,7 @@ A second bias state is looked for with slow ramps of vdd on the full bench (tran
 | ff, 85 C, 0.715 V | 5 | 0.68 at 0.6435 V | 0.48 (mid at 0.6435 V) | none | 0.17 uA, 0.12 mV (mid) | no | sizing/runs/startup/ramps/ff_85_715_5000us |
 | ff, 85 C, 0.715 V | 10 | 0.34 at 0.6435 V | 0.24 (mid at 0.6435 V) | none | 0.17 uA, 0.12 mV (mid) | no | sizing/runs/startup/ramps/ff_85_715_10000us |
 
-An operating point that fails or leaves the rails is solved again. A start-up transient of the same deck ramps vdd in 10 us, then ibias in 10 us, and runs to 300 us. Its end values are the op guesses of every net of the bench. The point is resolved when the transient has settled (every net within 1 mV and M1 within 0.1% of the design current over its last 100 us), the new op holds the rails and it lies within the ramp limits of the transient's end. An unresolved point is a failure of its bench.
+An operating point that fails or leaves the rails is solved again. A start-up transient of the same deck ramps vdd in 10 us, then ibias in 10 us, and runs to 300 us, solved with KLU (the op and the small-signal runs keep ngspice's default Sparse 1.3). Its end values are the op guesses of every net of the bench. The point is resolved when the transient has settled (every net within 1 mV and M1 within 0.1% of the design current over its last 100 us), the new op holds the rails and it lies within the ramp limits of the transient's end. An unresolved point is a failure of its bench.
 
 No operating point was solved again.
 
@@ -825,4 +825,71 @@ The RF capacitors take 13111 um2. With ideal capacitors of the same values the l
 
 ## Mismatch samples
 
-The mismatch samples have not been run on this design. `make sizing-mismatch` runs them and writes this section.
+The chosen design of cells/lna_cgcs/sizes.toml is run with 60 mismatch samples, seeds 1 to 60 by `.options seed=N`, at 3 crossings: tt, 27 C, 0.65 V, 0 nH with typical passives; ss_fastpassives, 0 C, 0.585 V, 0.5 nH with bcs passives; ss, 85 C, 0.585 V, 0 nH with wcs passives. Each sample loads the kit's mismatch sections of its corner (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch at tt; mos_ss_mismatch, res_bcs_mismatch, cap_bcs_mismatch and hbt_bcs_mismatch at ss_fastpassives; mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch and hbt_wcs_mismatch at ss), and the nominal is the same bench on the corner's sections without mismatch. The samples confirm the 3-sigma margin of M1's current replica, and they are not its criterion. The M1 current error is taken against the nominal run at the same crossing.
+
+The values that each sample drew are in drawn.toml of its run folder. A sample that breaks a held row (S11, mu, the rails, a body current or the supply) is kept in tests/cases/mismatch, named by crossing and row, with every drawn value set explicitly, and the table names it by that case. A sample without an operating point breaks every held row and is left out of the statistics only. S21 and NF are out of reach for this topology and are listed without a count.
+
+### tt, 27 C, 0.65 V, 0 nH
+
+| figure | nominal | mean | sigma | worst | worst sample | samples that break the row |
+|---|---|---|---|---|---|---|
+| M1 current error (%) | 0.00 | -0.46 | 2.56 | -5.93 | seed 46 | no limit |
+| S11 max (dB) | -9.73 | -9.73 | 0.01 | -9.69 | seed 21 | 0 |
+| S21 min (dB) | -3.63 | -3.68 | 0.15 | -3.97 | seed 46 | not held |
+| NF max (dB) | 8.79 | 8.82 | 0.08 | 8.97 | seed 18 | not held |
+| mu min | 1.040 | 1.040 | 0.000 | 1.039 | seed 6 | 0 |
+| supply (mA) | 1.24 | 1.23 | 0.03 | 1.30 | seed 6 | 0 |
+| largest body current (uA) | 0.0001 | 0.0001 | 0.0000 | 0.0001 | seed 49 | 0 |
+| g1 shift (mV) | 0.00 | -0.83 | 2.02 | -5.46 | seed 46 | no limit |
+| b1 shift (mV) | 0.00 | 0.13 | 1.26 | 3.66 | seed 57 | no limit |
+
+Of 60 samples, 0 put a gate within 0.05 V of a rail or a body outside the rails, 0 have no operating point, and 0 keep an operating point off the rails after a re-solve from a start-up transient. A sample of either of the last two kinds breaks every held row; one without an operating point is left out of the statistics, and one left off the rails is in them. The nominal run breaks these held rows: none. The runs are in build/sizing/runs/mismatch/tt_27_650.
+
+### ss_fastpassives, 0 C, 0.585 V, 0.5 nH
+
+| figure | nominal | mean | sigma | worst | worst sample | samples that break the row |
+|---|---|---|---|---|---|---|
+| M1 current error (%) | 0.00 | -0.54 | 2.75 | -6.46 | seed 46 | no limit |
+| S11 max (dB) | -10.38 | -10.36 | 0.05 | -10.25 | ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_2 | 4 |
+| S21 min (dB) | -3.88 | -3.94 | 0.11 | -4.15 | seed 39 | not held |
+| NF max (dB) | 8.98 | 9.02 | 0.07 | 9.16 | seed 39 | not held |
+| mu min | 1.031 | 1.031 | 0.000 | 1.030 | seed 6 | 4 |
+| supply (mA) | 1.19 | 1.19 | 0.03 | 1.26 | seed 6 | 4 |
+| largest body current (uA) | 0.0012 | 0.0012 | 0.0001 | 0.0014 | seed 50 | 4 |
+| g1 shift (mV) | 0.00 | 1.97 | 6.80 | 17.90 | ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_2 | no limit |
+| b1 shift (mV) | 0.00 | -18.24 | 41.58 | -126.94 | ss_fastpassives_0_585_s11_mu_rails_ibody_idd_unresolved_2 | no limit |
+
+Of 60 samples, 4 put a gate within 0.05 V of a rail or a body outside the rails, 0 have no operating point, and 4 keep an operating point off the rails after a re-solve from a start-up transient. A sample of either of the last two kinds breaks every held row; one without an operating point is left out of the statistics, and one left off the rails is in them. The nominal run breaks these held rows: none. The runs are in build/sizing/runs/mismatch/ss_fastpassives_0_585.
+
+Operating points solved again from the end of a start-up transient:
+
+| bench | first result | start-up end, M1 (mA) | re-solved | resolved | runs |
+|---|---|---|---|---|---|
+| ss_fastpassives, 0 C, 0.585 V, seed 3 | g1 at 0.5375 V is outside 0.05 V of the rails | 0.9536 | M1 0.9536 mA, g1 at 0.5375 V is outside 0.05 V of the rails | **no** | sizing/runs/mismatch/ss_fastpassives_0_585/ss_fastpassives_0_585_585mv_circuit_lg500p_seed3, sizing/runs/mismatch/resolve/ss_fastpassives_0_585_585mv_circuit_lg500p_seed3 |
+| ss_fastpassives, 0 C, 0.585 V, seed 8 | g1 at 0.5387 V is outside 0.05 V of the rails | 0.9498 | M1 0.9498 mA, g1 at 0.5387 V is outside 0.05 V of the rails | **no** | sizing/runs/mismatch/ss_fastpassives_0_585/ss_fastpassives_0_585_585mv_circuit_lg500p_seed8, sizing/runs/mismatch/resolve/ss_fastpassives_0_585_585mv_circuit_lg500p_seed8 |
+| ss_fastpassives, 0 C, 0.585 V, seed 18 | no operating point (ngspice did not finish) | 0.9017 | M1 0.9017 mA, on the rails | yes | sizing/runs/mismatch/ss_fastpassives_0_585/ss_fastpassives_0_585_585mv_circuit_lg500p_seed18, sizing/runs/mismatch/resolve/ss_fastpassives_0_585_585mv_circuit_lg500p_seed18 |
+| ss_fastpassives, 0 C, 0.585 V, seed 30 | g1 at 0.5378 V is outside 0.05 V of the rails | 0.9424 | M1 0.9424 mA, g1 at 0.5378 V is outside 0.05 V of the rails | **no** | sizing/runs/mismatch/ss_fastpassives_0_585/ss_fastpassives_0_585_585mv_circuit_lg500p_seed30, sizing/runs/mismatch/resolve/ss_fastpassives_0_585_585mv_circuit_lg500p_seed30 |
+| ss_fastpassives, 0 C, 0.585 V, seed 52 | g2 at 0.0500 V is outside 0.05 V of the rails | 0.9819 | M1 0.9819 mA, g2 at 0.0500 V is outside 0.05 V of the rails | **no** | sizing/runs/mismatch/ss_fastpassives_0_585/ss_fastpassives_0_585_585mv_circuit_lg500p_seed52, sizing/runs/mismatch/resolve/ss_fastpassives_0_585_585mv_circuit_lg500p_seed52 |
+
+### ss, 85 C, 0.585 V, 0 nH
+
+| figure | nominal | mean | sigma | worst | worst sample | samples that break the row |
+|---|---|---|---|---|---|---|
+| M1 current error (%) | 0.00 | -0.38 | 2.37 | -5.45 | seed 42 | no limit |
+| S11 max (dB) | -9.43 | -9.43 | 0.02 | -9.39 | seed 42 | 0 |
+| S21 min (dB) | -4.46 | -4.50 | 0.14 | -4.75 | seed 18 | not held |
+| NF max (dB) | 10.01 | 10.04 | 0.08 | 10.19 | seed 18 | not held |
+| mu min | 1.049 | 1.049 | 0.001 | 1.048 | seed 6 | 0 |
+| supply (mA) | 1.23 | 1.23 | 0.02 | 1.29 | seed 6 | 0 |
+| largest body current (uA) | 0.0216 | 0.0227 | 0.0063 | 0.0363 | seed 12 | 0 |
+| g1 shift (mV) | 0.00 | -0.89 | 2.09 | -6.62 | seed 49 | no limit |
+| b1 shift (mV) | 0.00 | 1.03 | 7.32 | 56.14 | seed 49 | no limit |
+
+Of 60 samples, 0 put a gate within 0.05 V of a rail or a body outside the rails, 0 have no operating point, and 0 keep an operating point off the rails after a re-solve from a start-up transient. A sample of either of the last two kinds breaks every held row; one without an operating point is left out of the statistics, and one left off the rails is in them. The nominal run breaks these held rows: none. The runs are in build/sizing/runs/mismatch/ss_85_585.
+
+Operating points solved again from the end of a start-up transient:
+
+| bench | first result | start-up end, M1 (mA) | re-solved | resolved | runs |
+|---|---|---|---|---|---|
+| ss, 85 C, 0.585 V, seed 34 | no operating point (ngspice did not finish) | 1.0092 | M1 1.0092 mA, on the rails | yes | sizing/runs/mismatch/ss_85_585/ss_85_585_585mv_circuit_lg0p_seed34, sizing/runs/mismatch/resolve/ss_85_585_585mv_circuit_lg0p_seed34 |
+| ss, 85 C, 0.585 V, seed 51 | no operating point (ngspice did not finish) | 0.9781 | M1 0.9781 mA, on the rails | yes | sizing/runs/mismatch/ss_85_585/ss_85_585_585mv_circuit_lg0p_seed51, sizing/runs/mismatch/resolve/ss_85_585_585mv_circuit_lg0p_seed51 |
