@@ -155,23 +155,23 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make sizing` | the whole sizing study with its searches, the replica sizing and the start-up ramps (75 minutes on 8 cores on 2026-12-25), which rewrites doc/sizing.md but its mismatch section, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 | `make sizing-mismatch` | 60 fixed-seed mismatch samples of the committed design at three crossings, kept out of `make test`; it writes the last section of doc/sizing.md, each sample's drawn values under build/sizing/runs/mismatch and every breaking sample as a case with explicit values in tests/cases/mismatch |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs of commit 5360606 on a clean clone with an empty HOME on 2026-12-25, one on all 8 cores and one pinned to two cores with `taskset -c 0,1 bash .ci/run`, with the other six cores idle. The whole run is the sum of the steps. The two-core run took 9.7 minutes, which leaves 50 minutes of margin against the 60. These times predate commit 5909aae, whose `make sizing-check` runs 87 full runs and 14 operating points where it ran 21, and whose `make test-sizing` holds a start-up test that runs into the 300 s limit of a run; the CI run of that commit on two cores had not finished when these figures were last written, so its step times are not given here.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs on clean clones with an empty HOME on 2026-12-25: one of commit e5e299a on all 8 cores, and one of commit 57bc322 pinned to two cores with `taskset -c 0,1 bash .ci/run`, while `make sizing-mismatch` ran on the other six cores. Commit e5e299a adds to 57bc322 the mismatch cases and the test that runs one of them again (about 45 s, in `make test-sizing`); its two-core run was not made. The whole run is the sum of the steps. The two-core run took 26.2 minutes, which leaves 34 minutes of margin against the 60. `make test-sizing` runs its tests one after another, so it gains nothing from more cores, and in the 8-core run it shared the machine with a build and test runs of other work.
 
-| step | 8 cores (s) | 2 cores (s) |
+| step | 8 cores, e5e299a (s) | 2 cores, 57bc322 (s) |
 |---|---|---|
 | apt packages | 0 | 0 |
-| python environment | 21 | 20 |
-| rust build | 16 | 42 |
-| make test-rust | 2 | 3 |
-| make test-sizing | 133 | 133 |
-| make test-checks | 55 | 51 |
-| make test-benches | 19 | 19 |
+| python environment | 23 | 19 |
+| rust build | 17 | 42 |
+| make test-rust | 2 | 4 |
+| make test-sizing | 663 | 592 |
+| make test-checks | 47 | 63 |
+| make test-benches | 15 | 19 |
 | make test-docs | 0 | 0 |
-| make test-make | 1 | 0 |
-| make checks | 70 | 91 |
-| make sizing-check | 84 | 164 |
-| make signoff | 47 | 56 |
-| whole run | 449 | 579 |
+| make test-make | 0 | 1 |
+| make checks | 53 | 118 |
+| make sizing-check | 264 | 649 |
+| make signoff | 79 | 64 |
+| whole run | 1163 | 1571 |
 
 ## Folders
 
