@@ -38,8 +38,12 @@ $(VENV)/.installed: requirements.txt
 
 venv: $(VENV)/.installed
 
+# the cells that a placement file places (kind cell): the cell = lines from its first [[primitive]] on, so that
+# each placed cell is built first; tests/makefile holds this reading to the placement files' own
+children_of = $(shell sed -n '/^\[\[primitive\]\]/,$$ s/^cell *= *"\([^"]*\)".*/\1/p' $(1))
+
 define cell_rule
-build/$(1)/$(1).spice: cells/$(1)/place.toml $(wildcard cells/$(1)/sizes.toml) $(WEAVE)
+build/$(1)/$(1).spice: cells/$(1)/place.toml $(wildcard cells/$(1)/sizes.toml) $(WEAVE) $(foreach child,$(call children_of,cells/$(1)/place.toml),build/$(child)/$(child).spice)
 	$(WEAVE) build $$< --out build/$(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))

@@ -135,38 +135,82 @@ def logical_lines(text):
     return lines
 
 
-def parse(text, cell, others=None):
-    """The devices of subcircuit cell in a SPICE netlist: MOS (M), resistor (R) and capacitor (C) lines of the
-    deck and instances of kit models (X).
-
-    Any other element fails, unless a list is given as others: then its fields are added to that list.
-    """
-    inside = False
-    ended = False
-    devices = []
+def subcircuits(text):
+    """Every subcircuit of a netlist: {name: (first line, ports, [(line, fields)], whether it ends)}."""
+    found = {}
+    current = None
     for line_number, line in logical_lines(text):
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt":
             if len(fields) < 2:
                 raise CheckError(f"line {line_number}: .subckt without a name")
-            if fields[1] == cell:
-                if inside or ended:
-                    raise CheckError(f"line {line_number}: subcircuit {cell} opens twice")
-                inside = True
+            if fields[1] in found:
+                raise CheckError(f"line {line_number}: subcircuit {fields[1]} opens twice")
+            current = fields[1]
+            found[current] = (line_number, [field.replace("\\", "") for field in fields[2:] if "=" not in field], [], False)
             continue
         if head == ".ends":
-            if inside:
-                inside, ended = False, True
+            if current is not None:
+                first, names, body, _ = found[current]
+                found[current] = (first, names, body, True)
+                current = None
             continue
-        if head in (".end", ".global") or not inside:
+        if head in (".end", ".global") or current is None:
             continue
-        if others is not None and model_of(fields) is None:
-            others.append(fields)
-            continue
-        devices.append(device(fields, line_number))
-    if not ended:
+        found[current][2].append((line_number, fields))
+    return found
+
+
+def placed_cell(fields, known):
+    """The subcircuit that an X line places, where it names one of the netlist's own and no kit model."""
+    positional = [field for field in fields[1:] if "=" not in field]
+    if fields[0][0].upper() != "X" or not positional or model_of(fields) is not None:
+        return None
+    return positional[-1] if positional[-1] in known else None
+
+
+def parse(text, cell, others=None, descended=None):
+    """The devices of subcircuit cell in a SPICE netlist: MOS (M), resistor (R) and capacitor (C) lines of the
+    deck and instances of kit models (X).
+
+    An X line that places another subcircuit of the netlist is descended into: its devices come in with the names
+    and inner nets prefixed by the instance (Xl1/Xm1_f1, Xl1/n3) and its ports on the nets of the X line. With a
+    list as descended, each placed subcircuit's instance is added to it as (instance, subcircuit). Any other element
+    fails, unless a list is given as others: then its fields are added to that list.
+    """
+    known = subcircuits(text)
+    if cell not in known or not known[cell][3]:
         raise CheckError(f"subcircuit {cell} is missing or cut short (no .ends)")
+    devices = []
+
+    def gather(name, prefix, nets, inside):
+        _, port_names, body, ends = known[name]
+        if not ends:
+            raise CheckError(f"subcircuit {name} is missing or cut short (no .ends)")
+        for line_number, fields in body:
+            child = placed_cell(fields, known)
+            if child is not None:
+                if child in inside:
+                    raise CheckError(f"line {line_number}: {fields[0]}: subcircuit {child} places itself through {' and '.join(inside)}")
+                positional = [field.replace("\\", "") for field in fields[1:] if "=" not in field][:-1]
+                child_ports = known[child][1]
+                if len(positional) != len(child_ports):
+                    raise CheckError(f"line {line_number}: {fields[0]}: {len(positional)} nets for the {len(child_ports)} ports of {child}")
+                if descended is not None:
+                    descended.append((prefix + fields[0], child))
+                outer = [nets.get(net, prefix + net) for net in positional]
+                gather(child, prefix + fields[0] + "/", dict(zip(child_ports, outer)), inside + [child])
+                continue
+            if others is not None and model_of(fields) is None:
+                others.append(fields)
+                continue
+            item = device(fields, line_number)
+            mapped = tuple(nets.get(net, prefix + net) for net in item.nets)
+            devices.append(Device(prefix + item.name, item.model, mapped, item.params))
+
+    top_ports = known[cell][1]
+    gather(cell, "", {net: net for net in top_ports}, [cell])
     if not devices:
         raise CheckError(f"subcircuit {cell} holds no device")
     return devices
@@ -322,13 +366,15 @@ def signature(devices, net, hidden, loose):
 
 
 def match_unlabelled(own, extracted, port_names, loose=False):
-    """A map from each own net that is no port to an unlabelled net of the extraction ($N), chosen so that both
+    """A map from each own net that is no port to an unlabelled net of the extraction ($N, or X$1/$N inside a placed
+    subcircuit), chosen so that both
     sides hold the same devices, or with loose, the same devices but for their sizes. Returns the map and
     whether it was found; when none is, the first map that pairs nets of like devices, or an empty one."""
     inner = sorted({net for item in own for net in item.nets if net not in port_names})
     if not inner:
         return {}, True
-    free = sorted({net for item in extracted for net in item.nets if net.startswith("$")})
+    # an unlabelled net of a placed subcircuit reads instance/$N
+    free = sorted({net for item in extracted for net in item.nets if net.rsplit("/", 1)[-1].startswith("$")})
     own_signs = {net: signature(own, net, inner, loose) for net in inner}
     free_signs = {net: signature(extracted, net, free, loose) for net in free}
     candidates = {net: [other for other in free if free_signs[other] == own_signs[net]] for net in inner}
@@ -468,4 +514,4 @@ def check_cell(report, cell, build="build"):
 
 
 if __name__ == "__main__":
-    sys.exit(main("kit_lvs", check_cell, workers=4))
+    sys.exit(main("kit_lvs", check_cell, workers=4, descends=True))

@@ -233,10 +233,23 @@ def worker_count(wanted):
     return max(1, min(wanted, len(os.sched_getaffinity(0))))
 
 
-def main(name, check_cell, argv=None, workers=1):
+def placed_cells(place):
+    """The cells that a placement file places (kind cell), as (instance, cell), in file order."""
+    found = []
+    for primitive in place.get("primitive", []):
+        if primitive.get("kind") == "cell":
+            if not isinstance(primitive.get("cell"), str):
+                raise CheckError(f"placed cell {primitive.get('name')} names no cell")
+            found.append((primitive["name"], primitive["cell"]))
+    return found
+
+
+def main(name, check_cell, argv=None, workers=1, descends=False):
     """Runs check_cell(report, cell) on every cell named on the command line and exits 1 on any failure.
 
     With workers above 1 the cells run side by side, each with a report of its own, printed in the order given.
+    A cell that places other cells gets a note of how the check reads them: descended into, for a check that
+    reads netlists, or flattened into the cell, for one that reads the layout.
     """
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
@@ -247,8 +260,14 @@ def main(name, check_cell, argv=None, workers=1):
         report = Report(name)
         try:
             check_cell(report, cell)
+            placed = placed_cells(read_place(cell))
         except CheckError as error:
             report.fail(cell, f"cannot check: {error}")
+            return report
+        if placed:
+            how = "descends into" if descends else "reads flattened into the cell"
+            report.note(cell, f"{how} the placed cells {', '.join(f'{instance} ({child})' for instance, child in placed)}; "
+                              f"their own primitives are checked in their own cells")
         return report
 
     with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:

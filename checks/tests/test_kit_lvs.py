@@ -241,3 +241,72 @@ def test_pairing_of_unlabelled_nets_is_bounded(strips_extracted, monkeypatch):
     monkeypatch.setattr(kit_lvs, "MATCH_TRIES", 0)
     with pytest.raises(CheckError, match="more than 0 ways to pair"):
         compare(built("prim_rhigh_10k"), strips_extracted["prim_rhigh_10k"], "prim_rhigh_10k", read_place("prim_rhigh_10k"))
+
+
+# a netlist that places a subcircuit of its own, as weave writes a cell that places another cell
+
+PLACED = """* top places leaf twice
+.subckt leaf d g s b
+Xm1 d g s b sg13_lv_nmos w=2u l=0.13u ng=1
+Xm2 d g n1 b sg13_lv_nmos w=2u l=0.13u ng=1
+.ends leaf
+.subckt top d1 d2 g s b
+Xl1 d1 g s b leaf
+Xl2 d2 g s b leaf
+.ends top
+"""
+
+FLAT = """.subckt top d1 d2 g s b
+M1 d1 g s b sg13_lv_nmos w=2u l=0.13u
+M2 d1 g $5 b sg13_lv_nmos w=2u l=0.13u
+M3 d2 g s b sg13_lv_nmos w=2u l=0.13u
+M4 d2 g $6 b sg13_lv_nmos w=2u l=0.13u
+.ends top
+"""
+
+
+def test_a_placed_subcircuit_is_descended_into_with_its_ports_on_the_x_lines_nets():
+    placed = []
+    devices = parse(PLACED, "top", descended=placed)
+    assert placed == [("Xl1", "leaf"), ("Xl2", "leaf")]
+    assert [(item.name, item.nets) for item in devices] == [
+        ("Xl1/Xm1", ("d1", "g", "s", "b")),
+        ("Xl1/Xm2", ("d1", "g", "Xl1/n1", "b")),
+        ("Xl2/Xm1", ("d2", "g", "s", "b")),
+        ("Xl2/Xm2", ("d2", "g", "Xl2/n1", "b")),
+    ]
+
+
+# the extraction of a deck that keeps the hierarchy
+EXTRACTED_PLACED = """.subckt leaf d g s b
+M$1 d g s b sg13_lv_nmos w=2u l=0.13u
+M$2 d g $3 b sg13_lv_nmos w=2u l=0.13u
+.ends leaf
+.subckt top d1 d2 g s b
+X$1 d1 g s b leaf
+X$2 d2 g s b leaf
+.ends top
+"""
+
+
+@pytest.mark.parametrize("extracted", [FLAT, EXTRACTED_PLACED])
+def test_a_placed_netlist_agrees_with_a_flat_or_a_placed_extraction(extracted):
+    notes = []
+    assert compare(PLACED, extracted, "top", {}, notes) == []
+    assert any("the own net Xl1/n1, no port, is the extraction's unlabelled" in note for note in notes), notes
+
+
+def test_a_placed_cell_with_a_finger_fewer_fails():
+    problems = compare(PLACED.replace("Xm2 d g n1 b sg13_lv_nmos w=2u l=0.13u ng=1\n", ""), FLAT, "top", {})
+    assert any("0 finger(s) in the own netlist and 1 in the extraction" in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("text, says", [
+    (PLACED.replace("Xl2 d2 g s b leaf", "Xl2 d2 g s leaf"), "3 nets for the 4 ports of leaf"),
+    (PLACED.replace("Xm2 d g n1 b sg13_lv_nmos w=2u l=0.13u ng=1", "Xself d g s b leaf"), "subcircuit leaf places itself"),
+    (PLACED.replace(".ends leaf\n", ""), "subcircuit leaf is missing or cut short"),
+    (PLACED.replace("Xl2 d2 g s b leaf", "Xl2 d2 g s b nosuchcell"), "model nosuchcell is not one the agreement check reads"),
+])
+def test_a_broken_placement_fails(text, says):
+    with pytest.raises(CheckError, match=says):
+        parse(text, "top")

@@ -1,5 +1,6 @@
 import pytest
 
+from checks import layout
 from checks.layout import CheckError, Layout, read_place
 
 
@@ -37,3 +38,30 @@ def test_missing_and_garbled_placement_fail(tmp_path):
     (folder / "place.toml").write_text('cell = "other"\n')
     with pytest.raises(CheckError, match="names cell 'other'"):
         read_place("case", root=tmp_path)
+
+
+# cells placed in a cell
+
+PLACING = {"cell": "top", "primitive": [{"name": "m1", "kind": "mos_array", "nets": {}},
+                                        {"name": "l1", "kind": "cell", "cell": "leaf", "nets": {}},
+                                        {"name": "l2", "kind": "cell", "cell": "leaf", "nets": {}}]}
+
+
+def test_placed_cells_are_found_in_file_order_and_one_without_a_name_fails():
+    assert layout.placed_cells(PLACING) == [("l1", "leaf"), ("l2", "leaf")]
+    assert layout.placed_cells({"primitive": [{"name": "m1", "kind": "mos_array"}]}) == []
+    with pytest.raises(layout.CheckError):
+        layout.placed_cells({"primitive": [{"name": "l1", "kind": "cell"}]})
+
+
+@pytest.mark.parametrize("descends, says", [(False, "reads flattened into the cell"), (True, "descends into")])
+def test_a_check_says_how_it_reads_the_placed_cells(monkeypatch, capsys, descends, says):
+    monkeypatch.setattr(layout, "read_place", lambda cell: PLACING)
+    assert layout.main("probe", lambda report, cell: report.ok(cell, "fine"), ["top"], descends=descends) == 0
+    assert f"probe: top: {says} the placed cells l1 (leaf), l2 (leaf)" in capsys.readouterr().out
+
+
+def test_a_flat_cell_gets_no_note(monkeypatch, capsys):
+    monkeypatch.setattr(layout, "read_place", lambda cell: {"primitive": [{"name": "m1", "kind": "mos_array"}]})
+    layout.main("probe", lambda report, cell: report.ok(cell, "fine"), ["top"])
+    assert "placed cells" not in capsys.readouterr().out

@@ -4,19 +4,74 @@ use std::path::PathBuf;
 
 use crate::geom::{bounds, Label, Pin, Rect, Shape, Transform};
 use crate::netlist;
-use crate::place::{self, PlaceError, Placement};
+use crate::place::{self, PlaceError};
 use crate::tech::{self, Layer, METALS};
 
-/// A cell as built: flat shapes in the cell's frame, its labels, and its netlist.
+/// A cell as built: its own shapes in the cell's frame, its labels, its netlist, the cells it places and the pins
+/// of its ports.
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
     pub source: PathBuf,
     pub ports: Vec<String>,
     pub outline: Rect,
+    /// the shapes drawn in this cell, not those of the cells it places
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
     pub instances: Vec<netlist::Instance>,
+    pub children: Vec<Placement>,
+    /// every pin of a primitive or placed cell on a port, named after the port, in the cell's frame
+    pub pins: Vec<Pin>,
+}
+
+/// A cell placed in another: the built child and how it sits in the parent's frame.
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub name: String,
+    pub cell: Cell,
+    pub transform: Transform,
+    /// the child's port to the parent's net
+    pub nets: std::collections::BTreeMap<String, String>,
+}
+
+impl Cell {
+    /// Every shape of the cell and of the cells it places, in this cell's frame. A shape of a placed cell on one of
+    /// its ports carries the parent's net; one on a net inside it carries `instance/net`, which no parent net is.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut shapes = self.shapes.clone();
+        for child in &self.children {
+            shapes.extend(child.flat_shapes());
+        }
+        shapes
+    }
+
+    /// The cells placed in this one and in those it places, each once, the innermost first.
+    pub fn descendants(&self) -> Vec<&Cell> {
+        let mut found: Vec<&Cell> = Vec::new();
+        for child in &self.children {
+            for cell in child.cell.descendants().into_iter().chain(std::iter::once(&child.cell)) {
+                if !found.iter().any(|known| known.name == cell.name) {
+                    found.push(cell);
+                }
+            }
+        }
+        found
+    }
+}
+
+impl Placement {
+    /// The child's flat shapes in the parent's frame, with the parent's nets.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        self.cell
+            .flat_shapes()
+            .into_iter()
+            .map(|shape| Shape { layer: shape.layer, rect: self.transform.rect(&shape.rect), net: shape.net.map(|net| self.net(&net)) })
+            .collect()
+    }
+
+    fn net(&self, inner: &str) -> String {
+        self.nets.get(inner).cloned().unwrap_or_else(|| format!("{}/{}", self.name, inner))
+    }
 }
 
 struct Placed {
@@ -28,15 +83,15 @@ struct Placed {
     encloses: Vec<String>,
 }
 
-fn error(placement: &Placement, line: usize, entry: &str, message: impl Into<String>) -> PlaceError {
+fn error(placement: &place::Placement, line: usize, entry: &str, message: impl Into<String>) -> PlaceError {
     PlaceError { file: placement.file.clone(), line, entry: entry.to_string(), message: message.into() }
 }
 
 /// Draw every primitive, check the outlines, route the wires and label the ports.
-pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
+pub fn assemble(placement: &place::Placement) -> Result<Cell, PlaceError> {
     let mut shapes = Vec::new();
     let mut instances = Vec::new();
-    let mut placed: Vec<(&place::Primitive, Placed)> = Vec::new();
+    let mut placed: Vec<(String, Placed)> = Vec::new();
 
     for primitive in &placement.primitives {
         let entry = format!("primitive {}", primitive.name);
@@ -49,7 +104,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
             let mut encloses = Vec::new();
             let mut enclosed = Vec::new();
             for name in around {
-                let (_, inner) = placed.iter().find(|(other, _)| &other.name == name).expect("the reader checks that a ring's primitives are placed above it");
+                let (_, inner) = placed.iter().find(|(other, _)| other == name).expect("the reader checks that a ring's primitives are placed above it");
                 encloses.push(name.clone());
                 encloses.extend(inner.encloses.iter().cloned());
                 enclosed.extend(shapes[inner.shapes.clone()].iter().cloned());
@@ -58,10 +113,9 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
             (drawn, Transform::identity(), encloses)
         };
         let outline = transform.rect(&drawn.outline);
-        let clash =
-            placed.iter().find(|(other, at)| at.outline.overlaps(&outline) && !encloses.contains(&other.name) && !at.encloses.contains(&primitive.name));
+        let clash = placed.iter().find(|(other, at)| at.outline.overlaps(&outline) && !encloses.contains(other) && !at.encloses.contains(&primitive.name));
         if let Some((other, _)) = clash {
-            return Err(error(placement, primitive.line, &entry, format!("its outline overlaps the outline of {}", other.name)));
+            return Err(error(placement, primitive.line, &entry, format!("its outline overlaps the outline of {}", other)));
         }
         let first = shapes.len();
         for shape in &drawn.shapes {
@@ -87,7 +141,35 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
                 params: element.params.clone(),
             });
         }
-        placed.push((primitive, Placed { outline, pins, shapes: first..shapes.len(), encloses }));
+        placed.push((primitive.name.clone(), Placed { outline, pins, shapes: first..shapes.len(), encloses }));
+    }
+
+    // placed cells, built first; their shapes stay in their own cell, and a flat copy serves the checks here
+    let mut children = Vec::new();
+    let mut foreign: Vec<Shape> = Vec::new();
+    for child in &placement.children {
+        let entry = format!("primitive {}", child.name);
+        let built = assemble(&child.placement)?;
+        let transform = Transform::new(&built.outline, child.orientation, child.origin);
+        let outline = transform.rect(&built.outline);
+        if let Some((other, _)) = placed.iter().find(|(_, at)| at.outline.overlaps(&outline)) {
+            return Err(error(placement, child.line, &entry, format!("its outline overlaps the outline of {}", other)));
+        }
+        let pins = built
+            .pins
+            .iter()
+            .map(|pin| (pin.name.clone(), child.nets[&pin.name].clone(), Pin { name: pin.name.clone(), layer: pin.layer, rect: transform.rect(&pin.rect) }))
+            .collect();
+        instances.push(netlist::Instance {
+            name: format!("X{}", child.name),
+            nets: built.ports.iter().map(|port| child.nets[port].clone()).collect(),
+            model: built.name.clone(),
+            params: Vec::new(),
+        });
+        let child = Placement { name: child.name.clone(), cell: built, transform, nets: child.nets.clone() };
+        foreign.extend(child.flat_shapes());
+        placed.push((child.name.clone(), Placed { outline, pins, shapes: shapes.len()..shapes.len(), encloses: Vec::new() }));
+        children.push(child);
     }
 
     // wires and their vias
@@ -105,11 +187,9 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
             segments.push(rect);
         }
         for &(x, y) in [wire.path[0], *wire.path.last().unwrap()].iter() {
-            let landing = placed
-                .iter()
-                .flat_map(|(primitive, placed)| placed.pins.iter().map(move |pin| (primitive, pin)))
-                .find(|(_, (_, _, pin))| pin.rect.contains(x, y));
-            let Some((primitive, (pin_name, net, pin))) = landing else {
+            let landing =
+                placed.iter().flat_map(|(owner, placed)| placed.pins.iter().map(move |pin| (owner, pin))).find(|(_, (_, _, pin))| pin.rect.contains(x, y));
+            let Some((owner, (pin_name, net, pin))) = landing else {
                 return Err(error(placement, wire.line, &entry, format!("its end at ({}, {}) lies on no pin", tech::um(x), tech::um(y))));
             };
             if net != &wire.net {
@@ -117,7 +197,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
                     placement,
                     wire.line,
                     &entry,
-                    format!("pin {}.{} is on net {}, so it can't also take net {}: a pin used by two nets", primitive.name, pin_name, net, wire.net),
+                    format!("pin {}.{} is on net {}, so it can't also take net {}: a pin used by two nets", owner, pin_name, net, wire.net),
                 ));
             }
             let end = Rect::centred(x, y, wire.width, wire.width);
@@ -127,6 +207,7 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
         for rect in segments {
             let crossed = shapes
                 .iter()
+                .chain(foreign.iter())
                 .find(|shape| shape.layer == wire.metal.layer && shape.rect.overlaps(&rect) && shape.net.as_ref().is_some_and(|net| net != &wire.net));
             if let Some(shape) = crossed {
                 return Err(error(
@@ -170,8 +251,28 @@ pub fn assemble(placement: &Placement) -> Result<Cell, PlaceError> {
         label.x += dx;
         label.y += dy;
     }
+    for child in &mut children {
+        child.transform.dx += dx;
+        child.transform.dy += dy;
+    }
+    let pins = placed
+        .iter()
+        .flat_map(|(_, placed)| placed.pins.iter())
+        .filter(|(_, net, _)| placement.ports.contains(net))
+        .map(|(_, net, pin)| Pin { name: net.clone(), layer: pin.layer, rect: pin.rect.moved(dx, dy) })
+        .collect();
     let outline = outline.moved(dx, dy);
-    Ok(Cell { name: placement.cell.clone(), source: placement.file.clone(), ports: placement.ports.clone(), outline, shapes, labels, instances })
+    Ok(Cell {
+        name: placement.cell.clone(),
+        source: placement.file.clone(),
+        ports: placement.ports.clone(),
+        outline,
+        shapes,
+        labels,
+        instances,
+        children,
+        pins,
+    })
 }
 
 /// Vias from one metal to another over `area`, with the metal of each level between.

@@ -39,7 +39,8 @@ fn layers<'a>(shapes: impl Iterator<Item = &'a Shape>) -> Vec<LefLayerGeometries
 
 /// A block abstract: each port a pin with all the metal of its net, every other metal as obstruction.
 pub fn write(cell: &Cell) -> Result<String, String> {
-    let metal: Vec<&Shape> = cell.shapes.iter().filter(|shape| metal_of(shape.layer).is_some()).collect();
+    let flat = cell.flat_shapes();
+    let metal: Vec<&Shape> = flat.iter().filter(|shape| metal_of(shape.layer).is_some()).collect();
     let mut block = LefMacro::new(cell.name.clone());
     block.class = Some(LefMacroClass::Block { tp: None });
     block.origin = Some(LefPoint::new(decimal(-cell.outline.x0), decimal(-cell.outline.y0)));

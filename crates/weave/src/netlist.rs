@@ -36,12 +36,24 @@ pub struct Instance {
     pub params: Vec<(&'static str, Value)>,
 }
 
+/// The cell's subcircuit, after the subcircuit of every cell that it places, the innermost first, so that the
+/// file stands alone.
 pub fn write(cell: &Cell) -> String {
     let mut text = format!("* {}, written by weave from {}\n", cell.name, cell.source.display());
-    text += &format!(".subckt {} {}\n", cell.name, cell.ports.join(" "));
+    for child in cell.descendants() {
+        text += &format!("* {}, placed in it, written by weave from {}\n", child.name, child.source.display());
+        text += &subckt(child);
+    }
+    text + &subckt(cell)
+}
+
+fn subckt(cell: &Cell) -> String {
+    let mut text = format!(".subckt {} {}\n", cell.name, cell.ports.join(" "));
     for instance in &cell.instances {
-        let params: Vec<String> = instance.params.iter().map(|(name, value)| format!("{}={}", name, value.spice())).collect();
-        text += &format!("{} {} {} {}\n", instance.name, instance.nets.join(" "), instance.model, params.join(" "));
+        let mut fields = vec![instance.name.clone(), instance.nets.join(" "), instance.model.clone()];
+        fields.extend(instance.params.iter().map(|(name, value)| format!("{}={}", name, value.spice())));
+        text += &fields.join(" ");
+        text += "\n";
     }
     text += &format!(".ends {}\n", cell.name);
     text

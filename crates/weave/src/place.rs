@@ -84,6 +84,9 @@ struct RawPrimitive {
     rows: Option<Spanned<i64>>,
     #[serde(default)]
     columns: Option<Spanned<i64>>,
+    /// the placed cell, for kind `cell`
+    #[serde(default)]
+    cell: Option<Spanned<String>>,
     nets: Spanned<BTreeMap<String, Spanned<String>>>,
 }
 
@@ -165,6 +168,19 @@ pub struct Wire {
     pub path: Vec<(i64, i64)>,
 }
 
+/// Another cell placed in this one (kind `cell`), with its own placement read from
+/// `<folder of this file>/../<cell>/place.toml`.
+#[derive(Clone, Debug)]
+pub struct Child {
+    pub name: String,
+    pub line: usize,
+    pub placement: Box<Placement>,
+    pub origin: (i64, i64),
+    pub orientation: Orientation,
+    /// the child's port to the net of this cell
+    pub nets: BTreeMap<String, String>,
+}
+
 #[derive(Clone, Debug)]
 pub struct Placement {
     pub file: PathBuf,
@@ -172,9 +188,23 @@ pub struct Placement {
     pub ports: Vec<String>,
     pub nets: Vec<String>,
     pub primitives: Vec<Primitive>,
+    pub children: Vec<Child>,
     pub wires: Vec<Wire>,
     pub ports_line: usize,
     pub nets_line: usize,
+}
+
+/// The keys of a primitive entry that a placed cell does not take, with where each stands.
+fn primitive_keys(item: &RawPrimitive) -> Vec<(&'static str, Option<usize>)> {
+    let mut keys = vec![("length", item.length.as_ref().map(|value| value.span().start))];
+    keys.extend(item.mos_keys());
+    keys.extend(item.passive_keys());
+    keys
+}
+
+/// The placement file of a cell placed by the file at `parent`: a sibling folder named after the cell.
+pub fn child_file(parent: &Path, cell: &str) -> PathBuf {
+    parent.parent().and_then(Path::parent).unwrap_or(Path::new(".")).join(cell).join("place.toml")
 }
 
 struct Source {
@@ -527,6 +557,12 @@ fn ring_params(source: &Source, item: &RawPrimitive, label: &str, kind: &str, in
 }
 
 pub fn load(path: &Path) -> Result<Placement, PlaceError> {
+    load_within(path, &mut Vec::new())
+}
+
+/// Reads a placement file and, depth first, the files of the cells it places; `above` holds the cells that place
+/// this one, outermost first, so that a cell that places itself is refused.
+fn load_within(path: &Path, above: &mut Vec<String>) -> Result<Placement, PlaceError> {
     let source = read(path, None)?;
     let raw: RawPlacement = parse(&source)?;
     let kit: &Kit = tech::kit(raw.kit.get_ref()).map_err(|message| source.error(raw.kit.span().start, "top level", message))?;
@@ -553,14 +589,26 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
     }
 
     let mut primitives: Vec<Primitive> = Vec::new();
+    let mut children: Vec<Child> = Vec::new();
+    above.push(raw.cell.get_ref().clone());
     for entry in &raw.primitive {
         let at = entry.span().start;
         let item = entry.get_ref();
         let label = format!("primitive {}", item.name.get_ref());
-        if primitives.iter().any(|other| &other.name == item.name.get_ref()) {
+        if primitives.iter().any(|other| &other.name == item.name.get_ref()) || children.iter().any(|other| &other.name == item.name.get_ref()) {
             return Err(source.error(item.name.span().start, &label, "a primitive of this name is placed already"));
         }
         let kind = item.kind.get_ref().as_str();
+        if kind == "cell" {
+            if sized.contains_key(item.name.get_ref()) {
+                return Err(source.error(item.name.span().start, &label, "a placed cell has no sizes, but the sizes file gives some"));
+            }
+            children.push(child(&source, path, item, &label, &known, above)?);
+            continue;
+        }
+        if let Some(cell) = &item.cell {
+            return Err(source.error(cell.span().start, &label, format!("unknown key 'cell': {} takes it only for kind cell", kind)));
+        }
         let Some(pins) = prim::pins_of(kind) else {
             return Err(source.error(item.kind.span().start, &label, format!("unknown kind '{}'", kind)));
         };
@@ -584,20 +632,7 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
                 ));
             }
         }
-        let origin = match &item.origin {
-            Some(origin) => {
-                let [x, y] = *origin.get_ref();
-                let x = to_nm(&source, &Spanned::new(origin.span(), x), &label, "origin x")?;
-                let y = to_nm(&source, &Spanned::new(origin.span(), y), &label, "origin y")?;
-                (x, y)
-            }
-            None => (0, 0),
-        };
-        let orientation = match &item.orientation {
-            Some(text) => Orientation::parse(text.get_ref())
-                .ok_or_else(|| source.error(text.span().start, &label, format!("unknown orientation '{}'", text.get_ref())))?,
-            None => Orientation::R0,
-        };
+        let (origin, orientation) = placed_at(&source, item, &label)?;
 
         let mut nets = BTreeMap::new();
         for (pin, net) in item.nets.get_ref() {
@@ -619,6 +654,8 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
 
         primitives.push(Primitive { name: item.name.get_ref().clone(), line: source.line(at), params, origin, orientation, nets });
     }
+
+    above.pop();
 
     // sizes for primitives that are not placed
     if let (Some(sizes), Some((name, entry))) = (&sizes_source, sized.iter().find(|(name, _)| !primitives.iter().any(|one| &&one.name == name))) {
@@ -655,5 +692,69 @@ pub fn load(path: &Path) -> Result<Placement, PlaceError> {
 
     let ports_line = source.line(raw.ports.span().start);
     let nets_line = raw.nets.as_ref().map_or(ports_line, |nets| source.line(nets.span().start));
-    Ok(Placement { file: path.to_path_buf(), cell: raw.cell.get_ref().clone(), ports, nets: declared, primitives, wires, ports_line, nets_line })
+    Ok(Placement { file: path.to_path_buf(), cell: raw.cell.get_ref().clone(), ports, nets: declared, primitives, children, wires, ports_line, nets_line })
+}
+
+/// Where an entry puts its lower left and how it turns.
+fn placed_at(source: &Source, item: &RawPrimitive, label: &str) -> Result<((i64, i64), Orientation), PlaceError> {
+    let origin = match &item.origin {
+        Some(origin) => {
+            let [x, y] = *origin.get_ref();
+            let x = to_nm(source, &Spanned::new(origin.span(), x), label, "origin x")?;
+            let y = to_nm(source, &Spanned::new(origin.span(), y), label, "origin y")?;
+            (x, y)
+        }
+        None => (0, 0),
+    };
+    let orientation = match &item.orientation {
+        Some(text) => {
+            Orientation::parse(text.get_ref()).ok_or_else(|| source.error(text.span().start, label, format!("unknown orientation '{}'", text.get_ref())))?
+        }
+        None => Orientation::R0,
+    };
+    Ok((origin, orientation))
+}
+
+/// A placed cell: its placement file read, its ports mapped once each to nets of this cell.
+fn child(source: &Source, path: &Path, item: &RawPrimitive, label: &str, known: &[String], above: &mut Vec<String>) -> Result<Child, PlaceError> {
+    refuse_keys(source, label, &primitive_keys(item), "a placed cell takes its devices and sizes from its own placement file")?;
+    let Some(name) = &item.cell else {
+        return Err(source.error(item.kind.span().start, label, "cell is missing: the name of the placed cell"));
+    };
+    if let Some(at) = above.iter().position(|cell| cell == name.get_ref()) {
+        let mut chain = above[at..].to_vec();
+        chain.push(name.get_ref().clone());
+        return Err(source.error(name.span().start, label, format!("a cycle: {}", chain.join(" places "))));
+    }
+    let file = child_file(path, name.get_ref());
+    if !file.is_file() {
+        return Err(source.error(name.span().start, label, format!("unknown cell '{}': no placement file at {}", name.get_ref(), file.display())));
+    }
+    let placement = load_within(&file, above)?;
+    if &placement.cell != name.get_ref() {
+        return Err(source.error(
+            name.span().start,
+            label,
+            format!("{} is the placement file of cell {}, not of {}", file.display(), placement.cell, name.get_ref()),
+        ));
+    }
+    let mut nets = BTreeMap::new();
+    for (port, net) in item.nets.get_ref() {
+        if !placement.ports.contains(port) {
+            return Err(source.error(
+                net.span().start,
+                label,
+                format!("unknown port '{}': {} has the ports {}", port, placement.cell, placement.ports.join(", ")),
+            ));
+        }
+        if !known.contains(net.get_ref()) {
+            return Err(source.error(net.span().start, label, format!("unknown net '{}' on port {}: it is neither a port nor in nets", net.get_ref(), port)));
+        }
+        nets.insert(port.clone(), net.get_ref().clone());
+    }
+    if let Some(port) = placement.ports.iter().find(|port| !nets.contains_key(*port)) {
+        return Err(source.error(item.nets.span().start, label, format!("missing net for port {} of {}", port, placement.cell)));
+    }
+    let (origin, orientation) = placed_at(source, item, label)?;
+    Ok(Child { name: item.name.get_ref().clone(), line: source.line(item.name.span().start), placement: Box::new(placement), origin, orientation, nets })
 }

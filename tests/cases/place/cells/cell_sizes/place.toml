@@ -1,0 +1,12 @@
+# a hierarchy case of crates/weave/tests/hierarchy.rs
+cell = "cell_sizes"
+ports = ["d1", "d2", "g", "s", "b"]
+
+[[primitive]]
+name = "l1"
+kind = "cell"
+cell = "leaf"
+fingers = 4
+origin = [0.0, 0.0]
+nets = { d = "d1", g = "g", s = "s", b = "b" }
+

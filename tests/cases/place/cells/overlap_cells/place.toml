@@ -1,0 +1,19 @@
+# a hierarchy case of crates/weave/tests/hierarchy.rs
+cell = "overlap_cells"
+ports = ["d1", "d2", "g", "s", "b"]
+
+[[primitive]]
+name = "l1"
+kind = "cell"
+cell = "leaf"
+origin = [0.0, 0.0]
+nets = { d = "d1", g = "g", s = "s", b = "b" }
+
+[[primitive]]
+name = "l2"
+kind = "cell"
+cell = "leaf"
+origin = [3.0, 0.0]
+orientation = "MY"
+nets = { d = "d2", g = "g", s = "s", b = "b" }
+

@@ -1,0 +1,11 @@
+# a hierarchy case of crates/weave/tests/hierarchy.rs
+cell = "port_twice"
+ports = ["d1", "d2", "g", "s", "b"]
+
+[[primitive]]
+name = "l1"
+kind = "cell"
+cell = "leaf"
+origin = [0.0, 0.0]
+nets = { d = "d1", g = "g", s = "s", b = "b", d = "d2" }
+

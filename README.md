@@ -29,7 +29,7 @@ Where the Makefile finds no cargo, it stops before building anything with one li
 
 ## Status
 
-weave is built with its placement reader, netlister, GDS and LEF writers and the primitives mos_array, isolated_nmos, pair, mirror, substrate_ring, isolation_ring, rppd_strip, rhigh_strip and cmim_bank (doc/primitives.md). The eight own layout checks of doc/checks.md are built and run on every cell. The sizing study (doc/sizing.md) holds the device study (the body-effect fit, the input device and the budgets at five crossings) and the stage and network study (the stages, the output networks and their retune, the transistor bias with its replica sized against mismatch, midpoint servo and body-bias generators with their clamp, the noise budget, the start-up ramps and the stability sweep, every table at the locked corners with their passives and at three gate-loop inductances), with the lumped inductor model models/inductor.spice and the study's schematic sizing/lna_cgcs_study.spice. The bias cell lna_bias, the block lna_cgcs, the block's benches and the hand-over are not built yet.
+weave is built with its placement reader, netlister, GDS and LEF writers, cells placed in cells (kind `cell`, doc/primitives.md, Placed cells; no cell of cells/ uses it yet) and the primitives mos_array, isolated_nmos, pair, mirror, substrate_ring, isolation_ring, rppd_strip, rhigh_strip and cmim_bank (doc/primitives.md). The eight own layout checks of doc/checks.md are built and run on every cell. The sizing study (doc/sizing.md) holds the device study (the body-effect fit, the input device and the budgets at five crossings) and the stage and network study (the stages, the output networks and their retune, the transistor bias with its replica sized against mismatch, midpoint servo and body-bias generators with their clamp, the noise budget, the start-up ramps and the stability sweep, every table at the locked corners with their passives and at three gate-loop inductances), with the lumped inductor model models/inductor.spice and the study's schematic sizing/lna_cgcs_study.spice. The bias cell lna_bias, the block lna_cgcs, the block's benches and the hand-over are not built yet.
 
 ### Cells
 

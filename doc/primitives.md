@@ -151,6 +151,32 @@ The guard rings are primitives that the placement file draws around other primit
 
 The ports of the mos_array cells are `d g s b`, those of the resistor cells `p m sub`, that of prim_cmim_2p `top bottom sub`, those of the pairs `da db ga gb s b`, those of prim_mirror_p `g d s b`, those of prim_isonmos are `d g s b ring sub`, and those of prim_guarded are `d g s vss vdd`: the array's body and the substrate ring on `vss`, joined by a 0.3 um Metal1 strap (a wire of its placement file), and the NWell guard ring on `vdd`. Without the strap the two rings meet only through the substrate, and sign-off's LEF check failed the `vss` pin on the substrate ring's metal. The rings of prim_guarded reach below and left of the array's origin. weave moves every cell so that its outline starts at the origin, which keeps the GDS and the LEF (ORIGIN 0 0) in line; the four older cells already started there and are unchanged. The cell list is the folders of cells/ that hold a placement file. The Makefile and the Rust tests read it there, and signoff/primitives.toml, which cannot glob, lists the same cells; the Rust test `cells_are_listed_once` holds the two lists equal.
 
+## Placed cells
+
+A placement file may place another cell as an entry of kind `cell`:
+
+```toml
+[[primitive]]
+name = "l2"
+kind = "cell"
+cell = "leaf"
+origin = [6.0, 0.0]
+orientation = "MY"
+nets = { d = "d2", g = "g", s = "s", b = "b" }
+```
+
+weave reads the placed cell's own placement file from the folder beside the placing cell's (`cells/leaf/place.toml` for a cell in `cells/`) and builds it first, depth first. The entry takes no device or size key. Its map names every port of the placed cell once and puts it on a port or net of the placing cell. The placed cell's outline is turned by the orientation and put with its lower left at the origin, as a primitive's is, and it must not overlap the outline of any other entry. weave refuses, naming the file, line and entry, and writes nothing for:
+
+- a cell that places itself, directly or through others (the error names the chain, as `cycle_a places cycle_b places cycle_a`);
+- a cell without a placement file, or whose file names another cell;
+- a map that misses a port, names a port the cell does not have, or gives one twice (the TOML reader refuses the repeated key);
+- a size or device key on the entry, and the `cell` key on a primitive;
+- an overlap of outlines, and a wire that crosses metal of another net inside a placed cell.
+
+The netlist places the cell by an X line, `Xl2 d2 g s b leaf`, with its ports in the placed cell's order. The subcircuit of every placed cell comes first in the file, the innermost first and each once, so that the file stands alone for LVS and simulation. The GDS holds one structure per cell, the placed ones first, and references each where it sits: the orientation becomes the GDS reflection about x and a counter-clockwise angle (MY is a reflection and 180 degrees). The LEF abstracts the flattened metal: a placed cell's metal on one of its ports is under the pin of the placing cell's net, and its other metal is obstruction. Wires of the placing cell land on any pin of a placed cell's port. The Makefile builds each placed cell before the cell that places it, from the `cell =` lines after the first `[[primitive]]` of the placement file; tests/makefile holds that reading to the files' TOML.
+
+The hierarchy cases are in tests/cases/place/cells/ and their tests in crates/weave/tests/hierarchy.rs. A KLayout test (checks/tests/test_placed_gds.py) reads the GDS of a cell that places `leaf` at R0 and MY and finds every shape of the leaf where KLayout's own transformation puts it; it failed when MY was written as a reflection without the half turn. The same file runs the kit's LVS deck on that cell: the deck keeps the hierarchy (a subcircuit leaf placed twice), kit_lvs agrees it with weave's netlist, and it disagrees once the netlist puts both gates on one net that no metal joins. The own checks that read the layout flatten it through the placed cells, and kit_lvs descends into the placed subcircuits of the own netlist and of the extraction, with the inner nets and devices named after the instance (Xl1/n1). Each check notes for a cell that places others which of the two it does; the placed cells' own primitives are checked in their own cells. No cell of cells/ places another yet: lna_bias is the first that will.
+
 ## Forward body bias of prim_isonmos
 
 The fbb bench (benches/fbb.sp) holds the source at 0 V, the drain and gate at vdd, the ring at vdd and the substrate at 0 V. It prints the body-pin current at 0.45 V forward body bias, the well capacitance from body to ring at the same bias, and the drop of the constant-current threshold (0.1 uA x W/L at 0.1 V drain-source) from 0 V to 0.3 V forward body bias. The figures below are from the extracted netlist, run `signoff run signoff/primitives.toml` of 2026-12-23.
