@@ -335,6 +335,8 @@ def case_text(design, crossing, gate_loop, solved, seed, found, nominal_im1, bro
         lines.append("operating_point = false")
     else:
         lines += [f"{name} = {found[name]!r}" for name in FIGURES]
+        # the gate and body that the shift rows read, so that a run of the case checks them too
+        lines += [f"{net} = {found['op'][net]!r}" for net in SHIFTS.values()]
         lines.append(f"rail_faults = {json.dumps(found['rail_faults'])}")
         if "unresolved" in found:
             lines.append(f"unresolved = {json.dumps(found['unresolved'])}")

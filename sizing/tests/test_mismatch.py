@@ -309,6 +309,9 @@ def test_a_case_reproduces_its_sample(tmp_path):
     figures = case["figures"]
     assert result["op"]["im1"] == pytest.approx(figures["im1"], rel=1e-3), cases[0].name
     assert abs(result["s11_max_db"] - figures["s11_max_db"]) <= 0.05, cases[0].name
+    # the g1 and b1 of the sample, from which the shift rows are taken, come back within 0.5 mV
+    for net in ("g1", "b1"):
+        assert result["op"][net] == pytest.approx(figures[net], abs=0.5e-3), (cases[0].name, net)
     for path, values in case["drawn"].items():
         assert drawn[path] == pytest.approx(values, rel=1e-9), path
 
@@ -347,3 +350,16 @@ def test_every_breaking_case_is_a_listed_miss_and_every_listed_case_is_kept():
         tuple(f"{crossing.name}_" for crossing, _ in mismatch.CROSSINGS))}
     assert broken <= rows, sorted(broken - rows)
     assert {row.removeprefix("miss:case:") for row in listed} <= stems, sorted(listed)
+
+
+def test_a_case_carries_the_gate_and_body_of_its_sample(tmp_path):
+    found = sample(rail_faults=["g1 at 0.5375 V is outside 0.05 V of the rails"], op={"g1": 0.5375, "b1": 0.3721},
+                   unresolved="g1 at 0.5375 V is outside 0.05 V of the rails")
+    solved = (("g1", 0.52), ("b1", 0.5), ("g2", 0.06), ("b2", 0.05))
+    text = mismatch.case_text(sizes.read(), TYPICAL, 0.0, solved, 3, found, 1e-3, mismatch.breaks(found), DRAWN)
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    case = mismatch.load_case(path)
+    assert (case["figures"]["g1"], case["figures"]["b1"]) == (0.5375, 0.3721)
+    assert case["figures"]["unresolved"] == "g1 at 0.5375 V is outside 0.05 V of the rails"
+    assert case["broke"][-1] == mismatch.UNRESOLVED
