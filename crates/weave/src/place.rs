@@ -203,7 +203,7 @@ fn primitive_keys(item: &RawPrimitive) -> Vec<(&'static str, Option<usize>)> {
 }
 
 /// The placement file of a cell placed by the file at `parent`: a sibling folder named after the cell.
-pub fn child_file(parent: &Path, cell: &str) -> PathBuf {
+fn child_file(parent: &Path, cell: &str) -> PathBuf {
     parent.parent().and_then(Path::parent).unwrap_or(Path::new(".")).join(cell).join("place.toml")
 }
 

@@ -1,6 +1,8 @@
 //! Cells placed in cells (kind `cell`): the reader's refusals, the X line and the stand-alone netlist, the GDS
 //! references and the LEF of the flattened metal.
 
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary};
@@ -15,20 +17,13 @@ fn placement(cell: &str) -> PathBuf {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("weave-hierarchy-{}-{}", name, std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
+    common::scratch(&format!("hierarchy-{}", name))
 }
 
 /// The build of `cell` must fail in `file` (a cell's placement file) at `line` in `entry` with `words`, and leave
 /// nothing behind.
 fn refused(cell: &str, file: &str, line: usize, entry: &str, words: &str) {
-    let folder = scratch(cell);
-    let error = weave::build(&placement(cell), &folder).expect_err(cell).to_string();
-    let expected = format!("{}:{}: {}: ", placement(file).display(), line, entry);
-    assert!(error.starts_with(&expected), "{}: got '{}', expected it to start with '{}'", cell, error, expected);
-    assert!(error.contains(words), "{}: '{}' lacks '{}'", cell, error, words);
-    assert!(!folder.exists() || std::fs::read_dir(&folder).unwrap().next().is_none(), "{}: files were written", cell);
+    common::refused_at(&placement(cell), &scratch(cell), &placement(file), line, entry, words);
 }
 
 #[test]

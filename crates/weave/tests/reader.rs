@@ -1,3 +1,5 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 
 fn cases() -> PathBuf {
@@ -5,20 +7,12 @@ fn cases() -> PathBuf {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("weave-reader-{}-{}", name, std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
+    common::scratch(&format!("reader-{}", name))
 }
 
 /// The build must fail at `file`:`line` in `entry` with `words`, and leave nothing behind.
 fn refused(case: &str, file: &str, line: usize, entry: &str, words: &str) {
-    let folder = scratch(case);
-    let placement = cases().join(format!("{}.toml", case));
-    let error = weave::build(&placement, &folder).expect_err(case).to_string();
-    let expected = format!("{}:{}: {}: ", cases().join(file).display(), line, entry);
-    assert!(error.starts_with(&expected), "{}: got '{}', expected it to start with '{}'", case, error, expected);
-    assert!(error.contains(words), "{}: '{}' lacks '{}'", case, error, words);
-    assert!(!folder.exists() || std::fs::read_dir(&folder).unwrap().next().is_none(), "{}: files were written", case);
+    common::refused_at(&cases().join(format!("{}.toml", case)), &scratch(case), &cases().join(file), line, entry, words);
 }
 
 fn built(case: &str) -> PathBuf {
