@@ -9,7 +9,7 @@ make          # builds weave, every cell into build/<cell>/, and the Python envi
 make test     # Rust, study, check and bench tests, the own layout checks, the sizing check and the primitives sign-off
 ```
 
-Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, an empty HOME and the system PATH `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, which holds no cargo. In a clean clone of commit 5360606 with that environment, pinned to two cores, `make` took 67 s and `make test` 501 s and passed (2026-12-25). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
+Both run from a clean clone in a shell of the machine with `PDK_ROOT=/opt/pdk`, an empty HOME and the system PATH `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, which holds no cargo. In a clean clone of commit d6f2e5b with that environment, pinned to six cores while a CI run used the other two, `make` took 41 s and `make test` 1141 s and passed, ending in SIGNOFF PASS (2026-12-25). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `make test` fails on any other verdict.
 
 ### Prerequisites
 
@@ -155,23 +155,23 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `make sizing` | the whole sizing study with its searches, the replica sizing and the start-up ramps (75 minutes on 8 cores on 2026-12-25), which rewrites doc/sizing.md but its mismatch section, its plots in doc/sizing/, cells/lna_cgcs/sizes.toml and sizing/lna_cgcs_study.spice |
 | `make sizing-mismatch` | 60 fixed-seed mismatch samples of the committed design at three crossings, kept out of `make test`; it writes the last section of doc/sizing.md, each sample's drawn values under build/sizing/runs/mismatch and every breaking sample as a case with explicit values in tests/cases/mismatch |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs on clean clones with an empty HOME on 2026-12-25: one of commit e5e299a on all 8 cores, and one of commit 57bc322 pinned to two cores with `taskset -c 0,1 bash .ci/run`, while `make sizing-mismatch` ran on the other six cores. Commit e5e299a adds to 57bc322 the mismatch cases and the test that runs one of them again (about 45 s, in `make test-sizing`); its two-core run was not made. The whole run is the sum of the steps. The two-core run took 26.2 minutes, which leaves 34 minutes of margin against the 60. `make test-sizing` runs its tests one after another, so it gains nothing from more cores, and in the 8-core run it shared the machine with a build and test runs of other work.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, builds the Python environment and weave, runs `make test`, prints the time of each step and prints signoff/pending. The specification's limit is that CI ends within 60 minutes on whatever machine runs it, and a later machine may have only two cores. The step times below are from two runs on clean clones with an empty HOME on 2026-12-25: one of commit e5e299a on all 8 cores, and one of commit d6f2e5b pinned to two cores with `taskset -c 0,1 bash .ci/run`, while a newcomer's `make test` ran on the other six cores. Commit d6f2e5b adds to e5e299a the hierarchy of weave with its tests and a check of the mismatch cases' g1 and b1. The whole run is the sum of the steps. The two-core run took 25.6 minutes, which leaves 34 minutes of margin against the 60. `make test-sizing` runs its tests one after another, so it gains nothing from more cores, and in the 8-core run it shared the machine with a build and test runs of other work.
 
-| step | 8 cores, e5e299a (s) | 2 cores, 57bc322 (s) |
+| step | 8 cores, e5e299a (s) | 2 cores, d6f2e5b (s) |
 |---|---|---|
 | apt packages | 0 | 0 |
-| python environment | 23 | 19 |
-| rust build | 17 | 42 |
-| make test-rust | 2 | 4 |
-| make test-sizing | 663 | 592 |
-| make test-checks | 47 | 63 |
-| make test-benches | 15 | 19 |
+| python environment | 23 | 24 |
+| rust build | 17 | 51 |
+| make test-rust | 2 | 5 |
+| make test-sizing | 663 | 625 |
+| make test-checks | 47 | 52 |
+| make test-benches | 15 | 17 |
 | make test-docs | 0 | 0 |
-| make test-make | 0 | 1 |
-| make checks | 53 | 118 |
-| make sizing-check | 264 | 649 |
-| make signoff | 79 | 64 |
-| whole run | 1163 | 1571 |
+| make test-make | 0 | 2 |
+| make checks | 53 | 116 |
+| make sizing-check | 264 | 578 |
+| make signoff | 79 | 66 |
+| whole run | 1163 | 1536 |
 
 ## Folders
 
