@@ -136,7 +136,7 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """Every subcircuit of a netlist: {name: (first line, ports, [(line, fields)], whether it ends)}."""
+    """Every subcircuit of a netlist: {name: (ports, [(line, fields)], whether it ends)}."""
     found = {}
     current = None
     for line_number, line in logical_lines(text):
@@ -148,17 +148,17 @@ def subcircuits(text):
             if fields[1] in found:
                 raise CheckError(f"line {line_number}: subcircuit {fields[1]} opens twice")
             current = fields[1]
-            found[current] = (line_number, [field.replace("\\", "") for field in fields[2:] if "=" not in field], [], False)
+            found[current] = ([field.replace("\\", "") for field in fields[2:] if "=" not in field], [], False)
             continue
         if head == ".ends":
             if current is not None:
-                first, names, body, _ = found[current]
-                found[current] = (first, names, body, True)
+                names, body, _ = found[current]
+                found[current] = (names, body, True)
                 current = None
             continue
         if head in (".end", ".global") or current is None:
             continue
-        found[current][2].append((line_number, fields))
+        found[current][1].append((line_number, fields))
     return found
 
 
@@ -180,12 +180,12 @@ def parse(text, cell, others=None, descended=None):
     fails, unless a list is given as others: then its fields are added to that list.
     """
     known = subcircuits(text)
-    if cell not in known or not known[cell][3]:
+    if cell not in known or not known[cell][2]:
         raise CheckError(f"subcircuit {cell} is missing or cut short (no .ends)")
     devices = []
 
     def gather(name, prefix, nets, inside):
-        _, port_names, body, ends = known[name]
+        port_names, body, ends = known[name]
         if not ends:
             raise CheckError(f"subcircuit {name} is missing or cut short (no .ends)")
         for line_number, fields in body:
@@ -194,7 +194,7 @@ def parse(text, cell, others=None, descended=None):
                 if child in inside:
                     raise CheckError(f"line {line_number}: {fields[0]}: subcircuit {child} places itself through {' and '.join(inside)}")
                 positional = [field.replace("\\", "") for field in fields[1:] if "=" not in field][:-1]
-                child_ports = known[child][1]
+                child_ports = known[child][0]
                 if len(positional) != len(child_ports):
                     raise CheckError(f"line {line_number}: {fields[0]}: {len(positional)} nets for the {len(child_ports)} ports of {child}")
                 if descended is not None:
@@ -209,7 +209,7 @@ def parse(text, cell, others=None, descended=None):
             mapped = tuple(nets.get(net, prefix + net) for net in item.nets)
             devices.append(Device(prefix + item.name, item.model, mapped, item.params))
 
-    top_ports = known[cell][1]
+    top_ports = known[cell][0]
     gather(cell, "", {net: net for net in top_ports}, [cell])
     if not devices:
         raise CheckError(f"subcircuit {cell} holds no device")
@@ -223,11 +223,10 @@ def holds(text, cell):
 
 def ports(text, cell):
     """The port names of subcircuit cell."""
-    for _, line in logical_lines(text):
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
-            return [field.replace("\\", "") for field in fields[2:] if "=" not in field]
-    raise CheckError(f"subcircuit {cell} is missing")
+    known = subcircuits(text)
+    if cell not in known:
+        raise CheckError(f"subcircuit {cell} is missing")
+    return known[cell][0]
 
 
 def model_of(fields):
