@@ -92,7 +92,7 @@ signoff: cells venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.txt
 	tail -n 1 build/primitives.signoff.txt | grep -q '^SIGNOFF PASS'
 
-# the README's status table names every pending row
+# the README's status table names every pending row, and its block table gives the worst of each result column
 test-docs: venv
 	$(PYTHON) -m pytest -q tests/docs
 

@@ -571,3 +571,10 @@ mismatch and gate-loop inductance.
        ``miss:case:bias_second_state`` and ``miss:case:bias_start_path``.
        The replica's mismatch spread does not yet solve its failed samples
        again (``miss:case:replica_margin``).
+   * - 32
+     - No document named 10 uA into ibias or an ideal vdd at the pin; S22
+       and S12 read unmeasured; nf_lowest gave its least crossing.
+     - medium
+     - State both conditions, in the datasheet too; both rows missed; take
+       the greatest.
+     - ``tests/docs/test_block_rows.py``.

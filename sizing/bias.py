@@ -275,9 +275,11 @@ def feeds(design):
 
 
 MIRROR_SIZE = (4.0, 2.0, 10)
+# the current into the block's ibias pin; every bias current of lna_bias scales with it
+REFERENCE_UA = 10
 
 
-def mirror(pin="ibias", reference="dc 10u"):
+def mirror(pin="ibias", reference=f"dc {REFERENCE_UA}u"):
     """The testbench's ibias source: an ideal reference into a PMOS diode on vdd, mirrored into pin."""
     width, length, fingers = MIRROR_SIZE
     lines = [f"Ireference mirror_gate 0 {reference}"]

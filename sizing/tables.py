@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import budget, ceiling, lna, network, replica, schematic, search, servo, startup
+from . import bias, budget, ceiling, lna, network, replica, schematic, search, servo, startup
 from .attempts import (
     BUDGET_CROSSINGS,
     COLD,
@@ -558,7 +558,8 @@ def bias_section(part):
         "one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit "
         "is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with "
         "their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. "
-        "ibias comes from a PMOS mirror on vdd in every bench."
+        f"ibias takes {bias.REFERENCE_UA} uA into the pin from a PMOS mirror on vdd in every bench, and every bias current "
+        "scales with it."
     )
     out.append("")
     out.append(op_table(chosen, part["results"]))

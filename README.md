@@ -70,7 +70,7 @@ The nine planted faults of the same run (metal_spacing_cut, well_junction_droppe
 
 ### The block's rows at schematic level
 
-The block has no layout yet, so its rows are not signed off. The sizing study's chosen design (doc/sizing.md, result and supply tables) gives these worst figures at the 28 locked crossings (every corner of signoff/lna_cgcs.limits.toml with its own resistor and MIM sections, at 0 and 85 C and 0.585 and 0.715 V) and the typical corner at 27 C and 0.65 V, each with 0, 0.25 and 0.5 nH in series with C1's return, with the per-finger netlist and the transistor bias (`make sizing` of 2026-12-25, runs build/sizing/runs/lna/circuit/chosen and current):
+The block has no layout yet, so its rows are not signed off. The sizing study's chosen design (doc/sizing.md, result and supply tables) gives these worst figures at the 28 locked crossings (every corner of signoff/lna_cgcs.limits.toml with its own resistor and MIM sections, at 0 and 85 C and 0.585 and 0.715 V) and the typical corner at 27 C and 0.65 V, each with 0, 0.25 and 0.5 nH in series with C1's return. They are taken with the per-finger netlist and the transistor bias, with 10 uA into ibias (`make sizing` of 2026-12-25, runs build/sizing/runs/lna/circuit/chosen and current). The figures hold with vdd an ideal source at the block's pin. The block holds no decoupling of its own, and with 0.5 nH in series with vdd and no decoupling at the pin the mu and S11 rows fail.
 
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The block has no layout yet, so its rows are not signed off. The sizing study's 
 | idd, supply current at 0.65 V | at most 2.5 mA | 1.283 mA | ff_slowpassives, 85 C | met |
 | mu, least Rollett mu from 0.1 to 20 GHz | above 1 | 1.031 | ff, 0 C, 0.585 V | met |
 | ibody, largest forward body current | at most 2 uA | 0.0216 uA (M2) | ss, 85 C, 0.585 V | met |
-| nf_lowest (stretch), least NF in band | at most 4 dB | 5.69 dB | ss_fastpassives, 0 C, 0.715 V, 0.5 nH | not met |
+| nf_lowest (stretch), least NF in band | at most 4 dB | 7.24 dB | tt, 85 C, 0.585 V, 0 nH | not met |
 
 The network was retuned with S11 and mu at 0 and 0.5 nH at four locked crossings in the search's cost (Rc1 17.5 ohm, C1 1.15 pF), and M1's current replica was sized against mismatch by a forced threshold offset: at 1/5 of M1 (20 fingers, 0.2 mA) the rails row breaks at +7.6% of M1 error at ss_fastpassives, 0 C, 0.585 V, where the samples' mean shift plus 3 sigma is +7.7%, so the 3-sigma margin is missed by 0.1% and stays a listed miss. `make sizing-mismatch` of 2026-12-25 ran 60 samples at three crossings: at ss_fastpassives, 0 C, 0.585 V with 0.5 nH, 4 of them hold g1 or g2 within 0.05 V of a rail with M1 only -0.7 to +3.5% off, because the body generator's spread (b1 41.6 mV, g1 6.8 mV at 1 sigma) moves g1 by a path that the replica's forced offset does not take; each is a listed miss named by its case in tests/cases/mismatch. Slow vdd ramps find a second bias state at ss, 0 C, below the 0.585 V supply, which the start-up path tried by the study narrows but does not remove, and the midpoint servo and the replica each miss the study's own flag at one or two cold or hot slow crossings; each is a listed miss. S21 and NF are out of reach in this topology at this supply: doc/sizing.md records six attempts and the gain ceiling that the devices set at ss, 85 C, 0.585 V. Neither limit changes, and both rows stay open.
 
@@ -119,8 +119,8 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | `unbuilt:row:s21_mc` | not measured on the block |
 | `unbuilt:row:idd_mc` | not measured on the block |
 | `unbuilt:row:nf_lowest` | stretch, not met at schematic level; not measured on the block |
-| `unbuilt:row:s22` | not measured on the block |
-| `unbuilt:row:s12` | not measured on the block |
+| `unbuilt:row:s22` | stretch, missed at schematic level; not measured on the block |
+| `unbuilt:row:s12` | stretch, missed at schematic level; not measured on the block |
 | `unbuilt:row:iip3` | not measured on the block |
 | `unbuilt:row:area` | not measured on the block |
 | `unbuilt:model:inductor` | model built; the largest allowed capacitance of each inductance is not set |

@@ -220,7 +220,7 @@ Magic gives every finger its share of the source diffusion. It also puts 11.56 u
 
 ## Matching
 
-The match bench (benches/match.sp) measures the mismatch of prim_pair_cc and prim_mirror_p at the bias that each stands for in the block. The pair stands for M1 and its replica. Each of its devices carries 80 uA, which is M1's current density (200 um at about 1.0 mA, 5 uA/um), and both drains are held at 0.3 V, near M1's drain-source voltage at tt. Each gate is driven from its own drain voltage by a loop whose output is bent smoothly into the rails, as in the sizing study, because an unbounded ideal loop settled at a gate of -3000 V in a probe. The mirror takes 10 uA out of its reference, and its output drain is held at the reference's gate by a voltage follower. Source and body of the mirror are on vdd, because it will feed ibias from the block's supply.
+The match bench (benches/match.sp) measures the mismatch of prim_pair_cc and prim_mirror_p at the bias that each stands for in the block. The pair stands for M1 and its replica. Each of its devices carries 80 uA, which is M1's current density (200 um at about 1.0 mA, 5 uA/um), and both drains are held at 0.3 V, near M1's drain-source voltage at tt. Each gate is driven from its own drain voltage by a loop whose output is bent smoothly into the rails, as in the sizing study, because an unbounded ideal loop settled at a gate of -3000 V in a probe. The mirror takes 10 uA out of its reference, and its output drain is held at the reference's gate by a voltage follower. Source and body of the mirror are on vdd, because it will feed ibias from the block's supply. The block's ibias is 10 uA, a quarter of this bench's output.
 
 | figure | meaning |
 |---|---|

@@ -643,7 +643,7 @@ The noise figure is cross-checked at ss, 85 C, 0.585 V by a second deck whose so
 
 ### Bias
 
-M1's current is set by a replica of 20 fingers of M1 at 1/5 of its current, sized in the replica margin above, with an rppd source resistor of 61 ohm (5 times the DC resistance of Ls1) and its own 10 kOhm body feed from vb1. The body generators' replicas run at 1/100. An amplifier holds the replica's drain at M1's drain voltage (d1, sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at 0.5788 of vdd from an rhigh divider and drives g2 through RG2. The body generators put a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. ibias comes from a PMOS mirror on vdd in every bench.
+M1's current is set by a replica of 20 fingers of M1 at 1/5 of its current, sized in the replica margin above, with an rppd source resistor of 61 ohm (5 times the DC resistance of Ls1) and its own 10 kOhm body feed from vb1. The body generators' replicas run at 1/100. An amplifier holds the replica's drain at M1's drain voltage (d1, sensed through 1 MOhm and 2 pF) and drives g1 through RG1. A second amplifier holds the midpoint at 0.5788 of vdd from an rhigh divider and drives g2 through RG2. The body generators put a replica of each device at its gate hold, and where that replica cannot carry its share of the reference, a one-sided drive of at most 1 uA raises the forward bias above a divider floor of 0.3 V at 0.65 V. The drive limit is the clamp: a body never takes more than 1 uA at any temperature. The amplifiers run in weak inversion with their pairs in p-wells on vb1 and their loads in n-wells on vb2, so that their thresholds follow the corner. ibias takes 10 uA into the pin from a PMOS mirror on vdd in every bench, and every bias current scales with it.
 
 | crossing | M1 (mA) | error (%) | g1 (V) | g2 (V) | mid (V) | mid target (V) | mid error (mV) | b1 (V) | b2 (V) | M1 body (nA) | M2 well (nA) | pnpMPA collector (nA) | NPN at beta 10 (nA) | supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
