@@ -148,7 +148,7 @@ signoff/pending holds every row, cell and fault not yet met or built, each with 
 | command | what it does |
 |---|---|
 | `make` | builds `weave` (`cargo build --release --locked`), every cell into build/<cell>/ (spice, gds, lef) and the Python environment in .venv (klayout, pytest, NumPy, SciPy, matplotlib from requirements.txt) |
-| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test, the Makefile's toolchain test, `make checks`, `make sizing-check` and `make signoff` |
+| `make test` | `cargo fmt --check` and the Rust tests, the study's tests, the own checks' tests, the junction, match and passives benches' tests, this file's status test and the test that holds its block rows to the study's result table, the Makefile's toolchain test, `make checks`, `make sizing-check` and `make signoff` |
 | `make checks` | the eight own layout checks on every cell, with their findings in build/checks/ |
 | `make signoff` | `signoff run signoff/primitives.toml`, which must end in SIGNOFF PASS |
 | `make sizing-check` | re-simulates the design of cells/lna_cgcs/sizes.toml at the 29 crossings of the study's result table, each at 0, 0.25 and 0.5 nH of gate-loop inductance, and at the 14 crossings of its supply table, and fails unless the result, supply, bias and stability tables of doc/sizing.md come out exactly as committed |
